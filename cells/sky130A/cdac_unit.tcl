@@ -1,0 +1,11 @@
+# Layout of cdac_unit: one MiM unit at the array pitch.
+
+set kit_name [lindex $argv 0]
+set out_dir [lindex $argv 1]
+kit load $kit_name
+draw::cell cdac_unit
+
+set unit [unitcap::draw 0 0 4.0 4.0]
+draw::pin top m4 {*}[dict get $unit mesh_x] 1
+draw::pin bot m3 {*}[dict get $unit tab] 2
+draw::write cdac_unit $out_dir [dict get $unit box]

@@ -1,0 +1,66 @@
+# Painting helpers over Magic. Coordinates are um in the cell, snapped to the kit grid.
+
+namespace eval ::draw {}
+
+# Magic internal units, which the kit grid equals
+proc ::draw::internal {value} {
+    return [expr {round($value / [kit get grid])}]
+}
+
+proc ::draw::snap {value} {
+    set grid [kit get grid]
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc ::draw::box {x0 y0 x1 y1} {
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "draw: empty box $x0 $y0 $x1 $y1"
+    }
+    magic::box values [internal $x0] [internal $y0] [internal $x1] [internal $y1]
+}
+
+proc ::draw::rect {layer x0 y0 x1 y1} {
+    box $x0 $y0 $x1 $y1
+    magic::paint [kit get layer.$layer]
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# Paints a Magic type by its own name, for device types such as nfetlvt
+proc ::draw::paint {type x0 y0 x1 y1} {
+    box $x0 $y0 $x1 $y1
+    magic::paint $type
+}
+
+# A port label on routing metal, numbered in the order given
+proc ::draw::pin {name layer x0 y0 x1 y1 index} {
+    box $x0 $y0 $x1 $y1
+    magic::label $name FreeSans 0.1 0 0 0 c [kit get pin.$layer]
+    magic::port make $index
+}
+
+proc ::draw::cell {name} {
+    magic::load $name
+    magic::select top cell
+    magic::erase *
+    magic::snap internal
+}
+
+# The bounding box, when given, is kept as the cell's abutment box. Magic
+# names a cell after the path it is saved to, so the files are written from
+# inside the folder.
+proc ::draw::write {name dir {bbox {}}} {
+    file mkdir $dir
+    if {[llength $bbox] == 4} {
+        magic::property FIXED_BBOX [lmap v $bbox {internal $v}]
+    }
+    magic::select top cell
+    set here [pwd]
+    cd $dir
+    try {
+        magic::save $name
+        magic::gds write $name
+        magic::lef write $name -hide
+    } finally {
+        cd $here
+    }
+}

@@ -1,0 +1,124 @@
+# One multi-finger transistor with contacted source and drain fingers.
+#
+# Gates run vertically. Sources join in a met1 strap below the diffusion and
+# drains in one above it. The gates join in a poly bar below the diffusion
+# that ends in a contact at the right. Each terminal leaves the top edge as a
+# met1 stub, so that a one-sided channel above the row can route all three.
+
+namespace eval ::mos {}
+
+proc ::mos::geometry {type w l fingers} {
+    set device [kit get device.$type]
+    if {$l < [dict get $device lmin]} {
+        error "mos: l = $l is below the minimum [dict get $device lmin] of $type"
+    }
+    if {$w < [dict get $device wmin]} {
+        error "mos: w = $w is below the minimum [dict get $device wmin] of $type"
+    }
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "mos: fingers must be a whole number of 1 or more, not '$fingers'"
+    }
+    set contact [kit get rule.licon.size]
+    set gate_space [kit get rule.licon.gate_space]
+    set end [expr {max([kit get rule.licon.diff_enc] + $contact + $gate_space, [kit get rule.diff.gate_ext])}]
+    set pitch [expr {$l + $contact + 2 * $gate_space}]
+    set length [expr {2 * $end + $fingers * $l + ($fingers - 1) * ($pitch - $l)}]
+    return [dict create device $device end $end pitch $pitch length $length contact $contact gate_space $gate_space]
+}
+
+# How far the device reaches below its diffusion
+proc ::mos::depth {} {
+    set contact [kit get rule.licon.size]
+    set endcap [expr {max([kit get rule.poly.endcap], [kit get rule.poly.diff_space])}]
+    set bar [expr {$endcap + $contact + 2 * [kit get rule.licon.poly_enc]}]
+    set li_height [expr {max($contact + 2 * [kit get rule.li.enc_end], [kit get rule.li.area] / $contact + [kit get grid])}]
+    set li [expr {$bar - [kit get rule.licon.poly_enc] - $contact - [kit get rule.li.enc_end] + $li_height}]
+    set strap [expr {[kit get rule.m1.space] + [kit get style.mos.strap]}]
+    set gate [expr {$bar - [kit get rule.licon.poly_enc] + [kit get rule.m1.mcon_enc_end]}]
+    return [expr {max($bar, $li, $strap, $gate)}]
+}
+
+# Draws with the diffusion's lower left corner at (x, y). Returns a dict with
+# the bounding box and, for each terminal s, g and d, its stub {x0 x1 y}.
+proc ::mos::draw {type x y w l fingers} {
+    set geometry [geometry $type $w $l $fingers]
+    dict with geometry {}
+    set diff_enc_end [kit get rule.licon.diff_enc_end]
+    set li_end [kit get rule.li.enc_end]
+    set m1_enc [kit get rule.m1.mcon_enc]
+    set m1_enc_end [kit get rule.m1.mcon_enc_end]
+    set m1_space [kit get rule.m1.space]
+    set strap [kit get style.mos.strap]
+    set half_stub [expr {[kit get style.mos.stub] / 2.0}]
+    set endcap [expr {max([kit get rule.poly.endcap], [kit get rule.poly.diff_space])}]
+    set poly_enc [kit get rule.licon.poly_enc]
+    set poly_enc_end [kit get rule.licon.poly_enc_end]
+    set right [expr {$x + $length}]
+
+    # DIFFUSION AND GATES
+    draw::rect [dict get $device diff] $x $y $right [expr {$y + $w}]
+    set bar_top [expr {$y - $endcap}]
+    set bar_bottom [expr {$bar_top - $contact - 2 * $poly_enc}]
+    for {set i 0} {$i < $fingers} {incr i} {
+        set gx [expr {$x + $end + $i * $pitch}]
+        draw::rect poly $gx $bar_bottom [expr {$gx + $l}] [expr {$y + $w + $endcap}]
+        draw::paint [dict get $device gate] $gx $y [expr {$gx + $l}] [expr {$y + $w}]
+    }
+
+    # GATE CONTACT
+    set pc_x [expr {$right + [kit get rule.licon.pc_diff]}]
+    set pc_y0 [expr {$bar_bottom + $poly_enc}]
+    set pc_y1 [expr {$pc_y0 + $contact}]
+    draw::rect poly [expr {$x + $end}] $bar_bottom [expr {$pc_x + $contact + $poly_enc_end}] $bar_top
+    draw::rect pc $pc_x $pc_y0 [expr {$pc_x + $contact}] $pc_y1
+    set li_height [expr {max($contact + 2 * $li_end, [kit get rule.li.area] / $contact + [kit get grid])}]
+    set li_bottom [expr {$pc_y1 + $li_end - $li_height}]
+    draw::rect li $pc_x $li_bottom [expr {$pc_x + $contact}] [expr {$pc_y1 + $li_end}]
+    draw::rect mcon $pc_x $pc_y0 [expr {$pc_x + $contact}] $pc_y1
+    set gate_center [expr {$pc_x + $contact / 2.0}]
+    set gate_bottom [expr {$pc_y0 - $m1_enc_end}]
+
+    # SOURCE AND DRAIN FINGERS
+    set source_top [expr {$y - $m1_space}]
+    set source_bottom [expr {$source_top - $strap}]
+    set drain_bottom [expr {$y + $w + $m1_space}]
+    set top [expr {$drain_bottom + $strap}]
+    set cy0 [expr {$y + $diff_enc_end}]
+    set cy1 [expr {$y + $w - $diff_enc_end}]
+    set sources {}
+    set drains {}
+    for {set j 0} {$j <= $fingers} {incr j} {
+        set cx0 [expr {$x + $end - $gate_space - $contact + $j * $pitch}]
+        set cx1 [expr {$cx0 + $contact}]
+        draw::rect [dict get $device contact] $cx0 $cy0 $cx1 $cy1
+        draw::rect li $cx0 [expr {$cy0 - $li_end}] $cx1 [expr {$cy1 + $li_end}]
+        draw::rect mcon $cx0 $cy0 $cx1 $cy1
+        set sx0 [expr {$cx0 - $m1_enc}]
+        set sx1 [expr {$cx1 + $m1_enc}]
+        if {$j % 2 == 0} {
+            # the first source finger doubles as the source stub
+            set stripe_top [expr {$j == 0 ? $top : $y + $w}]
+            draw::rect m1 $sx0 $source_bottom $sx1 $stripe_top
+            lappend sources $sx0 $sx1
+        } else {
+            draw::rect m1 $sx0 $y $sx1 $top
+            lappend drains $sx0 $sx1
+        }
+    }
+    draw::rect m1 [lindex $sources 0] $source_bottom [lindex $sources end] $source_top
+    draw::rect m1 [lindex $drains 0] $drain_bottom [lindex $drains end] $top
+    draw::rect m1 [expr {$gate_center - $half_stub}] $gate_bottom [expr {$gate_center + $half_stub}] $top
+
+    # STUBS at the top edge
+    set source_center [expr {([lindex $sources 0] + [lindex $sources 1]) / 2.0}]
+    set drain_center [expr {([lindex $drains 0] + [lindex $drains 1]) / 2.0}]
+    set stubs [dict create]
+    foreach {terminal center} [list s $source_center d $drain_center g $gate_center] {
+        dict set stubs $terminal [list [expr {$center - $half_stub}] [expr {$center + $half_stub}] $top]
+    }
+    draw::rect m1 [expr {$source_center - $half_stub}] $source_bottom [expr {$source_center + $half_stub}] $top
+    draw::rect m1 [expr {$drain_center - $half_stub}] $y [expr {$drain_center + $half_stub}] $top
+
+    set bbox [list [expr {min($x, $source_center - $half_stub)}] [expr {$y - [depth]}] [expr {$pc_x + $contact + $poly_enc_end}] $top]
+    return [dict create bbox $bbox stubs $stubs diff [list $x $y $right [expr {$y + $w}]]]
+}

@@ -1,0 +1,84 @@
+# One-sided channel router: met1 stubs rise from the row below into met2 tracks.
+#
+# Signal nets share tracks where their spans do not overlap (left edge first).
+# Bus nets get a track of their own across the whole channel, above the
+# signals, so that they reach both cell edges.
+
+namespace eval ::route {}
+
+# pins: list of {net x0 x1 y}, one met1 stub each, rising from y.
+# Returns a dict net -> {x0 y0 x1 y1} of its track.
+proc ::route::channel {pins bottom left right buses {bus_width {}}} {
+    set track [kit get style.route.track]
+    if {$bus_width eq ""} {
+        set bus_width [kit get style.route.supply]
+    }
+    set space [kit get rule.m2.space]
+    set end [kit get rule.via1.enc_end]
+    set via_space [kit get rule.via1.space]
+
+    # spans of the signal nets
+    set spans [dict create]
+    foreach pin $pins {
+        lassign $pin net x0 x1 y
+        if {$net in $buses} continue
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] a b
+            dict set spans $net [list [expr {min($a, $x0 - $end)}] [expr {max($b, $x1 + $end)}]]
+        } else {
+            dict set spans $net [list [expr {$x0 - $end}] [expr {$x1 + $end}]]
+        }
+    }
+
+    # left edge packing
+    set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net {*}[dict get $spans $net]}]]
+    set ends {}
+    set assigned [dict create]
+    foreach item $order {
+        lassign $item net x0 x1
+        set chosen -1
+        for {set t 0} {$t < [llength $ends]} {incr t} {
+            if {[lindex $ends $t] + $space <= $x0} {
+                set chosen $t
+                break
+            }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $ends]
+            lappend ends $x1
+        } else {
+            lset ends $chosen $x1
+        }
+        dict set assigned $net $chosen
+    }
+
+    # tracks
+    set tracks [dict create]
+    set y [expr {$bottom + $space}]
+    set rows [llength $ends]
+    for {set t 0} {$t < $rows} {incr t} {
+        dict for {net index} $assigned {
+            if {$index == $t} {
+                lassign [dict get $spans $net] x0 x1
+                dict set tracks $net [draw::rect m2 $x0 $y $x1 [expr {$y + $track}]]
+            }
+        }
+        set y [expr {$y + $track + $space}]
+    }
+    foreach net $buses {
+        dict set tracks $net [draw::rect m2 $left $y $right [expr {$y + $bus_width}]]
+        set y [expr {$y + $bus_width + $space}]
+    }
+
+    # stubs and vias
+    foreach pin $pins {
+        lassign $pin net x0 x1 y0
+        if {![dict exists $tracks $net]} {
+            error "route: net $net has a pin but no track"
+        }
+        lassign [dict get $tracks $net] tx0 ty0 tx1 ty1
+        draw::rect m1 $x0 $y0 $x1 [expr {$ty1 + $end}]
+        draw::rect via1 $x0 $ty0 $x1 $ty1
+    }
+    return $tracks
+}

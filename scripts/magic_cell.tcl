@@ -1,0 +1,20 @@
+# Draws one cell in Magic from its layout script, which writes .mag, .gds and .lef.
+# Called as: magic -dnull -noconsole -rcfile RC scripts/magic_cell.tcl with KIT, CELL and OUT set.
+
+set status 0
+if {[catch {
+    foreach name {KIT CELL OUT} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "magic_cell: $name is not set"
+        }
+    }
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    source [file join $root lib laccell.tcl]
+    set argv [list $::env(KIT) $::env(OUT)]
+    source [file join $root cells $::env(KIT) $::env(CELL).tcl]
+} message]} {
+    puts stderr "magic_cell $::env(CELL): $message"
+    puts stderr $::errorInfo
+    set status 1
+}
+exit $status
