@@ -34,7 +34,7 @@ proc ::draw::paint {type x0 y0 x1 y1} {
 # A port label on routing metal, numbered in the order given
 proc ::draw::pin {name layer x0 y0 x1 y1 index} {
     box $x0 $y0 $x1 $y1
-    magic::label $name FreeSans 0.1 0 0 0 c [kit get pin.$layer]
+    magic::label $name FreeSans [kit get style.label.size] 0 0 0 c [kit get pin.$layer]
     magic::port make $index
 }
 

@@ -3,7 +3,8 @@
 namespace eval ::tap {}
 
 # kind is ptap or ntap. Returns the tap diffusion and the rail as {x0 y0 x1 y1}.
-proc ::tap::strip {kind x y length {rail_height 0.40}} {
+proc ::tap::strip {kind x y length} {
+    set rail_height [kit get style.tap.rail]
     set contact [kit get rule.licon.size]
     set end [kit get rule.tap.contact_end]
     set height [expr {max([kit get rule.tap.width], $contact + 2 * [kit get rule.licon.diff_enc])}]

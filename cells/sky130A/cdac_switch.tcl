@@ -91,8 +91,8 @@ set vdd_tie [expr {$pmos_right + $device_space}]
 set well_right [expr {$vdd_tie + $stub + $device_space + $well_enc}]
 
 # TAP STRIPS and their ties
-set ptap [tap::strip ptap 0 0 [expr {$well_left - [kit get rule.nwell.ptap_space]}] $rail_height]
-set ntap [tap::strip ntap [expr {$well_left + $well_enc}] 0 [expr {$well_right - $well_left - 2 * $well_enc}] $rail_height]
+set ptap [tap::strip ptap 0 0 [expr {$well_left - [kit get rule.nwell.ptap_space]}]]
+set ntap [tap::strip ntap [expr {$well_left + $well_enc}] 0 [expr {$well_right - $well_left - 2 * $well_enc}]]
 set rail_top [lindex [dict get $ptap rail] 3]
 lappend pins [list vss $vss_tie [expr {$vss_tie + $stub}] $rail_top]
 lappend pins [list vdd $vdd_tie [expr {$vdd_tie + $stub}] $rail_top]

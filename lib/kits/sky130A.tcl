@@ -173,6 +173,9 @@ values style.mos {
     strap        0.30
     stub         0.26
 }
+values style.label {
+    size         0.1
+}
 values style.tap {
     rail         0.40
 }
