@@ -7,42 +7,38 @@ draw::cell cdac_switch
 
 # DEVICES in row order: name type source gate drain w l fingers
 set nmos {
-    XSN  nfet     vrefn ng    out   1.5  0.15 2
+    XSN  nfet     vrefn ng    out   2.5  0.15 2
     XDN1 nfet     vss   en    d1    0.65 0.15 1
-    XDN2 nfet     vss   d1    d2    0.65 0.15 1
-    XDN3 nfet     vss   d2    d3    0.65 0.15 1
-    XDN4 nfet     vss   d3    en_d  0.65 0.15 1
-    XAN1 nfet     na    en    ref_b 0.84 0.15 1
-    XAN2 nfet     vss   en_d  na    0.84 0.15 1
-    XRN1 nfet     vss   ref_b ref   0.65 0.15 1
-    XON1 nfet     vss   en    tg_on 0.42 0.15 1
-    XON2 nfet     vss   en_d  tg_on 0.42 0.15 1
-    XTN1 nfet     vss   tg_on tg_pg 1.0  0.15 1
-    XTN2 nfet     vss   tg_pg tg_ng 1.0  0.15 1
-    XPN1 nfet     np    ref   pg    1.0  0.15 1
-    XPN2 nfet     vss   sel   np    1.0  0.15 1
-    XNN1 nfet     vss   ref_b ng    0.65 0.15 1
-    XNN2 nfet     vss   sel   ng    0.65 0.15 1
-    XGN  nfet_lvt vcm   tg_ng out   2.5  0.15 8
+    XDN2 nfet     vss   d1    en_d  0.65 0.15 1
+    XAN1 nfet     na    en    ref_b 2.0  0.15 1
+    XAN2 nfet     vss   en_d  na    2.0  0.15 1
+    XRN1 nfet     vss   ref_b ref   2.0  0.15 1
+    XON1 nfet     vss   en    tg_on 1.5  0.15 1
+    XON2 nfet     vss   en_d  tg_on 1.5  0.15 1
+    XTN1 nfet     vss   tg_on tg_pg 2.0  0.15 1
+    XTN2 nfet     vss   tg_pg tg_ng 3.0  0.15 1
+    XPN1 nfet     np    ref   pg    3.0  0.15 1
+    XPN2 nfet     vss   sel   np    3.0  0.15 1
+    XNN1 nfet     vss   ref_b ng    1.5  0.15 1
+    XNN2 nfet     vss   sel   ng    1.5  0.15 1
+    XGN  nfet_lvt vcm   tg_ng out   5.0  0.15 6
 }
 set pmos {
-    XGP  pfet_lvt vcm   tg_pg out   2.5  0.35 4
-    XSP  pfet     vrefp pg    out   2.5  0.15 4
+    XGP  pfet_lvt vcm   tg_pg out   5.0  0.35 4
+    XSP  pfet     vrefp pg    out   5.0  0.15 4
     XDP1 pfet     vdd   en    d1    1.3  0.15 1
-    XDP2 pfet     vdd   d1    d2    1.3  0.15 1
-    XDP3 pfet     vdd   d2    d3    1.3  0.15 1
-    XDP4 pfet     vdd   d3    en_d  1.3  0.15 1
-    XAP1 pfet     vdd   en    ref_b 0.84 0.15 1
-    XAP2 pfet     vdd   en_d  ref_b 0.84 0.15 1
-    XRP1 pfet     vdd   ref_b ref   1.3  0.15 1
-    XOP1 pfet     vdd   en    no    1.68 0.15 1
-    XOP2 pfet     no    en_d  tg_on 1.68 0.15 1
-    XTP1 pfet     vdd   tg_on tg_pg 2.0  0.15 1
-    XTP2 pfet     vdd   tg_pg tg_ng 2.0  0.15 1
-    XPP1 pfet     vdd   ref   pg    1.0  0.15 1
-    XPP2 pfet     vdd   sel   pg    1.0  0.15 1
-    XNP1 pfet     vdd   ref_b nn    2.0  0.15 1
-    XNP2 pfet     nn    sel   ng    2.0  0.15 1
+    XDP2 pfet     vdd   d1    en_d  1.3  0.15 1
+    XAP1 pfet     vdd   en    ref_b 2.0  0.15 1
+    XAP2 pfet     vdd   en_d  ref_b 2.0  0.15 1
+    XRP1 pfet     vdd   ref_b ref   4.0  0.15 1
+    XOP1 pfet     vdd   en    no    5.0  0.15 1
+    XOP2 pfet     no    en_d  tg_on 5.0  0.15 1
+    XTP1 pfet     vdd   tg_on tg_pg 4.0  0.15 1
+    XTP2 pfet     vdd   tg_pg tg_ng 5.0  0.15 1
+    XPP1 pfet     vdd   ref   pg    3.0  0.15 1
+    XPP2 pfet     vdd   sel   pg    3.0  0.15 1
+    XNP1 pfet     vdd   ref_b nn    5.0  0.15 1
+    XNP2 pfet     nn    sel   ng    5.0  0.15 1
 }
 set buses {vss vcm vrefn out vrefp vdd}
 set ports {out vrefp vrefn vcm en sel vdd vss}

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. Each row below is a fault they showed with a
+failing case, what the design does about it and the test or sign-off row that
+covers it now. Rows 9 and 10 come from a second reading of the plan, in which
+nothing was simulated. A row whose test does not exist yet says so.
+
+Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
+--corner ss_cold`` on the netlists extracted from the current layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 7 30 38
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The step-1 loop returns through the Vcm gates of the other 512 units. With
+       minimum gates at ss, -40 C and 1.62 V the step-1 error at 10 ns is 128 LSB
+       against 10 allowed.
+     - high
+     - The Vcm gate of ``cdac_switch`` is a transmission gate of
+       nfet_01v8_lvt (6 fingers of 5 um) and pfet_01v8_lvt (4 fingers of 5 um),
+       sized for a 64-unit slice, with a vrefp pfet of 4 fingers of 5 um. The
+       extracted loop is 87 ohm at ss_cold against about 180 ohm allowed.
+       Narrow lvt fingers conduct poorly when slow and cold (about 20 kohm um
+       at 2.5 um against 13 kohm um at 5 um), so the fingers are 5 um wide.
+     - Row ``step1_loop`` (bench ``switch_ron``) at every corner. The settling
+       rows ``settle_step1`` to ``settle_step12`` need the codes bench and the
+       whole ``cdac``, which do not exist yet (pending).
+   * - 2
+     - The Eq. (6) check could never fail, because with r taken from Eq. (4) it
+       holds for any p(k) once p(1) = 2^(N-1). The p(4) = 75 fault would pass.
+     - high
+     - Set files declare N, M, p(k), r and the reference's q(k). Eq. (6) takes
+       the recomputed q(k) and the declared r. Recomputed q(k) must be 0 or more
+       and equal the declared ones.
+     - Fault ``weights_p4_75`` in ``signoff/cdac_sky130.toml``. Tests
+       ``weights-fault-p4-75``, ``weights-eq6-declared-r``, ``weights-eq6-past``,
+       ``weights-eq3-past``, ``weights-eq4-past``, ``weights-q-negative-past``,
+       ``weights-q-declared-past`` and ``weights-units-past``.
+   * - 3
+     - The codes model ignored the pivot of the parasitic at Vin = Vcm. At
+       Cp = 3 % every input of the codes bench lands about 30 codes away from
+       the model.
+     - high
+     - The behavioural loop has a second form referred to Vcm,
+       Vref(k) = 1024 - g p(1) + g sum s(i-1) p(i), with g measured.
+     - Model part: tests ``weights-gain-vcm-hand`` (g = 0.97 against a hand
+       calculation), ``weights-gain-vcm-unity`` and ``weights-gain-vcm-pivot``.
+       The codes bench, which uses it, does not exist yet (pending row
+       ``cdac_sky130:spec:codes``).
+   * - 4
+     - LVS merges parallel capacitors within 1 %, so group 3 drawn with 112
+       units (0.885 % short) would pass.
+     - high
+     - Bottom plates are cut into slices of at most 64 units, each with its own
+       net and switch, in the schematic too. ``cdac_switch`` is sized for one
+       such slice.
+     - No test yet. The slices are drawn with ``cdac_array``, and the fault
+       ``group 3 drawn with 112 units`` is planted with it.
+   * - 5
+     - The CI time and memory budget broke with one switch a unit (988 s and
+       11.6 GB a conversion).
+     - high
+     - One multi-finger switch a slice, KLU in every simulation and no forced
+       small time step.
+     - ``doc/ci_budget.md`` (throwaway 34 x 34 array, its RC extraction and one
+       130 ns transient with 24 switches). The measurement on the real
+       ``cdac_array`` does not exist yet.
+   * - 6
+     - A 4096-point ramp laid over the design full scale read a true DNL of
+       0.35 LSB as 0.578 LSB at g = 0.95.
+     - medium
+     - The ramp spans the converter's own full scale, and every transition is
+       also found by bisection to 0.001 LSB for a second DNL figure.
+     - Tests ``weights-linearity-own-scale``, ``weights-linearity-w2-dnl``,
+       ``weights-linearity-w2-past`` and ``weights-linearity-w2-quantized``. The
+       last one records that a true DNL of 0.49 LSB can read 0.5004 LSB on the
+       ramp, so ``dnl_met`` can be 0 where the bisected figure meets the limit.
+   * - 7
+     - A MiM spacing cut in the kit table would draw nothing closer, because the
+       plates have 5 um of space at a 9 um pitch.
+     - medium
+     - The fault is a layout patch that moves one unit's plate to 0.5 um of its
+       neighbour.
+     - No test yet. The fault is planted with ``cdac_array``.
+   * - 8
+     - The sky130A unit mismatch was said to be 2.8 %/sqrt(um2).
+     - none
+     - Not a fault. 0.47 %/sqrt(area) gives 0.13 % for a 4 x 4 um unit.
+     - Row ``dnl_yield`` (40 fixed-seed samples), pending until the linearity
+       bench exists.
+   * - 9
+     - The return to Vcm during sampling had no time budget. After code 0 every
+       slice returns from vrefp, and a slow return shifts the held sample by
+       more than 0.5 LSB, which redundancy cannot correct.
+     - high
+     - The sampling phase lasts two step clocks (20 ns). The Vcm gates of every
+       slice, group 1 included, are the ones of row 1. One extracted slice at
+       ss_cold leaves 0.0014 LSB after 20 ns and 3.3 LSB after 10 ns, so one
+       clock of sampling would not do.
+     - Row ``vcm_return`` (bench ``vcm_return``) at every corner. Conversions
+       back to back at 20 ns of sampling, alternating codes near 0 and 1023,
+       belong in the codes bench, which does not exist yet (pending).
+   * - 10
+     - The bandgap has no target voltage, so a core stuck at 0.2 V would pass
+       ``sub_1v`` and ``started``.
+     - high
+     - Not built yet. The bandgap must get a nominal output and tolerance for
+       each kit, and ``started`` may return 1 only when the output settles
+       inside that window in every listed condition.
+     - No test yet. Pending rows ``bandgap_sky130:*`` and ``bandgap_sg13g2:*``
+       carry the rule.
