@@ -1,0 +1,80 @@
+# CI time budget
+
+The CI plan rests on two figures that had not been measured: the time of an RC extraction of an array of the full size, and the time and memory of one transistor-level conversion on that extracted netlist. We measured both on a throwaway 34 x 34 array of the MiM unit (1,156 units at a 9 um pitch). The array is not a signed-off cell and is built only under `build/budget/`.
+
+## Setup
+
+- The layout is drawn by `scripts/budget/array.tcl` with `unitcap::draw`. The top plates join through the met4 mesh, and a met2 line joins the landings of each row, so the array has 35 ports (`top`, `bot1` to `bot34`).
+- The schematic is typed out by `scripts/budget/array_spice.tcl` as 1,156 MiM devices, one a line.
+- The extraction uses its own configuration, `build/budget/budget.toml` (kind analog, kit sky130, the three corners of the CDAC limits, `parasitics = "rc"`). The extracted array holds 1,156 MiM devices, 14,828 resistors and 408 capacitors. The match passes (netgen: circuits match uniquely).
+- The transient deck `scripts/budget/tran130.sp` includes both extracted netlists and the tt models. 24 extracted `cdac_switch` instances drive rows 1 to 24, and rows 25 to 34 are tied to vcm. The top plate is held at vcm by an ideal switch for 10 ns and then released. Each of the 12 steps then enables two rows in its own 10 ns slot, with sel high in steps 1 to 6 and low in 7 to 12. The analysis is `.tran 0.1n 130n` with `.options klu` and no maximum step.
+- The extracted switch is the one at commit c835c32 (42 transistors, 739 resistors, 652 capacitors).
+- Every process ran on one thread (`OMP_NUM_THREADS=1`, ngspice `num_threads=1`, `ngbehavior=hsa`).
+
+`scripts/budget/run.sh --sparse` runs every step below in order, writes the configuration and the ngspice `.spiceinit`, and leaves each `/usr/bin/time -v` report in `build/budget/*.time`. The figures in the table come from that run.
+
+## Results
+
+| Item | Measured | Plan estimate | Command |
+|---|---|---|---|
+| Layout of the array | 1.3 s, 86 MB | under 1 s | `/usr/bin/time -v magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/budget/array.tcl` |
+| RC extraction and match | 5.5 s, 152 MB | 2 s | `/usr/bin/time -v signoff extract build/budget/budget.toml budget_array` |
+| 130 ns transient, KLU | 122 s, 774 MB | 15 s, 122 MB | `cd build/budget && /usr/bin/time -v ngspice -b ../../scripts/budget/tran130.sp` |
+| 130 ns transient, Sparse 1.3 | not finished in 300 s (74 ns reached), 773 MB | | `cd build/budget && /usr/bin/time -v timeout 300 ngspice -b tran130_sparse.sp` (the deck without `klu`) |
+
+Times are wall-clock, and memory is the maximum resident set size. Repeats agree within about 10%:
+
+- The layout took 1.1 to 1.7 s in five runs, of which 0.35 s is the start of Magic.
+- The extraction took 3.5 to 3.7 s in three runs pinned to one core (`taskset -c 2`).
+- The transient took 112 and 114 s in two runs started together on two cores, so two concurrent runs do not slow each other.
+- Before c835c32, with the 48-transistor switch, the same deck took 114 s and 875 MB.
+
+Of the 122 s, 112 s is the transient analysis (1,414 accepted time points, 4,502 iterations) and about 10 s is reading the models and setting up. Sparse 1.3 reached 74 ns in 300 s, which puts a whole run at about 8 minutes, four times the KLU run, so the benches must keep `klu`.
+
+## Where the time and memory go
+
+We swapped the extracted netlists for the schematics, one at a time, with the same deck:
+
+| Array | Switches | Time | Memory |
+|---|---|---|---|
+| schematic | schematic | 25 s | 746 MB |
+| extracted | schematic | 58 s | 759 MB |
+| extracted | extracted | 122 s | 774 MB |
+
+- The time is set by the parasitics. The array's RC network doubles it, and the switches' RC doubles it again.
+- The memory is set by the transistor count, not by the array. An operating point of the array alone takes 79 MB, and one of the 24 schematic switches alone takes 743 MB. The sky130 model library defines the binned `.model` cards inside each transistor subcircuit (48 of them for `nfet_01v8`), so ngspice keeps a copy for every instance, about 0.66 MB per transistor. The plan's 122 MB cannot be reached with 1,008 transistors.
+
+## What this means for CI
+
+We scale the measured run by simulated time, at about 10 s of setup plus 0.86 s per simulated ns, and assume the benches are the size of this deck:
+
+| Bench | Runs | Time a run | CPU time |
+|---|---|---|---|
+| linearity | 3 corners + 40 Monte Carlo samples, about 300 ns each | 4.5 min | 194 min |
+| codes | 60 conversions of 130 ns | 2.0 min | 122 min |
+| total | | | 316 min |
+
+- On 8 cores the two benches take at least 40 minutes if their runs are spread evenly over all cores. That leaves about 20 minutes of a 60-minute CI for everything else. Eight runs at once need about 6.2 GB, which is well inside 24 GB.
+- On 2 cores they take at least 158 minutes. That is over the 60-minute target and also over CI's own 120-minute limit. To fit 60 minutes on 2 cores, the benches must be cut to about 100 CPU minutes, about a third of the plan (for example, fewer Monte Carlo samples or conversions per CI run).
+- The layout and the extraction are negligible at these sizes.
+
+## Not measured
+
+- The linearity and codes benches themselves, which do not exist yet. Their times above are extrapolated from one 130 ns run.
+- The ss_cold and ff_hot corners and Monte Carlo runs. Only tt was simulated, and mismatch sampling may add setup time.
+- More than two concurrent runs. We were limited to two cores, so the 8-core figure assumes no slowdown from shared caches or memory bandwidth.
+- Whether `signoff` spreads a bench's corners and samples over several cores. If it runs them one at a time, the 8-core figure is the same as the single-core one.
+- DRC, LVS and the rest of `signoff run` on the real array, and the project's own tests.
+- A machine with 2 cores. That row is arithmetic.
+
+## Machine
+
+| | |
+|---|---|
+| Date | Thu Dec 24 04:00:54 UTC 2026 |
+| Cores (`nproc`) | 8 |
+| CPU (`/proc/cpuinfo`) | AMD EPYC |
+| Memory | 23 GiB |
+| Tools | ngspice-45 (KLU built in), Magic 8.3.629, netgen 1.5.321, signoff 1.6c |
+
+Other developers were working on the same machine, which accounts for some of the spread between runs.
