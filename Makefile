@@ -2,7 +2,7 @@ KIT      ?= sky130A
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 BUILD    := build/$(KIT)
-CELLS    := cdac_unit cdac_switch
+CELLS    := cdac_unit cdac_switch cdac_array
 LIB      := $(wildcard lib/*.tcl) lib/kits/$(KIT).tcl
 
 .PHONY: all layouts signoff test lef clean
@@ -11,7 +11,7 @@ all: layouts
 
 layouts: $(CELLS:%=$(BUILD)/%.gds)
 
-$(BUILD)/%.gds: cells/$(KIT)/%.tcl $(LIB) scripts/magic_cell.tcl
+$(BUILD)/%.gds: cells/$(KIT)/%.tcl cells/cdac_plan.tcl weights/sets/g10m12.tcl $(LIB) scripts/magic_cell.tcl
 	@mkdir -p $(BUILD)
 	KIT=$(KIT) CELL=$* OUT=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) scripts/magic_cell.tcl > $(BUILD)/$*.magic.log 2>&1 \
 	  || { cat $(BUILD)/$*.magic.log; exit 1; }

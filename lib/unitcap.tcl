@@ -6,10 +6,20 @@
 
 namespace eval ::unitcap {}
 
-# Returns a dict with the cell box, the capm box, the met3 tab, the met2 landing and the mesh
-proc ::unitcap::draw {x y w l {pitch {}}} {
-    if {$pitch eq ""} {
-        set pitch [kit get style.unitcap.pitch]
+# Options: pitch (default the kit's), arms (the mesh arms drawn, of left
+# right down up) and tie (1 joins the bottom plate to the top plate through
+# via3 in the tab instead of landing it on met2, for dummies).
+# Returns a dict with the cell box, the capm box, the met3 tab, the met2
+# landing and the two mesh bars.
+proc ::unitcap::draw {x y w l {options {}}} {
+    set pitch [kit get style.unitcap.pitch]
+    set arms {left right down up}
+    set tie 0
+    dict for {key value} $options {
+        switch -- $key {
+            pitch - arms - tie {set $key $value}
+            default {error "unitcap: unknown option '$key'"}
+        }
     }
     set minimum [kit get device.mim.wmin]
     if {$w < $minimum || $l < $minimum} {
@@ -44,8 +54,16 @@ proc ::unitcap::draw {x y w l {pitch {}}} {
     draw::rect m3 [expr {$cx - $half}] $tab_y0 [expr {$cx + $half}] $cap_y0
     set vy0 [expr {$tab_y0 + $via2_m3}]
     set vy1 [expr {$vy0 + $via2}]
-    draw::rect via2 [expr {$cx - $half + $via2_m3}] $vy0 [expr {$cx + $half - $via2_m3}] $vy1
-    set pad [draw::rect m2 [expr {$cx - $half - $via2_m2}] $vy0 [expr {$cx + $half + $via2_m2}] $vy1]
+    if {$tie} {
+        set via3 [kit get rule.via3.size]
+        set ty0 [expr {$tab_y0 + [kit get rule.via3.m3_enc_end]}]
+        draw::rect via3 [expr {$cx - $via3 / 2.0}] $ty0 [expr {$cx + $via3 / 2.0}] [expr {$ty0 + $via3}]
+        draw::rect m4 [expr {$cx - $mesh / 2.0}] $tab_y0 [expr {$cx + $mesh / 2.0}] $cap_y0
+        set pad {}
+    } else {
+        draw::rect via2 [expr {$cx - $half + $via2_m3}] $vy0 [expr {$cx + $half - $via2_m3}] $vy1
+        set pad [draw::rect m2 [expr {$cx - $half - $via2_m2}] $vy0 [expr {$cx + $half + $via2_m2}] $vy1]
+    }
 
     # CAPACITOR AND TOP PLATE CONTACT
     draw::rect capm $cap_x0 $cap_y0 $cap_x1 $cap_y1
@@ -54,8 +72,21 @@ proc ::unitcap::draw {x y w l {pitch {}}} {
 
     # TOP PLATE MESH through the plate centre
     set cy [expr {($cap_y0 + $cap_y1) / 2.0}]
-    set h [draw::rect m4 $x [expr {$cy - $mesh / 2.0}] [expr {$x + $pitch}] [expr {$cy + $mesh / 2.0}]]
-    set v [draw::rect m4 [expr {$cx - $mesh / 2.0}] $y [expr {$cx + $mesh / 2.0}] [expr {$y + $pitch}]]
+    set hy0 [expr {$cy - $mesh / 2.0}]
+    set hy1 [expr {$cy + $mesh / 2.0}]
+    set vx0 [expr {$cx - $mesh / 2.0}]
+    set vx1 [expr {$cx + $mesh / 2.0}]
+    set h [list $cap_x0 $hy0 $cap_x1 $hy1]
+    set v [list $vx0 $cap_y0 $vx1 $cap_y1]
+    foreach arm $arms {
+        switch -- $arm {
+            left  {set h [draw::rect m4 $x $hy0 $cap_x1 $hy1]}
+            right {set h [draw::rect m4 [lindex $h 0] $hy0 [expr {$x + $pitch}] $hy1]}
+            down  {set v [draw::rect m4 $vx0 $y $vx1 $cap_y1]}
+            up    {set v [draw::rect m4 $vx0 [lindex $v 1] $vx1 [expr {$y + $pitch}]]}
+            default {error "unitcap: unknown arm '$arm'"}
+        }
+    }
 
     return [dict create box [list $x $y [expr {$x + $pitch}] [expr {$y + $pitch}]] \
         capm [list $cap_x0 $cap_y0 $cap_x1 $cap_y1] \

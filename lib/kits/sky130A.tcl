@@ -25,12 +25,14 @@ values layer {
     m3       metal3
     via3     via3
     m4       metal4
+    via4     via4
+    m5       metal5
     capm     mimcap
     capmc    mimcapcontact
 }
 
 # PIN LAYERS for labels, by routing level
-values pin {m1 metal1 m2 metal2 m3 metal3 m4 metal4}
+values pin {m1 metal1 m2 metal2 m3 metal3 m4 metal4 m5 metal5}
 
 # DEVICES
 values device.nfet     {model sky130_fd_pr__nfet_01v8     gate nfet    diff ndiff contact ndc well ""    tap ptap tapc ptapc lmin 0.15 wmin 0.42 lvt 0}
@@ -139,6 +141,17 @@ values rule.m4 {
     wide_space   0.40
 }
 
+# VIA4 AND METAL5
+values rule.via4 {
+    size         1.18
+    space        0.42
+    m5_enc       0.12
+}
+values rule.m5 {
+    width        1.60
+    space        1.60
+}
+
 # NWELL
 values rule.nwell {
     width        0.84
@@ -187,4 +200,11 @@ values style.unitcap {
     pitch        9.0
     mesh         1.0
     landing      0.80
+}
+values style.guardring {
+    gap          2.0
+}
+values style.caparray {
+    track        0.40
+    trunk        1.00
 }

@@ -1,0 +1,30 @@
+# The CDAC's groups and slices, from the design weight set.
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] weights]
+package require weights
+
+namespace eval ::cdac {
+    variable rows 32
+    variable cols 32
+    variable slice 64
+}
+
+# {name count} for groups b1 to b12 and the termination unit bt
+proc ::cdac::groups {} {
+    set design [weights::design]
+    set groups {}
+    set k 0
+    foreach count [dict get $design p] {
+        lappend groups [list b[incr k] $count]
+    }
+    lappend groups [list bt [dict get $design termination]]
+    return $groups
+}
+
+# cell {row col} -> bottom-plate net
+proc ::cdac::nets {} {
+    variable rows
+    variable cols
+    variable slice
+    return [caparray::slices [caparray::place [groups] $rows $cols] $slice]
+}

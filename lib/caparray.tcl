@@ -1,0 +1,326 @@
+# Common-centroid capacitor array placed from a weight list.
+#
+# Placement is plain data (caparray::place) so that it can be tested without
+# Magic. Drawing (caparray::draw) paints the units, the dummy ring, the
+# bottom-plate buses and the guard ring from that data.
+
+namespace eval ::caparray {}
+
+# PLACEMENT
+
+# Point-symmetric pairs of a rows x cols grid, innermost first. Pairs at one
+# distance are taken in order of angle, so that consecutive pairs turn round
+# the centre.
+proc ::caparray::pairs {rows cols} {
+    set cx [expr {($cols - 1) / 2.0}]
+    set cy [expr {($rows - 1) / 2.0}]
+    set pairs {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $cols} {incr col} {
+            set mirror_row [expr {$rows - 1 - $row}]
+            set mirror_col [expr {$cols - 1 - $col}]
+            # keep each pair once, by its first member in reading order
+            if {$row * $cols + $col > $mirror_row * $cols + $mirror_col} continue
+            set dx [expr {$col - $cx}]
+            set dy [expr {$row - $cy}]
+            set distance [expr {$dx * $dx + $dy * $dy}]
+            set angle [expr {atan2($dy, $dx)}]
+            lappend pairs [list $distance $angle [list $row $col] [list $mirror_row $mirror_col]]
+        }
+    }
+    return [lmap pair [lsort -real -index 0 [lsort -real -index 1 $pairs]] {lrange $pair 2 3}]
+}
+
+# groups: list of {name count}. Returns a dict cell -> group name, where a
+# cell is {row col}. Every group is dealt in point-symmetric pairs. The odd
+# units of odd groups are paired with each other on the innermost pairs,
+# smallest groups nearest the centre.
+proc ::caparray::place {groups rows cols} {
+    if {![string is integer -strict $rows] || ![string is integer -strict $cols] || $rows % 2 || $cols % 2 || $rows < 2 || $cols < 2} {
+        error "caparray: the grid must have an even number of rows and columns, not $rows x $cols"
+    }
+    set total 0
+    set odd {}
+    foreach group $groups {
+        lassign $group name count
+        if {![string is integer -strict $count] || $count < 1} {
+            error "caparray: group $name has no whole number of units: '$count'"
+        }
+        incr total $count
+        if {$count % 2} {
+            lappend odd [list $name $count]
+        }
+    }
+    if {$total != $rows * $cols} {
+        error "caparray: the groups hold $total units, the grid $rows x $cols = [expr {$rows * $cols}]"
+    }
+
+    set pairs [pairs $rows $cols]
+    set placement [dict create]
+
+    # odd units, smallest groups innermost
+    set odd [lsort -integer -index 1 $odd]
+    set next 0
+    foreach {first second} $odd {
+        lassign [lindex $pairs $next] cell mirror
+        dict set placement $cell [lindex $first 0]
+        dict set placement $mirror [lindex $second 0]
+        incr next
+    }
+
+    # even pairs, dealt by largest share still owed, larger groups first on a tie
+    set owed [dict create]
+    set share [dict create]
+    foreach group $groups {
+        lassign $group name count
+        dict set owed $name [expr {$count / 2}]
+        dict set share $name [expr {$count / 2}]
+    }
+    set order [lmap group [lsort -integer -decreasing -index 1 $groups] {lindex $group 0}]
+    foreach pair [lrange $pairs $next end] {
+        set best ""
+        set best_ratio -1.0
+        foreach name $order {
+            set left [dict get $owed $name]
+            if {$left == 0} continue
+            set ratio [expr {double($left) / [dict get $share $name]}]
+            if {$ratio > $best_ratio} {
+                set best $name
+                set best_ratio $ratio
+            }
+        }
+        lassign $pair cell mirror
+        dict set placement $cell $best
+        dict set placement $mirror $best
+        dict incr owed $best -1
+    }
+    return $placement
+}
+
+# Cuts each group into slices of at most size units, in row order, and
+# returns a dict cell -> slice net. A group of one slice keeps its own name.
+proc ::caparray::slices {placement size} {
+    set members [dict create]
+    foreach cell [lsort -index 0 -integer [lsort -index 1 -integer [dict keys $placement]]] {
+        dict lappend members [dict get $placement $cell] $cell
+    }
+    set nets [dict create]
+    dict for {group cells} $members {
+        set count [llength $cells]
+        set pieces [expr {($count + $size - 1) / $size}]
+        set start 0
+        for {set piece 0} {$piece < $pieces} {incr piece} {
+            # the first slices take the extra unit
+            set length [expr {$count / $pieces + ($piece < $count % $pieces)}]
+            set net [expr {$pieces == 1 ? $group : "${group}_[expr {$piece + 1}]"}]
+            foreach cell [lrange $cells $start [expr {$start + $length - 1}]] {
+                dict set nets $cell $net
+            }
+            incr start $length
+        }
+    }
+    return $nets
+}
+
+# Centroid of each group in pitches from the grid centre, {dx dy distance}
+proc ::caparray::centroids {placement rows cols} {
+    set cx [expr {($cols - 1) / 2.0}]
+    set cy [expr {($rows - 1) / 2.0}]
+    set sums [dict create]
+    dict for {cell group} $placement {
+        lassign $cell row col
+        if {![dict exists $sums $group]} {
+            dict set sums $group {0 0.0 0.0}
+        }
+        lassign [dict get $sums $group] n sx sy
+        dict set sums $group [list [incr n] [expr {$sx + $col - $cx}] [expr {$sy + $row - $cy}]]
+    }
+    set result [dict create]
+    dict for {group sum} $sums {
+        lassign $sum n sx sy
+        set dx [expr {$sx / $n}]
+        set dy [expr {$sy / $n}]
+        dict set result $group [list $dx $dy [expr {hypot($dx, $dy)}]]
+    }
+    return $result
+}
+
+# DRAWING
+
+# Draws the array with its lower left dummy at (x, y). nets maps each active
+# cell {row col} to its bottom-plate net. Each net gets a met3 trunk left of
+# the guard ring; a met2 track in each row band reaches its units there.
+# Returns a dict with the pins (net -> met3 trunk, top -> met4, vss -> met1),
+# the array box and the guard ring.
+proc ::caparray::draw {nets rows cols x y w l} {
+    set pitch [kit get style.unitcap.pitch]
+    set track [kit get style.caparray.track]
+    set trunk [kit get style.caparray.trunk]
+    set m2_space [kit get rule.m2.space]
+    set m3_space [kit get rule.m3.space]
+    set via1 [kit get rule.via1.size]
+    set via1_end [kit get rule.via1.enc_end]
+    set via2 [kit get rule.via2.size]
+    set via2_m2 [kit get rule.via2.m2_enc_end]
+    set grid_rows [expr {$rows + 2}]
+    set grid_cols [expr {$cols + 2}]
+
+    # UNITS AND DUMMIES
+    set units [dict create]
+    for {set row 0} {$row < $grid_rows} {incr row} {
+        for {set col 0} {$col < $grid_cols} {incr col} {
+            set dummy [expr {$row == 0 || $col == 0 || $row == $grid_rows - 1 || $col == $grid_cols - 1}]
+            set arms {}
+            foreach {arm dr dc} {left 0 -1 right 0 1 down -1 0 up 1 0} {
+                set r [expr {$row + $dr}]
+                set c [expr {$col + $dc}]
+                if {$r < 0 || $c < 0 || $r >= $grid_rows || $c >= $grid_cols} continue
+                set neighbour [expr {$r == 0 || $c == 0 || $r == $grid_rows - 1 || $c == $grid_cols - 1}]
+                # active units join along rows only, so that no top-plate bar lies over a bus
+                if {$neighbour == $dummy && ($dummy || $dr == 0)} {
+                    lappend arms $arm
+                }
+            }
+            set unit [unitcap::draw [expr {$x + $col * $pitch}] [expr {$y + $row * $pitch}] $w $l \
+                [dict create arms $arms tie $dummy]]
+            if {!$dummy} {
+                set cell [list [expr {$row - 1}] [expr {$col - 1}]]
+                if {![dict exists $nets $cell]} {
+                    error "caparray: no net for unit $cell"
+                }
+                dict set units $cell $unit
+            }
+        }
+    }
+    set array_box [list $x $y [expr {$x + $grid_cols * $pitch}] [expr {$y + $grid_rows * $pitch}]]
+
+    # GUARD RING
+    set ring [guardring::draw ptap $array_box [kit get style.guardring.gap]]
+    lassign [dict get $ring box] ring_x0 ring_y0 ring_x1 ring_y1
+
+    # TRUNKS left of the guard ring, one a net
+    set names [lsort -dictionary -unique [dict values $nets]]
+    set trunk_x [dict create]
+    set tx1 [expr {$ring_x0 - $m3_space}]
+    foreach net [lreverse $names] {
+        dict set trunk_x $net [list [expr {$tx1 - $trunk}] $tx1]
+        set tx1 [expr {$tx1 - $trunk - $m3_space}]
+    }
+
+    # TRACKS
+    # Each row's buses run on met1 in the band between its landings and the
+    # next row's, under a met2 plane tied to vss. The plane keeps the top
+    # plate off the buses, so that every unit sees the same coupling whatever
+    # its bus length. Landings drop to the tracks through li jumpers.
+    set m1_space [kit get rule.m1.space]
+    set m2_wide [kit get rule.m2.wide_space]
+    set mcon [kit get rule.mcon.size]
+    set mcon_end [kit get rule.m1.mcon_enc_end]
+    set shield_x0 [expr {$ring_x0 + [dict get $ring width] + [kit get style.guardring.gap] / 2.0}]
+    set hop_x1 [expr {$shield_x0 - $m2_wide}]
+    set hop_x0 [expr {$hop_x1 - $via1 - 2 * $via1_end}]
+    lassign [dict get $ring sides right] rx0 ry0 rx1 ry1
+    set spans [dict create]
+    for {set row 0} {$row < $rows} {incr row} {
+        set here [dict create]
+        for {set col 0} {$col < $cols} {incr col} {
+            set net [dict get $nets [list $row $col]]
+            dict lappend here $net $col
+        }
+        lassign [dict get $units [list $row 0] landing] lx0 ly0 lx1 ly1
+        set shield_y0 [expr {$ly1 + $m2_wide}]
+        set shield_y1 [expr {$ly0 + $pitch - $via1_end - max($m1_space, $m2_wide)}]
+        set slots {}
+        for {set slot $shield_y0} {$slot + $track <= $shield_y1} {set slot [expr {$slot + $track + $m1_space}]} {
+            lappend slots $slot
+        }
+        if {[dict size $here] > [llength $slots]} {
+            error "caparray: row $row needs [dict size $here] tracks, its band holds [llength $slots]"
+        }
+
+        set index 0
+        foreach net [lsort -dictionary [dict keys $here]] {
+            set ty0 [lindex $slots $index]
+            set ty1 [expr {$ty0 + $track}]
+            set tmid [expr {($ty0 + $ty1) / 2.0}]
+            incr index
+            set reach $hop_x1
+            foreach col [dict get $here $net] {
+                lassign [dict get $units [list $row $col] landing] px0 py0 px1 py1
+                draw::rect m1 $px0 [expr {$py0 - $via1_end}] $px1 [expr {$py1 + $via1_end}]
+                draw::rect via1 [expr {$px0 + $via1_end}] $py0 [expr {$px0 + $via1_end + $via1}] [expr {$py0 + $via1}]
+                set mx1 [expr {$px1 - $mcon_end}]
+                set mx0 [expr {$mx1 - $mcon}]
+                set my0 [expr {($py0 + $py1 - $mcon) / 2.0}]
+                draw::rect mcon $mx0 $my0 $mx1 [expr {$my0 + $mcon}]
+                draw::rect li $mx0 $my0 $mx1 [expr {$tmid + $mcon / 2.0}]
+                draw::rect mcon $mx0 [expr {$tmid - $mcon / 2.0}] $mx1 [expr {$tmid + $mcon / 2.0}]
+                set reach [expr {max($reach, $px1)}]
+            }
+            draw::rect m1 $hop_x0 $ty0 $reach $ty1
+            draw::rect via1 [expr {$hop_x0 + $via1_end}] [expr {$tmid - $via1 / 2.0}] [expr {$hop_x1 - $via1_end}] [expr {$tmid + $via1 / 2.0}]
+
+            lassign [dict get $trunk_x $net] trunk_x0 trunk_x1
+            draw::rect m2 [expr {$trunk_x0 - $via2_m2}] $ty0 $hop_x1 $ty1
+            set vx0 [expr {($trunk_x0 + $trunk_x1 - $via2) / 2.0}]
+            draw::rect via2 $vx0 [expr {$tmid - $via2 / 2.0}] [expr {$vx0 + $via2}] [expr {$tmid + $via2 / 2.0}]
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] low high
+                dict set spans $net [list [expr {min($low, $ty0)}] [expr {max($high, $ty1)}]]
+            } else {
+                dict set spans $net [list $ty0 $ty1]
+            }
+        }
+
+        # the shield, tied to the right side of the guard ring
+        draw::rect m2 $shield_x0 $shield_y0 $rx1 $shield_y1
+        set vy [expr {($shield_y0 + $shield_y1 - $via1) / 2.0}]
+        set vx [expr {($rx0 + $rx1 - $via1) / 2.0}]
+        draw::rect via1 $vx $vy [expr {$vx + $via1}] [expr {$vy + $via1}]
+    }
+
+    # ROWS JOINED by a met5 strap over the last column boundary
+    set via4 [kit get rule.via4.size]
+    set strap [expr {max([kit get rule.m5.width], $via4 + 2 * [kit get rule.via4.m5_enc])}]
+    set join_x [expr {$x + $cols * $pitch}]
+    for {set row 0} {$row < $rows} {incr row} {
+        lassign [dict get $units [list $row 0] mesh_x] hx0 hy0 hx1 hy1
+        set cy [expr {($hy0 + $hy1) / 2.0}]
+        draw::rect via4 [expr {$join_x - $via4 / 2.0}] [expr {$cy - $via4 / 2.0}] [expr {$join_x + $via4 / 2.0}] [expr {$cy + $via4 / 2.0}]
+        if {$row == 0} {set strap_y0 [expr {$cy - $strap / 2.0}]}
+        set strap_y1 [expr {$cy + $strap / 2.0}]
+    }
+    set top_pin [draw::rect m5 [expr {$join_x - $strap / 2.0}] $strap_y0 [expr {$join_x + $strap / 2.0}] $strap_y1]
+
+    set pins [dict create]
+    dict for {net span} $spans {
+        lassign $span low high
+        lassign [dict get $trunk_x $net] trunk_x0 trunk_x1
+        dict set pins $net [draw::rect m3 $trunk_x0 $low $trunk_x1 $high]
+    }
+
+    # DUMMIES TO THE GUARD RING through a via stack under the corner dummy
+    set stack [expr {max($via1, $via2, [kit get rule.via3.size]) + 2 * [kit get rule.via2.m2_enc_end]}]
+    lassign [dict get $ring sides bottom] bx0 by0 bx1 by1
+    set sx0 [expr {$x + ($pitch - $stack) / 2.0}]
+    set sy0 [expr {($by0 + $by1 - $stack) / 2.0}]
+    set stack_box [list $sx0 $sy0 [expr {$sx0 + $stack}] [expr {$sy0 + $stack}]]
+    foreach layer {m1 m2 m3} {
+        # grown about its centre to the layer's minimum area
+        set side [expr {max($stack, sqrt([kit get rule.$layer.area]) + [kit get grid])}]
+        set grow [expr {($side - $stack) / 2.0}]
+        lassign $stack_box px0 py0 px1 py1
+        draw::rect $layer [expr {$px0 - $grow}] [expr {$py0 - $grow}] [expr {$px1 + $grow}] [expr {$py1 + $grow}]
+    }
+    foreach {via size} [list via1 $via1 via2 $via2 via3 [kit get rule.via3.size]] {
+        set vx [expr {$sx0 + ($stack - $size) / 2.0}]
+        set vy [expr {$sy0 + ($stack - $size) / 2.0}]
+        draw::rect $via $vx $vy [expr {$vx + $size}] [expr {$vy + $size}]
+    }
+    set mesh [kit get style.unitcap.mesh]
+    draw::rect m4 [expr {$x + ($pitch - $mesh) / 2.0}] $sy0 [expr {$x + ($pitch + $mesh) / 2.0}] [expr {$y + $pitch / 2.0}]
+
+    dict set pins top $top_pin
+    dict set pins vss [dict get $ring sides bottom]
+    return [dict create pins $pins box $array_box ring $ring nets $names]
+}

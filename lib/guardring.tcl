@@ -1,0 +1,34 @@
+# A closed substrate tie ring around a box, contacted all round, with a met1 ring over it.
+
+namespace eval ::guardring {}
+
+# kind is ptap or ntap. The ring's inner edge lies gap um outside the box.
+# Returns the outer box and the four sides, each {x0 y0 x1 y1}.
+proc ::guardring::draw {kind box gap} {
+    lassign $box bx0 by0 bx1 by1
+    set contact [kit get rule.licon.size]
+    set end [kit get rule.tap.contact_end]
+    set width [expr {max([kit get rule.tap.width], $contact + 2 * $end)}]
+    set x0 [expr {$bx0 - $gap - $width}]
+    set y0 [expr {$by0 - $gap - $width}]
+    set x1 [expr {$bx1 + $gap + $width}]
+    set y1 [expr {$by1 + $gap + $width}]
+    set sides [dict create \
+        bottom [list $x0 $y0 $x1 [expr {$y0 + $width}]] \
+        top    [list $x0 [expr {$y1 - $width}] $x1 $y1] \
+        left   [list $x0 $y0 [expr {$x0 + $width}] $y1] \
+        right  [list [expr {$x1 - $width}] $y0 $x1 $y1]]
+
+    # contacts run along the middle of each side and stop short of its ends
+    set inset [expr {($width - $contact) / 2.0}]
+    dict for {name side} $sides {
+        lassign $side sx0 sy0 sx1 sy1
+        draw::rect $kind $sx0 $sy0 $sx1 $sy1
+        draw::rect li $sx0 $sy0 $sx1 $sy1
+        draw::rect m1 $sx0 $sy0 $sx1 $sy1
+        set cut [list [expr {$sx0 + $inset}] [expr {$sy0 + $inset}] [expr {$sx1 - $inset}] [expr {$sy1 - $inset}]]
+        draw::rect ${kind}c {*}$cut
+        draw::rect mcon {*}$cut
+    }
+    return [dict create box [list $x0 $y0 $x1 $y1] sides $sides width $width]
+}
