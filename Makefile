@@ -1,3 +1,4 @@
+SHELL    := /bin/bash
 KIT      ?= sky130A
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
@@ -5,7 +6,7 @@ BUILD    := build/$(KIT)
 CELLS    := cdac_unit cdac_switch cdac_array
 LIB      := $(wildcard lib/*.tcl) lib/kits/$(KIT).tcl
 
-.PHONY: all layouts signoff test lef clean
+.PHONY: all layouts signoff test lef clean layout-check
 
 all: layouts
 
@@ -35,3 +36,8 @@ test:
 
 clean:
 	rm -rf build
+
+# the array check on the drawn cdac_array
+layout-check: $(BUILD)/cdac_array.gds
+	KIT=$(KIT) CELL=cdac_array LAYOUT=$(BUILD)/cdac_array.mag magic -dnull -noconsole -rcfile $(MAGICRC) scripts/layout_check.tcl 2>&1 \
+	  | grep '^layout check:' ; exit $${PIPESTATUS[0]}

@@ -1,0 +1,47 @@
+# Runs the array layout check in Magic on a drawn cell.
+# Called as: magic -dnull -noconsole -rcfile RC scripts/layout_check.tcl with KIT, CELL and LAYOUT set.
+
+set status 1
+if {[catch {
+    foreach name {KIT CELL LAYOUT} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "layout check: $name is not set"
+        }
+    }
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    source [file join $root lib laccell.tcl]
+    kit load $::env(KIT)
+    set layout [file normalize $::env(LAYOUT)]
+    if {![file isfile $layout]} {
+        error "layout check: no layout $layout"
+    }
+    switch -- [file extension $layout] {
+        .mag {
+            magic::path search [file dirname $layout]
+            magic::load [file rootname [file tail $layout]]
+        }
+        .gds {
+            magic::gds read $layout
+            magic::load $::env(CELL)
+        }
+        default {error "layout check: $layout is neither .mag nor .gds"}
+    }
+    if {[magic::cellname list self] ne $::env(CELL)} {
+        error "layout check: $layout holds no cell $::env(CELL)"
+    }
+    magic::snap internal
+    lassign [check::array $::env(CELL) [file join [file dirname $layout] check_$::env(CELL)]] failures report
+    foreach line $report {
+        puts "layout check: $line"
+    }
+    foreach line $failures {
+        puts "layout check: FAIL $line"
+    }
+    if {[llength $failures] == 0} {
+        puts "layout check: PASS $::env(CELL)"
+        set status 0
+    }
+} message]} {
+    puts "layout check: FAIL $message"
+}
+exit $status
