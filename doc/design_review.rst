@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the
-requirements and the plan. Each row below is a fault they showed with a
-failing case, what the design does about it and the test or sign-off row that
-covers it now. Rows 9 and 10 come from a second reading of the plan, in which
-nothing was simulated. A row whose test does not exist yet says so.
+Each row below is a fault in the plan shown with a failing case, what the
+design does about it and the test or sign-off row that covers it now. Rows 1
+to 8 were found from the requirements and the plan alone, before any design
+work. Rows 9 and 10 come from a second reading of the plan, in which nothing
+was simulated, and row 11 from the layout of the array. A row whose test does
+not exist yet says so.
 
 Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
 --corner ss_cold`` on the netlists extracted from the current layouts.
@@ -62,8 +63,12 @@ Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
      - Bottom plates are cut into slices of at most 64 units, each with its own
        net and switch, in the schematic too. ``cdac_switch`` is sized for one
        such slice.
-     - No test yet. The slices are drawn with ``cdac_array``, and the fault
-       ``group 3 drawn with 112 units`` is planted with it.
+     - ``cdac_array`` and its schematic, typed out from the design set by
+       ``cells/sky130A/cdac_array_spice.tcl``, hold 24 slice nets and the
+       termination net, and LVS matches all 1156 devices with their sizes.
+       Test ``caparray-1.5`` holds the slice sizes (57 and 56 units for
+       group 3). The fault ``group 3 drawn with 112 units`` is planted with
+       cell ``cdac``, which does not exist yet.
    * - 5
      - The CI time and memory budget broke with one switch a unit (988 s and
        11.6 GB a conversion).
@@ -89,7 +94,8 @@ Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
      - medium
      - The fault is a layout patch that moves one unit's plate to 0.5 um of its
        neighbour.
-     - No test yet. The fault is planted with ``cdac_array``.
+     - No test yet. The fault is planted with cell ``cdac``, which does not
+       exist yet.
    * - 8
      - The sky130A unit mismatch was said to be 2.8 %/sqrt(um2).
      - none
@@ -117,3 +123,18 @@ Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
        inside that window in every listed condition.
      - No test yet. Pending rows ``bandgap_sky130:*`` and ``bandgap_sg13g2:*``
        carry the rule.
+   * - 11
+     - Found while drawing ``cdac_array``. With the top-plate mesh on met4 in
+       both directions over the met2 bottom-plate buses, each unit's coupling
+       from top plate to its own bus grew with the bus length. The extracted
+       array gave 1.75 fF a unit for group 1 against 2.2 fF for one-unit
+       groups, which moves W(1) by about 1.8 LSB.
+     - high
+     - The buses run on met1 under a met2 plane tied to vss, each unit drops to
+       its bus through an li jumper, and active units join on met4 along rows
+       only, with the rows joined by a met5 strap. The extracted coupling is
+       now 1.639 to 1.644 fF a unit for every group.
+     - Measured once from the extracted ``cdac_array`` netlist of ``signoff run``
+       by summing the capacitors between ``top`` and each bottom net. No test
+       holds it yet. The linearity bench, which reads the weights from the
+       extracted array, will cover it.

@@ -14,6 +14,7 @@ sub-1 V bandgap.
 | `lib/` | the primitives, one a file, and `kit.tcl`, which loads a kit table |
 | `cells/<kit>/` | each cell's SPICE netlist and the layout script that calls the library |
 | `benches/` | ngspice testbenches |
+| `scripts/` | Magic drivers for building a cell and for the array layout check |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `lef/<kit>/` | LEF views written by Magic, compared with each rebuild |
 | `weights/` | the weight engine and the behavioural SAR loop |
@@ -38,5 +39,7 @@ On a fresh machine, from the repository root:
     make test       # runs the project's own tests
 
 `make KIT=sky130A layouts` builds the layouts of one kit into `build/<kit>/`,
-and `make lef` renews the committed LEF views from a build. CI runs `.ci/run`,
+`make layout-check` checks the drawn `cdac_array` (unit counts, centroids,
+dummy ring and guard ring), and `make lef` renews the committed LEF views from
+a build. CI runs `.ci/run`,
 which installs what it uses, runs both commands and prints `signoff/pending`.
