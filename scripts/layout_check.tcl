@@ -3,13 +3,9 @@
 
 set status 1
 if {[catch {
-    foreach name {KIT CELL LAYOUT} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "layout check: $name is not set"
-        }
-    }
     set root [file dirname [file dirname [file normalize [info script]]]]
     source [file join $root lib laccell.tcl]
+    laccell_env {KIT CELL LAYOUT}
     kit load $::env(KIT)
     set layout [file normalize $::env(LAYOUT)]
     if {![file isfile $layout]} {

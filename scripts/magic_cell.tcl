@@ -3,17 +3,13 @@
 
 set status 0
 if {[catch {
-    foreach name {KIT CELL OUT} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "magic_cell: $name is not set"
-        }
-    }
     set root [file dirname [file dirname [file normalize [info script]]]]
     source [file join $root lib laccell.tcl]
+    laccell_env {KIT CELL OUT}
     set argv [list $::env(KIT) $::env(OUT)]
     source [file join $root cells $::env(KIT) $::env(CELL).tcl]
 } message]} {
-    puts stderr "magic_cell $::env(CELL): $message"
+    puts stderr "magic_cell: $message"
     puts stderr $::errorInfo
     set status 1
 }
