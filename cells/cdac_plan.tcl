@@ -1,5 +1,3 @@
-# The CDAC's groups and slices, from the design weight set.
-
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] weights]
 package require weights
 

@@ -1,5 +1,3 @@
-# Common-centroid capacitor array placed from a weight list.
-#
 # Placement is plain data (caparray::place) so that it can be tested without
 # Magic. Drawing (caparray::draw) paints the units, the dummy ring, the
 # bottom-plate buses and the guard ring from that data.

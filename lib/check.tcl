@@ -1,5 +1,3 @@
-# Layout check of a capacitor array, read back from the drawn layout in Magic.
-#
 # Units and their nets come from Magic's own extraction of the cell, so the
 # check sees what was drawn, not what the placer meant. It reports each
 # group's unit count and centroid distance from the array centre in pitches,

@@ -1,5 +1,3 @@
-# Painting helpers over Magic. Coordinates are um in the cell, snapped to the kit grid.
-
 namespace eval ::draw {}
 
 # Magic internal units, which the kit grid equals

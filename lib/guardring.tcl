@@ -1,5 +1,3 @@
-# A closed substrate tie ring around a box, contacted all round, with a met1 ring over it.
-
 namespace eval ::guardring {}
 
 # kind is ptap or ntap. The ring's inner edge lies gap um outside the box.

@@ -1,5 +1,3 @@
-# Kit tables: every layer name, rule value and device name a primitive uses.
-
 namespace eval ::kit {
     variable table [dict create]
     variable current ""

@@ -1,5 +1,3 @@
-# One multi-finger transistor with contacted source and drain fingers.
-#
 # Gates run vertically. Sources join in a met1 strap below the diffusion and
 # drains in one above it. The gates join in a poly bar below the diffusion
 # that ends in a contact at the right. Each terminal leaves the top edge as a

@@ -1,5 +1,3 @@
-# One-sided channel router: met1 stubs rise from the row below into met2 tracks.
-#
 # Signal nets share tracks where their spans do not overlap (left edge first).
 # Bus nets get a track of their own across the whole channel, above the
 # signals, so that they reach both cell edges.

@@ -1,5 +1,3 @@
-# A contacted substrate or well tie strip with its met1 rail.
-
 namespace eval ::tap {}
 
 # kind is ptap or ntap. Returns the tap diffusion and the rail as {x0 y0 x1 y1}.

@@ -1,5 +1,3 @@
-# One MiM unit in a square cell of the array pitch.
-#
 # The bottom plate lands on met2 through via2 in a met3 tab below the capm
 # footprint. The top plate contact covers the plate, and a met4 cross joins
 # it to the cell edges, so that abutted units share one top-plate mesh.

@@ -1,4 +1,3 @@
-# Runs every tests/*.test file in this interpreter and ends with one line 'N passed, N failed'.
 package require Tcl 8.6
 package require tcltest 2.5
 

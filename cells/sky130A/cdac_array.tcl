@@ -1,5 +1,3 @@
-# Layout of cdac_array: the 1024 units of the CDAC in a dummy ring and a guard ring.
-
 set kit_name [lindex $argv 0]
 set out_dir [lindex $argv 1]
 kit load $kit_name

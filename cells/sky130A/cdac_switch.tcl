@@ -1,5 +1,3 @@
-# Layout of cdac_switch: one row of transistors over tap strips, routed in a channel above.
-
 set kit_name [lindex $argv 0]
 set out_dir [lindex $argv 1]
 kit load $kit_name

@@ -1,5 +1,3 @@
-# Layout of cdac_unit: one MiM unit at the array pitch.
-
 set kit_name [lindex $argv 0]
 set out_dir [lindex $argv 1]
 kit load $kit_name

@@ -1,4 +1,4 @@
-# sky130A table. Lengths in um; each rule carries the kit's rule name.
+# Lengths in um. Via sizes are Magic's drawn size, cut plus enclosure.
 
 set_value kit sky130A
 set_value grid 0.005
@@ -97,7 +97,7 @@ values rule.m1 {
     wide_space   0.28
 }
 
-# VIA1 AND METAL2 (via sizes are Magic's drawn size, cut plus enclosure)
+# VIA1 AND METAL2
 values rule.via1 {
     size         0.26
     space        0.06
