@@ -75,9 +75,11 @@ Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
      - high
      - One multi-finger switch a slice, KLU in every simulation and no forced
        small time step.
-     - ``doc/ci_budget.md`` (throwaway 34 x 34 array, its RC extraction and one
-       130 ns transient with 24 switches). The measurement on the real
-       ``cdac_array`` does not exist yet.
+     - ``doc/ci_budget.md``. On the real ``cdac_array`` the RC extraction took
+       11 s, and one 130 ns transient with 24 extracted switches took 104 s and
+       768 MB with KLU (15 s and 122 MB in the plan). The memory is set by the
+       1,008 switch transistors. The plan's benches come to about 268 CPU
+       minutes, which fits 60 minutes on 8 cores but not on 2.
    * - 6
      - A 4096-point ramp laid over the design full scale read a true DNL of
        0.35 LSB as 0.578 LSB at g = 0.95.

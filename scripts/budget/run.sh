@@ -73,4 +73,15 @@ if [[ ${1:-} == --sparse ]]; then
     $timed timeout 300 ngspice -b tran130_sparse.sp > tran130_sparse.log 2> tran130_sparse.time || true
 fi
 
+# REAL ARRAY
+# The array's GDS comes from make layouts, which this script does not run.
+cd "$root"
+for run in 1 2 3; do
+    $timed signoff extract signoff/cdac_sky130.toml cdac_array \
+        > "$out/extract_cdac_array_$run.log" 2> "$out/extract_cdac_array_$run.time"
+done
+cd "$out"
+$timed ngspice -b "$root/scripts/budget/tran130_array.sp" > tran130_array.log 2> tran130_array.time
+grep -E "^top_[0-9]+n" tran130_array.log
+
 grep -H -E "Elapsed|Maximum resident" ./*.time

@@ -2,6 +2,8 @@
 
 The CI plan rests on two figures that had not been measured: the time of an RC extraction of an array of the full size, and the time and memory of one transistor-level conversion on that extracted netlist. We measured both on a throwaway 34 x 34 array of the MiM unit (1,156 units at a 9 um pitch). The array is not a signed-off cell and is built only under `build/budget/`.
 
+We then took the same two figures on the real `cdac_array`, as described in the section Real cdac_array below.
+
 ## Setup
 
 - The layout is drawn by `scripts/budget/array.tcl` with `unitcap::draw`. The top plates join through the met4 mesh, and a met2 line joins the landings of each row, so the array has 35 ports (`top`, `bot1` to `bot34`).
@@ -67,6 +69,58 @@ We scale the measured run by simulated time, at about 10 s of setup plus 0.86 s 
 - DRC, LVS and the rest of `signoff run` on the real array, and the project's own tests.
 - A machine with 2 cores. That row is arithmetic.
 
+## Real cdac_array
+
+The real array holds 1,024 active units (1,023 in 24 slices and the termination unit `bt`) and 132 dummies on `vss`, so it has the same 1,156 MiM devices as the throwaway array. Its RC extraction is smaller, with 6,280 resistors and 967 capacitors against 14,828 and 408.
+
+The deck `scripts/budget/tran130_array.sp` follows `tran130.sp`:
+
+- One extracted `cdac_switch` drives each of the 24 slice nets, and the slices of group k share `en<k>` and the group's sel. `bt` is tied to vcm and `vss` to ground.
+- The top plate is held at vcm by an ideal switch for 10 ns, with every enable low. Group k is then enabled 0.2 ns into slot k (slot k runs from 10k to 10k + 10 ns).
+- sel is high in odd steps and low in even ones. This is a fixed pattern, not a comparator decision, so the top plate does not settle back to vcm.
+- The analysis is `.tran 0.1n 130n` with `.options klu`, no maximum step and one thread, on the tt models. The top-plate voltage at the end of every slot is written to the log by `.meas`.
+
+`scripts/budget/run.sh` now ends with these steps. It needs `make layouts` first, because it takes the array from `build/sky130A/cdac_array.gds`. The figures below come from `taskset -c 2 scripts/budget/run.sh` at commit 1437b1f.
+
+| Item | Measured | Throwaway figure | Command |
+|---|---|---|---|
+| RC extraction and match | 11.1 to 11.9 s in three runs, 171 MB | 5.5 s, 152 MB | `/usr/bin/time -v signoff extract signoff/cdac_sky130.toml cdac_array` |
+| 130 ns transient, KLU | 104 s, 768 MB | 122 s, 774 MB | `cd build/budget && /usr/bin/time -v ngspice -b ../../scripts/budget/tran130_array.sp` |
+| of which setup | 7.6 s | about 10 s | |
+| of which analysis | 96 s (1,415 accepted time points, 4,526 iterations) | 112 s | |
+
+Earlier runs agree:
+
+- At 709ca7b, with the layout changes of b32b60a in the working tree, three extractions pinned to one core took 10.1, 10.3 and 12.9 s. The extracted netlist was the same file as at 1437b1f.
+- The transient took 100 s alone on one core. Two copies run together on two cores took 111 and 115 s, so concurrent runs were 10 to 15% slower this time.
+- A variant with sel low from step 2 on, which brings the top plate back to vcm, took 111 s beside the second copy. The switching pattern hardly changes the cost.
+
+The run is sane. Step 1 lifts the top plate from 0.900 V to 1.338 V, which is 97% of the ideal 0.45 V, and step 2 pulls it down to 1.127 V. The deck ends at 1.190 V, and the variant ends 0.9 mV above vcm, about the step of one unit.
+
+The transient is about 15% faster than on the throwaway array because the array's RC network is smaller. The memory is the same, since it is set by the 1,008 transistors of the switches.
+
+### What this means for CI
+
+We scale as before, now at 7.6 s of setup plus 0.74 s per simulated ns:
+
+| Bench | Runs | Time a run | CPU time |
+|---|---|---|---|
+| linearity | 3 corners + 40 Monte Carlo samples, about 300 ns each | 3.8 min | 164 min |
+| codes | 60 conversions of 130 ns | 1.7 min | 104 min |
+| total | | | 268 min |
+
+- On 8 cores the two benches take at least 34 minutes, or about 39 minutes with the 15% slowdown seen with two concurrent runs. That fits a 60-minute CI with about 20 minutes for everything else. Eight runs at once need about 6.1 GB.
+- On 2 cores they take at least 134 minutes. That does not fit 60 minutes, nor CI's own 120-minute limit. To fit 60 minutes on 2 cores, the benches must be cut to about 100 CPU minutes, a little over a third of the plan (for example, 3 corners with 10 Monte Carlo samples and 30 conversions).
+- The extraction of the array takes 11 s and is negligible.
+
+### Not measured on the real array
+
+- The linearity and codes benches, which do not exist yet. Their times are extrapolated from one 130 ns run.
+- The ss_cold and ff_hot corners and Monte Carlo sampling. Only tt was simulated.
+- The comparator, the SAR logic and the reference buffers. The references and enables are ideal sources and the top plate drives no load, so benches that contain those blocks will be slower and larger.
+- More than two concurrent runs, whether `signoff` spreads a bench's runs over several cores, and a machine with 2 cores.
+- DRC, LVS and the rest of `signoff run` on the array, apart from the match inside `signoff extract`.
+
 ## Machine
 
 | | |
@@ -77,4 +131,4 @@ We scale the measured run by simulated time, at about 10 s of setup plus 0.86 s 
 | Memory | 23 GiB |
 | Tools | ngspice-45 (KLU built in), Magic 8.3.629, netgen 1.5.321, signoff 1.6c |
 
-Other developers were working on the same machine, which accounts for some of the spread between runs.
+The real array was measured on the same machine and day, from 04:17 to 04:30 UTC. Other developers were working on the machine, which accounts for some of the spread between runs.
