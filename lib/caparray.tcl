@@ -145,16 +145,20 @@ proc ::caparray::centroids {placement rows cols} {
 
 # DRAWING
 
+# True for a cell of the dummy ring of a grid_rows x grid_cols grid
+proc ::caparray::on_ring {row col grid_rows grid_cols} {
+    return [expr {$row == 0 || $col == 0 || $row == $grid_rows - 1 || $col == $grid_cols - 1}]
+}
+
 # Draws the array with its lower left dummy at (x, y). nets maps each active
 # cell {row col} to its bottom-plate net. Each net gets a met3 trunk left of
-# the guard ring; a met2 track in each row band reaches its units there.
-# Returns a dict with the pins (net -> met3 trunk, top -> met4, vss -> met1),
+# the guard ring; a met1 track in each row band reaches its units there.
+# Returns a dict with the pins (net -> met3 trunk, top -> met5, vss -> met1),
 # the array box and the guard ring.
 proc ::caparray::draw {nets rows cols x y w l} {
     set pitch [kit get style.unitcap.pitch]
     set track [kit get style.caparray.track]
     set trunk [kit get style.caparray.trunk]
-    set m2_space [kit get rule.m2.space]
     set m3_space [kit get rule.m3.space]
     set via1 [kit get rule.via1.size]
     set via1_end [kit get rule.via1.enc_end]
@@ -167,13 +171,13 @@ proc ::caparray::draw {nets rows cols x y w l} {
     set units [dict create]
     for {set row 0} {$row < $grid_rows} {incr row} {
         for {set col 0} {$col < $grid_cols} {incr col} {
-            set dummy [expr {$row == 0 || $col == 0 || $row == $grid_rows - 1 || $col == $grid_cols - 1}]
+            set dummy [on_ring $row $col $grid_rows $grid_cols]
             set arms {}
             foreach {arm dr dc} {left 0 -1 right 0 1 down -1 0 up 1 0} {
                 set r [expr {$row + $dr}]
                 set c [expr {$col + $dc}]
                 if {$r < 0 || $c < 0 || $r >= $grid_rows || $c >= $grid_cols} continue
-                set neighbour [expr {$r == 0 || $c == 0 || $r == $grid_rows - 1 || $c == $grid_cols - 1}]
+                set neighbour [on_ring $r $c $grid_rows $grid_cols]
                 # active units join along rows only, so that no top-plate bar lies over a bus
                 if {$neighbour == $dummy && ($dummy || $dr == 0)} {
                     lappend arms $arm
@@ -194,7 +198,7 @@ proc ::caparray::draw {nets rows cols x y w l} {
 
     # GUARD RING
     set ring [guardring::draw ptap $array_box [kit get style.guardring.gap]]
-    lassign [dict get $ring box] ring_x0 ring_y0 ring_x1 ring_y1
+    set ring_x0 [lindex [dict get $ring box] 0]
 
     # TRUNKS left of the guard ring, one a net
     set names [lsort -dictionary -unique [dict values $nets]]
@@ -299,7 +303,7 @@ proc ::caparray::draw {nets rows cols x y w l} {
 
     # DUMMIES TO THE GUARD RING through a via stack under the corner dummy
     set stack [expr {max($via1, $via2, [kit get rule.via3.size]) + 2 * [kit get rule.via2.m2_enc_end]}]
-    lassign [dict get $ring sides bottom] bx0 by0 bx1 by1
+    lassign [dict get $ring sides bottom] - by0 - by1
     set sx0 [expr {$x + ($pitch - $stack) / 2.0}]
     set sy0 [expr {($by0 + $by1 - $stack) / 2.0}]
     set stack_box [list $sx0 $sy0 [expr {$sx0 + $stack}] [expr {$sy0 + $stack}]]

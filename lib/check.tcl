@@ -178,8 +178,7 @@ proc ::check::covered {layers box step} {
 # Checks the four sides of the tap ring round the given box. Returns {failures report}.
 proc ::check::guard_ring {kind inner} {
     set layers [join [list [kit get layer.$kind] [kit get layer.${kind}c]] ,]
-    set contact [kit get rule.licon.size]
-    set width [expr {max([kit get rule.tap.width], $contact + 2 * [kit get rule.tap.contact_end])}]
+    set width [guardring::width]
     set step [kit get rule.diff.space]
     lassign $inner ix0 iy0 ix1 iy1
 

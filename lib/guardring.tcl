@@ -1,12 +1,17 @@
 namespace eval ::guardring {}
 
+# Width of a side: a contact with the tap's end enclosure on both sides
+proc ::guardring::width {} {
+    set contact [kit get rule.licon.size]
+    return [expr {max([kit get rule.tap.width], $contact + 2 * [kit get rule.tap.contact_end])}]
+}
+
 # kind is ptap or ntap. The ring's inner edge lies gap um outside the box.
 # Returns the outer box and the four sides, each {x0 y0 x1 y1}.
 proc ::guardring::draw {kind box gap} {
     lassign $box bx0 by0 bx1 by1
     set contact [kit get rule.licon.size]
-    set end [kit get rule.tap.contact_end]
-    set width [expr {max([kit get rule.tap.width], $contact + 2 * $end)}]
+    set width [width]
     set x0 [expr {$bx0 - $gap - $width}]
     set y0 [expr {$by0 - $gap - $width}]
     set x1 [expr {$bx1 + $gap + $width}]
