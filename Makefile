@@ -1,22 +1,43 @@
 SHELL    := /bin/bash
 KIT      ?= sky130A
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
+TECHFILE := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).tech
 BUILD    := build/$(KIT)
 CELLS    := cdac_unit cdac_switch cdac_array
+NETLISTS := cdac_array
 LIB      := $(wildcard lib/*.tcl) lib/kits/$(KIT).tcl
 
-.PHONY: all layouts signoff test lef clean layout-check
+.PHONY: all layouts netlists signoff test lef clean layout-check pdk
 
 all: layouts
 
-layouts: $(CELLS:%=$(BUILD)/%.gds)
+# Magic's rc file quits without a word when the tech file is missing, so the
+# kit is looked for before Magic starts.
+pdk:
+	@test -f $(MAGICRC) -a -f $(TECHFILE) || { \
+	  echo "make: no $(KIT) PDK under PDK_ROOT=$(PDK_ROOT): $(TECHFILE) or $(MAGICRC) is missing"; exit 1; }
 
-$(BUILD)/%.gds: cells/$(KIT)/%.tcl cells/cdac_plan.tcl weights/sets/g10m12.tcl $(LIB) scripts/magic_cell.tcl
+layouts: $(CELLS:%=$(BUILD)/%.gds) netlists
+
+# A cell is built only when the driver printed its last line.
+$(BUILD)/%.gds: cells/$(KIT)/%.tcl cells/cdac_plan.tcl weights/sets/g10m12.tcl $(LIB) scripts/magic_cell.tcl | pdk
 	@mkdir -p $(BUILD)
-	KIT=$(KIT) CELL=$* OUT=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) scripts/magic_cell.tcl > $(BUILD)/$*.magic.log 2>&1 \
-	  || { cat $(BUILD)/$*.magic.log; exit 1; }
-	@test -s $@
+	KIT=$(KIT) CELL=$* OUT=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) scripts/magic_cell.tcl > $(BUILD)/$*.magic.log 2>&1; \
+	  status=$$?; \
+	  if [ $$status -ne 0 ] || ! grep -qx 'magic_cell: wrote $*' $(BUILD)/$*.magic.log; then \
+	    tail -n 20 $(BUILD)/$*.magic.log; \
+	    echo "make: Magic did not build $* (exit $$status, log $(BUILD)/$*.magic.log)"; \
+	    rm -f $@; exit 1; \
+	  fi
+
+# generated schematics, compared with the committed ones by sign-off
+netlists: $(NETLISTS:%=$(BUILD)/%.spice)
+
+$(BUILD)/cdac_array.spice: cells/$(KIT)/cdac_array_spice.tcl cells/cdac_plan.tcl weights/sets/g10m12.tcl lib/caparray.tcl
+	@mkdir -p $(BUILD)
+	tclsh cells/$(KIT)/cdac_array_spice.tcl $@
 
 # committed LEF views, renewed from a fresh build
 lef: layouts
@@ -26,7 +47,7 @@ lef: layouts
 # every configuration, each run whole; the target fails when one fails
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: layouts
+signoff: pdk layouts
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -37,7 +58,16 @@ test:
 clean:
 	rm -rf build
 
-# the array check on the drawn cdac_array
-layout-check: $(BUILD)/cdac_array.gds
-	KIT=$(KIT) CELL=cdac_array LAYOUT=$(BUILD)/cdac_array.mag magic -dnull -noconsole -rcfile $(MAGICRC) scripts/layout_check.tcl 2>&1 \
-	  | grep '^layout check:' ; exit $${PIPESTATUS[0]}
+# The array check on the drawn cdac_array. The target fails unless the check
+# printed a verdict for the cell.
+layout-check: $(BUILD)/cdac_array.gds | pdk
+	@KIT=$(KIT) CELL=cdac_array LAYOUT=$(BUILD)/cdac_array.mag PLAN=cells/cdac_plan.tcl \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) scripts/layout_check.tcl > $(BUILD)/layout_check.log 2>&1; \
+	  status=$$?; \
+	  grep '^layout check:' $(BUILD)/layout_check.log; \
+	  if grep -qx 'layout check: PASS cdac_array' $(BUILD)/layout_check.log; then exit $$status; fi; \
+	  if ! grep -q '^layout check: FAIL' $(BUILD)/layout_check.log; then \
+	    tail -n 20 $(BUILD)/layout_check.log; \
+	    echo "make: the layout check printed no verdict for cdac_array (log $(BUILD)/layout_check.log)"; \
+	  fi; \
+	  exit 1

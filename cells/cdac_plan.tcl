@@ -26,3 +26,8 @@ proc ::cdac::nets {} {
     variable slice
     return [caparray::slices [caparray::place [groups] $rows $cols] $slice]
 }
+
+# What the layout check holds cdac_array to
+proc layout_plan {} {
+    dict create nets [cdac::nets] groups [concat {*}[cdac::groups]]
+}

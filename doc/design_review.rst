@@ -5,8 +5,9 @@ Each row below is a fault in the plan shown with a failing case, what the
 design does about it and the test or sign-off row that covers it now. Rows 1
 to 8 were found from the requirements and the plan alone, before any design
 work. Rows 9 and 10 come from a second reading of the plan, in which nothing
-was simulated, and row 11 from the layout of the array. A row whose test does
-not exist yet says so.
+was simulated, and row 11 from the layout of the array. Rows 12 and 13 come
+from trying the project as a new user would and from a random draw of layout
+faults against the layout check. A row whose test does not exist yet says so.
 
 Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
 --corner ss_cold`` on the netlists extracted from the current layouts.
@@ -140,3 +141,29 @@ Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
        by summing the capacitors between ``top`` and each bottom net. No test
        holds it yet. The linearity bench, which reads the weights from the
        extracted array, will cover it.
+   * - 12
+     - Two units of different groups exchange bottom-plate nets. The unit
+       count of every group stays the same and the centroids move by 0.04
+       pitch, so the layout check passed it, and so did LVS, which sees the
+       same devices on the same nets.
+     - high
+     - The layout check holds each unit's net against the placer's net at its
+       position, and each slice's and group's unit count against the plan and
+       the design set. A dummy must have both plates on vss.
+     - Tests ``layout_check-4.0`` to ``layout_check-4.7`` on the judgement, and
+       ``layout_check-3.5`` (two units exchanged) and ``layout_check-3.6`` (one
+       unit moved to another group) on small arrays drawn in Magic.
+   * - 13
+     - With an empty HOME and no PDK_ROOT, the kit's rc file looked for the
+       tech file under the home folder and Magic quit with status 0 before
+       the driver ran. ``make layout-check`` printed nothing and passed, and
+       ``make signoff`` stopped with no reason.
+     - high
+     - The Makefile exports PDK_ROOT and looks for the tech file before Magic
+       starts. The drivers fail when the kit's technology is not loaded, a
+       cell draws nothing or a view was not written, and a cell counts as
+       built only when its driver printed its last line. ``make
+       layout-check`` fails unless it printed a verdict.
+     - Tests ``layout_check-3.0`` and ``layout_check-3.8`` to
+       ``layout_check-3.11``. CI is run with an empty HOME, and once with
+       PDK_ROOT unset.

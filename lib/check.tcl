@@ -1,7 +1,8 @@
 # Units and their nets come from Magic's own extraction of the cell, so the
-# check sees what was drawn, not what the placer meant. It reports each
-# group's unit count and centroid distance from the array centre in pitches,
-# the dummy ring and the four sides of the guard ring.
+# check sees what was drawn, not what the placer meant. Each unit's net and
+# each slice's and group's unit count are held against the plan, and each
+# group's centroid against the array centre. The dummy ring and the four
+# sides of the guard ring must be complete.
 
 namespace eval ::check {}
 
@@ -83,13 +84,45 @@ proc ::check::group {net} {
     return $net
 }
 
-# Judges the grid. Returns {failures report} with one report line an item.
-proc ::check::units {rows cols cells top dummy {limit 1.0}} {
+# Unit counts of a dict cell -> net, by net
+proc ::check::counts {nets} {
+    set counts [dict create]
+    dict for {cell net} $nets {
+        dict incr counts $net
+    }
+    return $counts
+}
+
+# Judges the grid against the plan. The plan is a dict with nets (active
+# cell {row col}, counted inside the dummy ring, to its bottom-plate net) and
+# groups (group to its unit count in the design set). Returns {failures
+# report} with one report line an item.
+proc ::check::units {rows cols cells plan {top top} {dummy vss} {limit 1.0}} {
+    foreach key {nets groups} {
+        if {![dict exists $plan $key]} {
+            error "check: the plan has no $key"
+        }
+    }
+    set expected [dict get $plan nets]
     set failures {}
     set report {}
     set ring 0
     set found 0
     set sums [dict create]
+    set slices [dict create]
+
+    # the grid must be the plan's active cells inside one ring of dummies
+    set plan_rows 0
+    set plan_cols 0
+    foreach cell [dict keys $expected] {
+        lassign $cell row col
+        set plan_rows [expr {max($plan_rows, $row + 1)}]
+        set plan_cols [expr {max($plan_cols, $col + 1)}]
+    }
+    if {$rows != $plan_rows + 2 || $cols != $plan_cols + 2} {
+        lappend failures "the grid is $rows x $cols, the plan needs [expr {$plan_rows + 2}] x [expr {$plan_cols + 2}]"
+    }
+
     for {set row 0} {$row < $rows} {incr row} {
         for {set col 0} {$col < $cols} {incr col} {
             set edge [expr {$row == 0 || $col == 0 || $row == $rows - 1 || $col == $cols - 1}]
@@ -117,6 +150,13 @@ proc ::check::units {rows cols cells top dummy {limit 1.0}} {
                 lappend failures "unit at row $row column $col has its top plate on $t"
                 continue
             }
+            set active [list [expr {$row - 1}] [expr {$col - 1}]]
+            if {![dict exists $expected $active]} {
+                lappend failures "unit at row $row column $col is on $b, the plan has no unit there"
+            } elseif {[dict get $expected $active] ne $b} {
+                lappend failures "unit at row $row column $col is on $b, the plan has [dict get $expected $active]"
+            }
+            dict incr slices $b
             set group [group $b]
             if {![dict exists $sums $group]} {
                 dict set sums $group {0 0.0 0.0}
@@ -126,6 +166,24 @@ proc ::check::units {rows cols cells top dummy {limit 1.0}} {
         }
     }
     lappend report "dummies $found of $ring"
+
+    # counts of every slice and group, drawn against planned
+    set planned [counts $expected]
+    foreach net [lsort -dictionary -unique [concat [dict keys $planned] [dict keys $slices]]] {
+        set drawn [expr {[dict exists $slices $net] ? [dict get $slices $net] : 0}]
+        set want [expr {[dict exists $planned $net] ? [dict get $planned $net] : 0}]
+        if {$drawn != $want} {
+            lappend failures "slice $net has $drawn units, the plan $want"
+        }
+    }
+    set design [dict get $plan groups]
+    foreach group [lsort -dictionary -unique [concat [dict keys $design] [dict keys $sums]]] {
+        set drawn [expr {[dict exists $sums $group] ? [lindex [dict get $sums $group] 0] : 0}]
+        set want [expr {[dict exists $design $group] ? [dict get $design $group] : 0}]
+        if {$drawn != $want} {
+            lappend failures "group $group has $drawn units, the design set $want"
+        }
+    }
 
     set cx [expr {($cols - 1) / 2.0}]
     set cy [expr {($rows - 1) / 2.0}]
@@ -213,8 +271,9 @@ proc ::check::guard_ring {kind inner} {
     return [list $failures $report]
 }
 
-# The whole check on the loaded cell. Extraction goes to dir.
-proc ::check::array {cell dir {top top} {dummy vss}} {
+# The whole check on the loaded cell against the plan (see check::units).
+# Extraction goes to dir.
+proc ::check::array {cell dir plan {top top} {dummy vss}} {
     file mkdir $dir
     file delete -force [file join $dir $cell.ext]
     magic::extract path $dir
@@ -222,7 +281,7 @@ proc ::check::array {cell dir {top top} {dummy vss}} {
     magic::extract all
     set devices [mim_devices [file join $dir $cell.ext]]
     lassign [grid $devices [kit get style.unitcap.pitch]] rows cols cells
-    lassign [units $rows $cols $cells $top $dummy] failures report
+    lassign [units $rows $cols $cells $plan $top $dummy] failures report
 
     set xs [lmap d $devices {lindex $d 0}]
     set ys [lmap d $devices {lindex $d 1}]

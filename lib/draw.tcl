@@ -52,6 +52,12 @@ proc ::draw::write {name dir {bbox {}}} {
         magic::property FIXED_BBOX [lmap v $bbox {internal $v}]
     }
     magic::select top cell
+    magic::select area
+    set found [magic::what -list]
+    magic::select top cell
+    if {[llength [lindex $found 0]] == 0 && [llength [lindex $found 2]] == 0} {
+        error "draw: cell $name holds nothing"
+    }
     set here [pwd]
     cd $dir
     try {

@@ -1,12 +1,16 @@
 # Runs the array layout check in Magic on a drawn cell.
-# Called as: magic -dnull -noconsole -rcfile RC scripts/layout_check.tcl with KIT, CELL and LAYOUT set.
+# Called as: magic -dnull -noconsole -rcfile RC scripts/layout_check.tcl with KIT, CELL, LAYOUT and PLAN set.
+# PLAN is a Tcl file that defines layout_plan, which returns the plan that check::units takes.
 
 set status 1
 if {[catch {
     set root [file dirname [file dirname [file normalize [info script]]]]
     source [file join $root lib laccell.tcl]
-    laccell_env {KIT CELL LAYOUT}
+    laccell_env {KIT CELL LAYOUT PLAN}
+    laccell_tech $::env(KIT)
     kit load $::env(KIT)
+    source [file normalize $::env(PLAN)]
+    set plan [layout_plan]
     set layout [file normalize $::env(LAYOUT)]
     if {![file isfile $layout]} {
         error "layout check: no layout $layout"
@@ -26,7 +30,7 @@ if {[catch {
         error "layout check: $layout holds no cell $::env(CELL)"
     }
     magic::snap internal
-    lassign [check::array $::env(CELL) [file join [file dirname $layout] check_$::env(CELL)]] failures report
+    lassign [check::array $::env(CELL) [file join [file dirname $layout] check_$::env(CELL)] $plan] failures report
     foreach line $report {
         puts "layout check: $line"
     }

@@ -1,31 +1,9 @@
-# A 6 x 6 array of three groups drawn in Magic for the layout check tests.
-# Rows are listed top first; the centroids are worked out in tests/layout_check.test.
+# Draws the small array of layout_check_small_plan.tcl and its broken copies
+# for the layout check tests. Its last line is "small array: drawn".
 # Called with OUT set: magic -dnull -noconsole -rcfile RC tests/cases/layout_check_small.tcl
 
-set status 1
-if {[catch {
-    set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    source [file join $root lib laccell.tcl]
-    kit load sky130A
-    set rows {
-        {a a b b c c}
-        {a b a a b a}
-        {b a c a a b}
-        {b a c a a b}
-        {a b a a b a}
-        {c c b b a a}
-    }
-    set nets [dict create]
-    set row 6
-    foreach line $rows {
-        incr row -1
-        set col 0
-        foreach net $line {
-            dict set nets [list $row $col] $net
-            incr col
-        }
-    }
-    draw::cell small_array
+proc draw_small {name nets} {
+    draw::cell $name
     set array [caparray::draw $nets 6 6 0 0 4.0 4.0]
     set index 0
     draw::pin top m5 {*}[dict get $array pins top] [incr index]
@@ -33,9 +11,56 @@ if {[catch {
         draw::pin $net m3 {*}[dict get $array pins $net] [incr index]
     }
     draw::pin vss m1 {*}[dict get $array pins vss] [incr index]
+    return $array
+}
+
+set status 1
+if {[catch {
+    set here [file dirname [file normalize [info script]]]
+    set root [file dirname [file dirname $here]]
+    source [file join $root lib laccell.tcl]
+    laccell_tech sky130A
+    kit load sky130A
+    source [file join $here layout_check_small_plan.tcl]
+    set nets [small_nets $small_rows]
+
+    # CLEAN
+    draw_small small_array $nets
     draw::write small_array $::env(OUT)
+
+    # TWO UNITS OF GROUPS A AND B EXCHANGED, counts unchanged
+    set swapped $nets
+    dict set swapped {5 0} b
+    dict set swapped {5 2} a
+    draw_small small_swapped $swapped
+    draw::write small_swapped $::env(OUT)
+
+    # ONE UNIT OF GROUP A DRAWN IN GROUP B
+    set moved $nets
+    dict set moved {0 5} b
+    draw_small small_moved $moved
+    draw::write small_moved $::env(OUT)
+
+    # ONE GUARD-RING SIDE OPEN, a 1 um cut of the tap in its middle
+    foreach side {bottom top left right} {
+        set array [draw_small small_open_$side $nets]
+        lassign [dict get $array ring sides $side] x0 y0 x1 y1
+        if {$side in {bottom top}} {
+            set xm [expr {($x0 + $x1) / 2.0}]
+            set cut [list [draw::snap [expr {$xm - 0.5}]] $y0 [draw::snap [expr {$xm + 0.5}]] $y1]
+        } else {
+            set ym [expr {($y0 + $y1) / 2.0}]
+            set cut [list $x0 [draw::snap [expr {$ym - 0.5}]] $x1 [draw::snap [expr {$ym + 0.5}]]]
+        }
+        draw::box {*}$cut
+        magic::erase [kit get layer.ptap]
+        magic::erase [kit get layer.ptapc]
+        draw::write small_open_$side $::env(OUT)
+    }
     set status 0
 } message]} {
     puts "small array: $message"
+} else {
+    puts "small array: drawn"
 }
 exit $status

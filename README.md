@@ -1,8 +1,9 @@
 # laccell
 
 laccell is a Magic Tcl library that places matched devices for analog layout.
-The same calls draw on sky130A and on ihp-sg13g2, with every layer name, rule
-value and device name kept in one table a kit (`lib/kits/`). The library is
+The same calls are meant to draw on sky130A and on ihp-sg13g2, with every
+layer name, rule value and device name kept in one table a kit
+(`lib/kits/`). The library is
 proved on the capacitor DAC of a 10-bit, 12-step redundant SAR ADC (weights
 512, 246, 113, 65, 37, 21, 13, 7, 4, 2, 2, 1 and one termination unit) and on a
 sub-1 V bandgap.
@@ -21,15 +22,68 @@ sub-1 V bandgap.
 | `tests/` | the project's own tests (`tests/cases/` our inputs, `tests/fixtures/` inputs taken from elsewhere) |
 | `doc/` | design review table and notes |
 
+## Kits
+
+Every layer name, rule value and device name lives in the kit's table in
+`lib/kits/`. Today only sky130A has a table and built cells (`cdac_unit`,
+`cdac_switch` and `cdac_array`). ihp-sg13g2 is planned and not built yet.
+
+## Library calls
+
+Lengths are in um. `source lib/laccell.tcl` loads every primitive, and
+`kit load` must come first.
+
+| call | arguments | draws or returns |
+|---|---|---|
+| `kit load` | kit name | loads `lib/kits/<kit>.tcl`; an unknown kit fails with the list of known ones |
+| `kit get` | key, such as `rule.m1.space` | the table's value; a missing key fails |
+| `draw::cell` | cell name | opens the cell in Magic and erases it |
+| `draw::rect` | layer role, x0 y0 x1 y1 | paints the kit's layer for that role, returns the box |
+| `draw::pin` | net, layer role, box, index | a port label on routing metal |
+| `draw::write` | cell, folder, optional fixed box | writes .mag, .gds and .lef; a cell that holds nothing fails |
+| `mos::draw` | device, x y, w l fingers | one transistor with contacts; returns its box, diffusion and the met1 stubs of s, g and d |
+| `tap::strip` | ptap or ntap, x y length | a tap strip with its met1 rail |
+| `route::channel` | pins, bottom, left, right, bus nets | a met2 channel above a row; returns each net's track |
+| `unitcap::draw` | x y, w l, options (pitch, arms, tie) | one MiM unit with its bottom-plate landing and top-plate mesh arms |
+| `guardring::draw` | ptap or ntap, box, gap | a closed tap ring round the box; returns its sides |
+| `caparray::place` | groups as {name count}, rows, cols | the common-centroid placement, cell {row col} to group |
+| `caparray::slices` | placement, slice size | cell to slice net, each group cut into slices of at most that size |
+| `caparray::centroids` | placement, rows, cols | each group's centroid offset from the centre, in pitches |
+| `caparray::draw` | cell to net, rows, cols, x y, w l | the array with its dummy ring, buses and guard ring; returns the pins |
+| `check::array` | cell, folder, plan | the layout check on the loaded cell; returns failures and report lines |
+
+An array from a weight list, here a 4-bit binary array of 16 units with a
+termination unit:
+
+```tcl
+source lib/laccell.tcl
+kit load sky130A
+set groups {{b1 8} {b2 4} {b3 2} {b4 1} {bt 1}}
+set nets [caparray::slices [caparray::place $groups 4 4] 64]
+
+draw::cell binary4
+set array [caparray::draw $nets 4 4 0 0 4.0 4.0]
+set index 0
+draw::pin top m5 {*}[dict get $array pins top] [incr index]
+foreach net [dict get $array nets] {
+    draw::pin $net m3 {*}[dict get $array pins $net] [incr index]
+}
+draw::pin vss m1 {*}[dict get $array pins vss] [incr index]
+draw::write binary4 build/example
+```
+
+Run it as `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc FILE`.
+
 ## Tools
 
 The project needs Magic, netgen, ngspice, KLayout, Tcl 8.6 with tcllib, GNU
-make, and the PDKs under `$PDK_ROOT`. Sign-off is the command `signoff`,
-which is installed on the machine and is not part of this repository. It runs
-the kit's DRC, LVS, extraction, the benches on the extracted netlists at the
-corners of the specification, and the planted faults. Its last line gives the
-verdict, and only a last line of `SIGNOFF PASS` means that a block is signed
-off. Items not yet met are listed in `signoff/pending`.
+make, and the PDKs under `$PDK_ROOT` (default `/opt/pdk`, which the Makefile
+exports to every tool it starts). Sign-off is the command `signoff`, which
+is installed on the machine and is not part of this repository. It runs the
+kit's DRC, LVS, extraction, the benches on the extracted netlists at the
+corners of the specification, and the planted faults. Its last line gives
+the verdict, and only a last line of `SIGNOFF PASS` means that a block is
+signed off.
 
 ## Commands
 
@@ -38,8 +92,16 @@ On a fresh machine, from the repository root:
     make signoff    # builds every layout and runs signoff on every configuration
     make test       # runs the project's own tests
 
-`make KIT=sky130A layouts` builds the layouts of one kit into `build/<kit>/`,
-`make layout-check` checks the drawn `cdac_array` (unit counts, centroids,
-dummy ring and guard ring), and `make lef` renews the committed LEF views from
-a build. CI runs `.ci/run`,
-which installs what it uses, runs both commands and prints `signoff/pending`.
+`make signoff` ends with the last line of each configuration's run.
+`SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which holds every item still open, and only
+`SIGNOFF PASS` is signed off.
+
+`make KIT=sky130A layouts` builds the layouts and the generated array
+schematic of one kit into `build/<kit>/`. `make layout-check` checks the
+drawn `cdac_array` against its plan (each unit's net, each slice's and
+group's unit count, centroids, dummy ring and guard ring), and fails unless
+it printed a verdict. `make lef` renews the committed LEF views from a
+build. A missing PDK stops every target with a message that names it. CI
+runs `.ci/run`, which installs what it uses, runs both commands and prints
+`signoff/pending`.
