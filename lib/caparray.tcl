@@ -6,6 +6,11 @@ namespace eval ::caparray {}
 
 # PLACEMENT
 
+# Counts must be plain decimal, because Tcl reads 010 as octal and 0x10 as hex
+proc ::caparray::whole {value} {
+    regexp {^(?:0|[1-9][0-9]*)$} $value
+}
+
 # Point-symmetric pairs of a rows x cols grid, innermost first. Pairs at one
 # distance are taken in order of angle, so that consecutive pairs turn round
 # the centre.
@@ -34,16 +39,24 @@ proc ::caparray::pairs {rows cols} {
 # units of odd groups are paired with each other on the innermost pairs,
 # smallest groups nearest the centre.
 proc ::caparray::place {groups rows cols} {
-    if {![string is integer -strict $rows] || ![string is integer -strict $cols] || $rows % 2 || $cols % 2 || $rows < 2 || $cols < 2} {
+    if {![whole $rows] || ![whole $cols] || $rows % 2 || $cols % 2 || $rows < 2 || $cols < 2} {
         error "caparray: the grid must have an even number of rows and columns, not $rows x $cols"
     }
     set total 0
     set odd {}
+    set names {}
     foreach group $groups {
+        if {[llength $group] != 2} {
+            error "caparray: group '$group' is not a name and a count"
+        }
         lassign $group name count
-        if {![string is integer -strict $count] || $count < 1} {
+        if {![whole $count] || $count < 1} {
             error "caparray: group $name has no whole number of units: '$count'"
         }
+        if {$name in $names} {
+            error "caparray: group $name is given twice"
+        }
+        lappend names $name
         incr total $count
         if {$count % 2} {
             lappend odd [list $name $count]
@@ -98,6 +111,9 @@ proc ::caparray::place {groups rows cols} {
 # Cuts each group into slices of at most size units, in row order, and
 # returns a dict cell -> slice net. A group of one slice keeps its own name.
 proc ::caparray::slices {placement size} {
+    if {![whole $size] || $size < 1} {
+        error "caparray: a slice must hold a whole number of 1 or more units, not '$size'"
+    }
     set members [dict create]
     foreach cell [lsort -index 0 -integer [lsort -index 1 -integer [dict keys $placement]]] {
         dict lappend members [dict get $placement $cell] $cell
@@ -164,8 +180,28 @@ proc ::caparray::draw {nets rows cols x y w l} {
     set via1_end [kit get rule.via1.enc_end]
     set via2 [kit get rule.via2.size]
     set via2_m2 [kit get rule.via2.m2_enc_end]
+    if {![whole $rows] || ![whole $cols] || $rows < 1 || $cols < 1} {
+        error "caparray: the grid must have a whole number of rows and columns, not $rows x $cols"
+    }
     set grid_rows [expr {$rows + 2}]
     set grid_cols [expr {$cols + 2}]
+
+    # A NET FOR EVERY UNIT and none outside the grid
+    set inside [dict create]
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $cols} {incr col} {
+            set cell [list $row $col]
+            if {![dict exists $nets $cell]} {
+                error "caparray: no net for unit $cell"
+            }
+            dict set inside $cell {}
+        }
+    }
+    foreach cell [dict keys $nets] {
+        if {![dict exists $inside $cell]} {
+            error "caparray: a net is given for unit $cell, outside the $rows x $cols grid"
+        }
+    }
 
     # UNITS AND DUMMIES
     set units [dict create]
@@ -186,11 +222,7 @@ proc ::caparray::draw {nets rows cols x y w l} {
             set unit [unitcap::draw [expr {$x + $col * $pitch}] [expr {$y + $row * $pitch}] $w $l \
                 [dict create arms $arms tie $dummy]]
             if {!$dummy} {
-                set cell [list [expr {$row - 1}] [expr {$col - 1}]]
-                if {![dict exists $nets $cell]} {
-                    error "caparray: no net for unit $cell"
-                }
-                dict set units $cell $unit
+                dict set units [list [expr {$row - 1}] [expr {$col - 1}]] $unit
             }
         }
     }
@@ -216,6 +248,7 @@ proc ::caparray::draw {nets rows cols x y w l} {
     # its bus length. Landings drop to the tracks through li jumpers.
     set m1_space [kit get rule.m1.space]
     set m2_wide [kit get rule.m2.wide_space]
+    set grid [kit get grid]
     set mcon [kit get rule.mcon.size]
     set mcon_end [kit get rule.m1.mcon_enc_end]
     set shield_x0 [expr {$ring_x0 + [dict get $ring width] + [kit get style.guardring.gap] / 2.0}]
@@ -232,9 +265,15 @@ proc ::caparray::draw {nets rows cols x y w l} {
         lassign [dict get $units [list $row 0] landing] lx0 ly0 lx1 ly1
         set shield_y0 [expr {$ly1 + $m2_wide}]
         set shield_y1 [expr {$ly0 + $pitch - $via1_end - max($m1_space, $m2_wide)}]
+
+        # Slots are counted in grid steps, so that a band that its tracks
+        # fill exactly keeps its last track. Summed in um, rounding lost it in
+        # some rows.
+        set room [expr {round(($shield_y1 - $shield_y0 + $m1_space) / $grid)}]
+        set step [expr {round(($track + $m1_space) / $grid)}]
         set slots {}
-        for {set slot $shield_y0} {$slot + $track <= $shield_y1} {set slot [expr {$slot + $track + $m1_space}]} {
-            lappend slots $slot
+        for {set slot 0} {$slot < $room / $step} {incr slot} {
+            lappend slots [expr {$shield_y0 + $slot * ($track + $m1_space)}]
         }
         if {[dict size $here] > [llength $slots]} {
             error "caparray: row $row needs [dict size $here] tracks, its band holds [llength $slots]"

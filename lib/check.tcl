@@ -233,12 +233,18 @@ proc ::check::covered {layers box step} {
     return [expr {[covered $layers [list $x0 $y0 $x1 $ym] $step] && [covered $layers [list $x0 $ym $x1 $y1] $step]}]
 }
 
+# True when the outer box lies strictly round the inner one on every side
+proc ::check::encloses {outer inner} {
+    lassign $outer x0 y0 x1 y1
+    lassign $inner ix0 iy0 ix1 iy1
+    expr {$x0 < $ix0 && $y0 < $iy0 && $x1 > $ix1 && $y1 > $iy1}
+}
+
 # Checks the four sides of the tap ring round the given box. Returns {failures report}.
 proc ::check::guard_ring {kind inner} {
     set layers [join [list [kit get layer.$kind] [kit get layer.${kind}c]] ,]
     set width [guardring::width]
     set step [kit get rule.diff.space]
-    lassign $inner ix0 iy0 ix1 iy1
 
     # the ring's outer box is where the tap paint reaches round the units
     magic::select top cell
@@ -251,7 +257,7 @@ proc ::check::guard_ring {kind inner} {
     }
     lassign [lmap v [magic::select bbox] {expr {$v * [kit get grid]}}] x0 y0 x1 y1
     set failures {}
-    if {$x0 >= $ix0 || $y0 >= $iy0 || $x1 <= $ix1 || $y1 <= $iy1} {
+    if {![encloses [list $x0 $y0 $x1 $y1] $inner]} {
         lappend failures "guard ring does not enclose the units"
     }
     set sides [dict create \

@@ -5,15 +5,26 @@
 
 namespace eval ::mos {}
 
+# Sizes must be plain decimals, because Tcl reads 010 as octal and 0x10 as
+# hex, and compares a word with a number as text
+proc ::mos::decimal {value} {
+    expr {[regexp {^[-+]?(?:(?!0\d)\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?$} $value] && abs($value) < Inf}
+}
+
 proc ::mos::geometry {type w l fingers} {
     set device [kit get device.$type]
+    foreach {name value} [list w $w l $l] {
+        if {![decimal $value]} {
+            error "mos: $name = '$value' is not a number"
+        }
+    }
     if {$l < [dict get $device lmin]} {
         error "mos: l = $l is below the minimum [dict get $device lmin] of $type"
     }
     if {$w < [dict get $device wmin]} {
         error "mos: w = $w is below the minimum [dict get $device wmin] of $type"
     }
-    if {![string is integer -strict $fingers] || $fingers < 1} {
+    if {![regexp {^(?!0)\d+$} $fingers]} {
         error "mos: fingers must be a whole number of 1 or more, not '$fingers'"
     }
     set contact [kit get rule.licon.size]

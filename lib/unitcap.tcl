@@ -4,6 +4,12 @@
 
 namespace eval ::unitcap {}
 
+# Sizes must be plain decimals, because Tcl reads 010 as octal and 0x10 as
+# hex, and compares a word with a number as text
+proc ::unitcap::decimal {value} {
+    expr {[regexp {^[-+]?(?:(?!0\d)\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?$} $value] && abs($value) < Inf}
+}
+
 # Options: pitch (default the kit's), arms (the mesh arms drawn, of left
 # right down up) and tie (1 joins the bottom plate to the top plate through
 # via3 in the tab instead of landing it on met2, for dummies).
@@ -17,6 +23,11 @@ proc ::unitcap::draw {x y w l {options {}}} {
         switch -- $key {
             pitch - arms - tie {set $key $value}
             default {error "unitcap: unknown option '$key'"}
+        }
+    }
+    foreach {name value} [list w $w l $l pitch $pitch] {
+        if {![decimal $value]} {
+            error "unitcap: $name = '$value' is not a number"
         }
     }
     set minimum [kit get device.mim.wmin]
@@ -33,10 +44,15 @@ proc ::unitcap::draw {x y w l {options {}}} {
     set mesh [kit get style.unitcap.mesh]
     set m3_other [kit get rule.capm.m3_other]
 
-    # the tab and the plate must fit with the unrelated-metal3 space to the next cell
+    # The tab and the plate must fit with the unrelated-metal3 space to the
+    # next cell. The spare room is counted in grid steps, so that rounding in
+    # the sums never refuses a unit that fits exactly.
     set tab [expr {$via2_space + $via2 + 2 * $via2_m3}]
     set span_y [expr {$l + $m3_enc + $tab}]
-    if {$w + 2 * $m3_enc + $m3_other > $pitch || $span_y + $m3_enc + $m3_other > $pitch} {
+    set grid [kit get grid]
+    set spare_x [expr {round(($pitch - $w - 2 * $m3_enc - $m3_other) / $grid)}]
+    set spare_y [expr {round(($pitch - $span_y - $m3_enc - $m3_other) / $grid)}]
+    if {$spare_x < 0 || $spare_y < 0} {
         error "unitcap: a $w x $l um unit does not fit a $pitch um pitch"
     }
     set cx [expr {$x + $pitch / 2.0}]

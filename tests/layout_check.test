@@ -76,6 +76,12 @@ test layout_check-1.1 {a centroid exactly one pitch away passes} -body {
     lindex [judge {{x x y y} {y y y y}} {} 1.1181] 0
 } -result {}
 
+test layout_check-1.1.1 {a centroid at exactly one pitch meets a limit of one pitch} -body {
+    # x holds active columns 0 and 1 of both rows: centre (0.5, 0.5)
+    # against (1.5, 0.5), distance exactly 1
+    lindex [judge {{x x y y} {x x y y}} {} 1.0] 0
+} -result {}
+
 test layout_check-1.2 {the same centroid just past the limit fails} -body {
     lindex [judge {{x x y y} {y y y y}} {} 1.1180] 0
 } -result {{group x centroid 1.1180 pitches from the centre, more than 1.118}}
@@ -226,6 +232,24 @@ test layout_check-2.5 {no unit at all fails} -body {
     check::grid {} 9.0
 } -returnCodes error -result "check: the layout holds no MiM unit"
 
+# ENCLOSURE
+# Outer box 0 0 10 10 against an inner box that touches, or comes within
+# 0.005 um of, one side at a time.
+test layout_check-2.8 {an inner box 0.005 inside each side is enclosed} -body {
+    check::encloses {0 0 10 10} {0.005 0.005 9.995 9.995}
+} -result 1
+
+foreach {side inner} {
+    left   {0 1 9 9}
+    bottom {1 0 9 9}
+    right  {1 1 10 9}
+    top    {1 1 9 10}
+} {
+    test layout_check-2.9.$side "an inner box flush with the $side side is not enclosed" -body {
+        check::encloses {0 0 10 10} $inner
+    } -result 0
+}
+
 # DRAWN IN MAGIC
 set small_out [file join $work small]
 file delete -force $small_out
@@ -290,6 +314,15 @@ test layout_check-3.6 {a drawn unit of group a moved to group b fails on its net
     list $status [lines_of $output FAIL*]
 } -result {1 {{layout check: FAIL unit at row 1 column 6 is on b, the plan has a} {layout check: FAIL slice a has 17 units, the plan 18} {layout check: FAIL slice b has 13 units, the plan 12} {layout check: FAIL group a has 17 units, the design set 18} {layout check: FAIL group b has 13 units, the design set 12}}}
 
+# The cut lies a third of the way along its side, so that it falls
+# inside one half of the first split of the coverage search.
+foreach side {bottom top left right} {
+    test layout_check-3.7.1.$side "a cut off the middle of the $side side of the guard ring fails" -body {
+        lassign [run_check small_gap_$side [file join $small_out small_gap_$side.mag] $small_plan] status output
+        list $status [lines_of $output FAIL*]
+    } -result [list 1 [list "layout check: FAIL guard ring side $side missing or open"]]
+}
+
 foreach side {bottom top left right} {
     test layout_check-3.7.$side "a cut in the $side side of the guard ring fails" -body {
         lassign [run_check small_open_$side [file join $small_out small_open_$side.mag] $small_plan] status output
@@ -323,5 +356,10 @@ test layout_check-3.11 {make signoff without the PDK names it and fails} -body {
     set status [catch {exec make -s -C $root signoff PDK_ROOT=/nonexistent 2>@1} output]
     list $status [string trim $output]
 } -match glob -result {1 {make: no sky130A PDK under PDK_ROOT=/nonexistent*missing*}}
+
+# The work folder is kept for a failed run only.
+if {$::tcltest::numTests(Failed) == 0} {
+    file delete -force $work
+}
 
 cleanupTests

@@ -151,7 +151,7 @@ proc ::switch_ron::figures {text names} {
         if {[dict exists $values $name]} {
             error "figure $name printed twice"
         }
-        if {![string is double -strict $value] || [catch {expr {abs($value) < 1e308}} finite] || !$finite} {
+        if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
             error "figure $name is not a finite number: '$value'"
         }
         dict set values $name $value
@@ -377,6 +377,61 @@ test switch_ron-parse-aborted {an aborted run gives no figures} -body {
 
 test switch_ron-parse-empty {an empty output gives no figures} -body {
     ::switch_ron::figures "" ron_vrefn_ohm
+} -returnCodes error -result {figure ron_vrefn_ohm missing from the ngspice output}
+
+test switch_ron-parse-twice {a run whose figures are printed twice is refused} -body {
+    set file [open [file join $root tests cases switch_ron_twice.txt]]
+    set text [read $file]
+    close $file
+    ::switch_ron::figures $text {ron_vrefp_ohm ron_vrefn_ohm ron_vcm_ohm step1_loop_ohm}
+} -returnCodes error -result {figure ron_vrefp_ohm printed twice}
+
+test switch_ron-parse-twice-equal {a figure printed twice with the same value is refused} -body {
+    ::switch_ron::figures "ron_vrefn_ohm = 265.556\nron_vrefn_ohm = 265.556\n" ron_vrefn_ohm
+} -returnCodes error -result {figure ron_vrefn_ohm printed twice}
+
+test switch_ron-parse-twice-orders {a figure printed twice with unequal values is refused in both orders} -body {
+    lmap pair {{265.556 286.1} {286.1 265.556}} {
+        lassign $pair first second
+        catch {::switch_ron::figures "ron_vrefn_ohm = $first\nron_vrefn_ohm = $second\n" ron_vrefn_ohm} message
+        set message
+    }
+} -result {{figure ron_vrefn_ohm printed twice} {figure ron_vrefn_ohm printed twice}}
+
+test switch_ron-parse-other-twice {a figure not asked for may be printed twice} -body {
+    ::switch_ron::figures "ron_vcm_ohm = 151.079\nron_vrefn_ohm = 265.556\nron_vcm_ohm = 151.079\n" ron_vrefn_ohm
+} -result {ron_vrefn_ohm 265.556}
+
+test switch_ron-parse-inf {an infinite figure is refused} -body {
+    ::switch_ron::figures "ron_vrefn_ohm = inf\n" ron_vrefn_ohm
+} -returnCodes error -result {figure ron_vrefn_ohm is not a finite number: 'inf'}
+
+test switch_ron-parse-overflow {a figure past the largest double is refused} -body {
+    ::switch_ron::figures "ron_vrefn_ohm = 1e309\n" ron_vrefn_ohm
+} -returnCodes error -result {figure ron_vrefn_ohm is not a finite number: '1e309'}
+
+test switch_ron-parse-large {a figure just inside the largest double is read} -body {
+    ::switch_ron::figures "ron_vrefn_ohm = 1.7e308\n" ron_vrefn_ohm
+} -result {ron_vrefn_ohm 1.7e308}
+
+test switch_ron-parse-unit {a figure with text after its value is missing} -body {
+    ::switch_ron::figures "ron_vrefn_ohm = 265.556 ohm\n" ron_vrefn_ohm
+} -returnCodes error -result {figure ron_vrefn_ohm missing from the ngspice output}
+
+test switch_ron-parse-empty-value {a figure without a value is missing} -body {
+    ::switch_ron::figures "ron_vrefn_ohm = \n" ron_vrefn_ohm
+} -returnCodes error -result {figure ron_vrefn_ohm missing from the ngspice output}
+
+test switch_ron-parse-prefix {names that only contain a figure's name are not taken for it} -body {
+    ::switch_ron::figures "xron_vrefn_ohm = 1\nron_vrefn_ohm2 = 2\n" ron_vrefn_ohm
+} -returnCodes error -result {figure ron_vrefn_ohm missing from the ngspice output}
+
+test switch_ron-parse-inside-line {a figure after other text on its line is not taken} -body {
+    ::switch_ron::figures "Warning: ron_vrefn_ohm = 265.556\n" ron_vrefn_ohm
+} -returnCodes error -result {figure ron_vrefn_ohm missing from the ngspice output}
+
+test switch_ron-parse-second-missing {the second of two figures missing is named} -body {
+    ::switch_ron::figures "ron_vrefp_ohm = 344.707\n" {ron_vrefp_ohm ron_vrefn_ohm}
 } -returnCodes error -result {figure ron_vrefn_ohm missing from the ngspice output}
 
 # The run folder is kept for a failed run only.

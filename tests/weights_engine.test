@@ -16,6 +16,19 @@ proc read_error {path} {
     list [catch {weights::read $path} message] $message
 }
 
+# Reads a set from text, then checks it. The file name is left out of the
+# message.
+proc read_text {text} {
+    set path [makeFile $text weights_set.tcl]
+    if {[catch {weights::read $path} result]} {
+        set outcome [list 1 [string map [list "$path: " ""] $result]]
+    } else {
+        set outcome [list 0 [weights::check $result]]
+    }
+    removeFile weights_set.tcl
+    return $outcome
+}
+
 # TABLE 1 AND EXAMPLE 3
 
 test weights-table1-q {Eq. (5) gives the generalized 10-bit 12-step q(k) of Table 1} {
@@ -43,9 +56,17 @@ test weights-eq3-past {p(1) one above 2^(N-1)} {
     weights::check [dict replace $example p {17 7 4 2 1 1}]
 } {{Eq. (3): p(1) = 17 != 2^(N-1) = 16} {Eq. (4): sum of p(k) = 32 != 2^N - 1 + r = 31 + 0}}
 
+test weights-eq3-below {p(1) one below 2^(N-1)} {
+    weights::check [dict replace $example p {15 7 4 2 1 1}]
+} {{Eq. (3): p(1) = 15 != 2^(N-1) = 16} {Eq. (4): sum of p(k) = 30 != 2^N - 1 + r = 31 + 0}}
+
 test weights-eq4-past {declared r one above the sum of p(k)} {
     weights::check [dict replace $example r 1]
 } {{Eq. (4): sum of p(k) = 31 != 2^N - 1 + r = 31 + 1} {Eq. (6): 32 + 2 != 32 (sum of 2^k q(k) plus 2r against 2^M - 2^N)}}
+
+test weights-eq4-below {declared r one below the sum of p(k)} {
+    weights::check [dict replace $example r -1]
+} {{Eq. (4): sum of p(k) = 31 != 2^N - 1 + r = 31 - 1} {Eq. (6): 32 - 2 != 32 (sum of 2^k q(k) plus 2r against 2^M - 2^N)}}
 
 test weights-eq6-declared-r {p(4) = 75 with the declared r = 0 fails Eq. (6)} {
     set messages [weights::check [dict replace $design p {512 246 113 75 37 21 13 7 4 2 2 1}]]
@@ -76,6 +97,10 @@ test weights-q-last-declared {a declared q(M) other than 0 fails} {
 test weights-units-past {one unit more than the weights and termination need} {
     weights::check [dict replace $design units 1025]
 } {{unit count: sum of p(k) + termination = 1023 + 1 != 1025 units}}
+
+test weights-units-short {one unit fewer than the weights and termination need} {
+    weights::check [dict replace $design units 1023]
+} {{unit count: sum of p(k) + termination = 1023 + 1 != 1023 units}}
 
 test weights-termination-missing {no termination unit} {
     weights::check [dict replace $design termination 0]
@@ -126,6 +151,20 @@ test weights-file-twice {a key given twice} {
 test weights-file-cdac-half {units without termination} {
     read_error [case_file weights_units_alone.tcl]
 } [list 1 "[case_file weights_units_alone.tcl]: a CDAC set needs both units and termination"]
+
+test weights-file-zero-weight {a weight of 0} {
+    read_error [case_file weights_zero_weight.tcl]
+} [list 1 "[case_file weights_zero_weight.tcl]: p(5) = 0, must be 1 or more"]
+
+# A one-step 1-bit set is the smallest that reads.
+test weights-file-n-range {N of 0 fails, N of 1 reads} {
+    list [read_text "N 0\nM 1\nr 0\np {1}\nq {0}"] [read_text "N 1\nM 1\nr 0\np {1}\nq {0}"]
+} {{1 {N = 0 and M = 1, need 1 <= N <= M}} {0 {}}}
+
+test weights-file-m-range {M one below N fails, M equal to N reads} {
+    list [read_text "N 5\nM 4\nr 0\np {16 8 4 2}\nq {0 0 0 0}"] \
+        [read_text "N 5\nM 5\nr 0\np {16 8 4 2 1}\nq {0 0 0 0 0}"]
+} {{1 {N = 5 and M = 4, need 1 <= N <= M}} {0 {}}}
 
 # CHECK COMMAND
 

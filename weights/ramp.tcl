@@ -15,28 +15,24 @@ proc weights::worst {values} {
     return [list $index $worst]
 }
 
-# Endpoint DNL and INL from the transitions T(c), c = first..first+n-1.
-# Code c lies between T(c) and T(c+1), so the two outer codes have no width.
-proc weights::endpoint {transitions first} {
-    set count [llength $transitions]
-    if {$count < 3} {
-        fail "$count transitions, need 3 or more"
+# DNL and INL of codes first..first+n-1 from their widths and the width of
+# an average code, in any one unit. INL(c) is the sum of DNL below c, so the
+# list runs from INL(first) = 0 to INL(first + n), the lower edge of the code
+# above the last.
+proc weights::profile {widths first width} {
+    if {[llength $widths] == 0} {
+        fail "no code between the end codes"
     }
-    set low [lindex $transitions 0]
-    set width [expr {([lindex $transitions end] - $low) / ($count - 1.0)}]
-    if {$width <= 0} {
-        fail "transitions do not rise from first to last"
+    if {!($width > 0)} {
+        fail "average code width $width, must be above 0"
     }
     set dnl {}
-    set inl {}
-    set j 0
-    foreach edge $transitions {
-        lappend inl [expr {($edge - $low) / $width - $j}]
-        if {$j > 0} {
-            lappend dnl [expr {($edge - $previous) / $width - 1}]
-        }
-        set previous $edge
-        incr j
+    set inl {0.0}
+    set sum 0.0
+    foreach size $widths {
+        set error [expr {$size / $width - 1}]
+        lappend dnl $error
+        lappend inl [set sum [expr {$sum + $error}]]
     }
     lassign [worst $dnl] dnl_index dnl_worst
     lassign [worst $inl] inl_index inl_worst
@@ -49,83 +45,109 @@ proc weights::met {dnl dnl_exact {limit 0.5}} {
     expr {abs($dnl) <= $limit && abs($dnl_exact) <= $limit}
 }
 
-# TRANSITIONS
-
-# Lowest x with code(x) >= c, to within the tolerance, from a bracket with
-# code(low) < c <= code(high).
-proc weights::bisect {W p c low high tolerance} {
-    while {$high - $low > $tolerance} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[code $middle $W $p] >= $c} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    expr {($low + $high) / 2.0}
-}
-
 # Output code range of the design weights by Eq. (2).
 proc weights::span {p} {
     set rest [tcl::mathop::+ 0 {*}[lrange $p 1 end]]
     list [expr {[lindex $p 0] - $rest - 1}] [expr {[lindex $p 0] + $rest}]
 }
 
+# DECISION TREE
+
+# weights::approximate run on intervals of the input instead of one input.
+# Every node holds the inputs (low, high] that reach it and splits them at
+# its Vref(k), so the leaves give every interval of one code in input order,
+# folds included. The outer bounds lie past every reference.
+proc weights::leaves {W p} {
+    set M [llength $p]
+    if {[llength $W] != $M} {
+        fail "[llength $W] weights for $M steps"
+    }
+    set reach [tcl::mathop::+ 1.0 {*}[lmap weight $W {expr {abs($weight)}}]]
+    set nodes [list [list [expr {[lindex $W 0] - $reach}] [expr {[lindex $W 0] + $reach}] \
+        [lindex $W 0] [lindex $p 0]]]
+    for {set k 1} {$k <= $M} {incr k} {
+        set next {}
+        foreach node $nodes {
+            lassign $node low high reference code
+            foreach d {0 1} from [list $low [expr {max($low, $reference)}]] \
+                to [list [expr {min($high, $reference)}] $high] {
+                if {$from >= $to} {
+                    continue
+                }
+                set s [expr {2 * $d - 1}]
+                if {$k < $M} {
+                    lappend next [list $from $to [expr {$reference + $s * [lindex $W $k]}] \
+                        [expr {$code + $s * [lindex $p $k]}]]
+                } else {
+                    lappend next [list $from $to {} [expr {$code - 1 + $d}]]
+                }
+            }
+        }
+        set nodes $next
+    }
+    lmap node $nodes {lreplace $node 2 2}
+}
+
 # LINEARITY
 
-# Ramp over the converter's own full scale, from half a code below its first
-# transition to half a code above its last. A ramp over the design full scale
-# would put fewer than four points in a code once the gain drops below 1.
-proc weights::linearity {W p {points 4096} {tolerance 0.001}} {
+# Both methods normalise by the endpoint width (T(last) - T(first)) / (n),
+# n codes between the end codes, with T(first) the top of the lowest code's
+# run from below and T(last) the bottom of the highest code's run to the top.
+#
+# Exact: each code's total width, summed over every interval the tree gives
+# it. Ramp: code density of a 4096-point ramp through weights::code over the
+# converter's own full scale, from half a code below T(first) to half a code
+# above T(last), with a code's width taken as its point count over the
+# average count of the codes between the end codes.
+proc weights::linearity {W p {points 4096}} {
     lassign [span $p] lowest highest
+    set count [expr {$highest - $lowest - 1}]
 
-    # outer transitions
-    set reach [tcl::mathop::+ 1.0 {*}[lmap weight $W {expr {abs($weight)}}]]
-    set low [expr {[lindex $W 0] - $reach}]
-    set high [expr {[lindex $W 0] + $reach}]
-    if {[code $low $W $p] != $lowest || [code $high $W $p] != $highest} {
-        fail "the loop does not reach codes $lowest and $highest"
+    # transitions and total widths
+    set leaves [leaves $W $p]
+    set widths [lrepeat [expr {$highest - $lowest + 1}] 0.0]
+    foreach leaf $leaves {
+        lassign $leaf low high code
+        set i [expr {$code - $lowest}]
+        lset widths $i [expr {[lindex $widths $i] + $high - $low}]
     }
-    set first [bisect $W $p [expr {$lowest + 1}] $low $high $tolerance]
-    set last [bisect $W $p $highest $low $high $tolerance]
-    set width [expr {($last - $first) / ($highest - $lowest - 1.0)}]
-    set start [expr {$first - $width / 2}]
-    set step [expr {($last - $first + $width) / ($points - 1.0)}]
+    set i 0
+    while {[lindex $leaves $i 2] == $lowest} {
+        set first [lindex $leaves $i 1]
+        incr i
+    }
+    set i [expr {[llength $leaves] - 1}]
+    while {[lindex $leaves $i 2] == $highest} {
+        set last [lindex $leaves $i 0]
+        incr i -1
+    }
+    if {$last <= $first} {
+        fail "the loop reaches no code between $lowest and $highest,\
+            it goes from one to the other at x = [format %.6g $first]"
+    }
+    set exact [profile [lrange $widths 1 end-1] [expr {$lowest + 1}] \
+        [expr {($last - $first) / double($count)}]]
 
     # ramp
-    set edges {}
-    set brackets {}
-    set reached $lowest
-    set previous $start
+    set lsb [dict get $exact width]
+    set start [expr {$first - $lsb / 2}]
+    set step [expr {($last - $first + $lsb) / ($points - 1.0)}]
+    set hits [lrepeat [expr {$highest - $lowest + 1}] 0]
     for {set j 0} {$j < $points} {incr j} {
-        set x [expr {$start + $j * $step}]
-        set c [code $x $W $p]
-        while {$reached < $c} {
-            incr reached
-            lappend edges $x
-            lappend brackets $previous
-        }
-        set previous $x
+        set i [expr {[code [expr {$start + $j * $step}] $W $p] - $lowest}]
+        lset hits $i [expr {[lindex $hits $i] + 1}]
     }
-    if {$reached != $highest} {
-        fail "the ramp ends at code $reached, below $highest"
-    }
-    set ramp [endpoint $edges [expr {$lowest + 1}]]
-
-    # exact transitions
-    set exact {}
-    set c $lowest
-    foreach below $brackets above $edges {
-        lappend exact [bisect $W $p [incr c] $below $above $tolerance]
-    }
-    set bisected [endpoint $exact [expr {$lowest + 1}]]
+    set inner [lrange $hits 1 end-1]
+    set ramp [profile $inner [expr {$lowest + 1}] \
+        [expr {[tcl::mathop::+ {*}$inner] / double($count)}]]
+    dict set ramp hits $hits
 
     dict create first $first last $last step $step \
-        ramp $ramp exact $bisected \
+        ramp $ramp exact $exact \
         dnl_lsb [expr {abs([dict get $ramp dnl_worst])}] \
-        dnl_exact_lsb [expr {abs([dict get $bisected dnl_worst])}] \
+        dnl_exact_lsb [expr {abs([dict get $exact dnl_worst])}] \
         inl_lsb [expr {abs([dict get $ramp inl_worst])}] \
-        inl_exact_lsb [expr {abs([dict get $bisected inl_worst])}]
+        inl_exact_lsb [expr {abs([dict get $exact inl_worst])}]
 }
 
 # WEIGHTS FILE
@@ -149,7 +171,11 @@ proc weights::read_weights {path} {
         if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $line]} {
             fail "$path:$number: not a number: '$line'"
         }
-        lappend W [expr {double($line)}]
+        set weight [expr {double($line)}]
+        if {abs($weight) == Inf} {
+            fail "$path:$number: out of range: '$line'"
+        }
+        lappend W $weight
     }
     return $W
 }

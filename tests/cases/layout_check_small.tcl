@@ -41,21 +41,24 @@ if {[catch {
     draw_small small_moved $moved
     draw::write small_moved $::env(OUT)
 
-    # ONE GUARD-RING SIDE OPEN, a 1 um cut of the tap in its middle
-    foreach side {bottom top left right} {
-        set array [draw_small small_open_$side $nets]
-        lassign [dict get $array ring sides $side] x0 y0 x1 y1
-        if {$side in {bottom top}} {
-            set xm [expr {($x0 + $x1) / 2.0}]
-            set cut [list [draw::snap [expr {$xm - 0.5}]] $y0 [draw::snap [expr {$xm + 0.5}]] $y1]
-        } else {
-            set ym [expr {($y0 + $y1) / 2.0}]
-            set cut [list $x0 [draw::snap [expr {$ym - 0.5}]] $x1 [draw::snap [expr {$ym + 0.5}]]]
+    # ONE GUARD-RING SIDE OPEN, a 1 um cut of the tap in its middle, then a
+    # third of the way along it
+    foreach {name share} {open 0.5 gap 0.333} {
+        foreach side {bottom top left right} {
+            set array [draw_small small_${name}_$side $nets]
+            lassign [dict get $array ring sides $side] x0 y0 x1 y1
+            if {$side in {bottom top}} {
+                set xm [expr {$x0 + $share * ($x1 - $x0)}]
+                set cut [list [draw::snap [expr {$xm - 0.5}]] $y0 [draw::snap [expr {$xm + 0.5}]] $y1]
+            } else {
+                set ym [expr {$y0 + $share * ($y1 - $y0)}]
+                set cut [list $x0 [draw::snap [expr {$ym - 0.5}]] $x1 [draw::snap [expr {$ym + 0.5}]]]
+            }
+            draw::box {*}$cut
+            magic::erase [kit get layer.ptap]
+            magic::erase [kit get layer.ptapc]
+            draw::write small_${name}_$side $::env(OUT)
         }
-        draw::box {*}$cut
-        magic::erase [kit get layer.ptap]
-        magic::erase [kit get layer.ptapc]
-        draw::write small_open_$side $::env(OUT)
     }
     set status 0
 } message]} {

@@ -1,0 +1,129 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib kit.tcl]
+source [file join $root lib mos.tcl]
+kit load sky130A
+
+set grid [kit get grid]
+
+# Transistor types of the table, those with a gate length
+set transistors [lmap {type device} [kit get device] {
+    expr {[dict exists $device lmin] ? $type : [continue]}
+}]
+
+# One grid step below value, as the table would write it
+proc step_below {value} {
+    format %.6g [expr {$value - $::grid}]
+}
+
+proc refusal {script} {
+    list [catch {uplevel 1 $script} message] $message
+}
+
+# LENGTH AND WIDTH AT THE MINIMUM
+test mos-2.0 {every transistor type is accepted at its own lmin and wmin} -body {
+    lmap type $transistors {
+        set device [kit get device.$type]
+        lindex [refusal {mos::geometry $type [dict get $device wmin] [dict get $device lmin] 1}] 0
+    }
+} -result [lrepeat [llength $transistors] 0]
+
+test mos-2.1 {every transistor type refuses l one grid step below its lmin} -body {
+    set wrong {}
+    foreach type $transistors {
+        set device [kit get device.$type]
+        set short [step_below [dict get $device lmin]]
+        set expected "mos: l = $short is below the minimum [dict get $device lmin] of $type"
+        set got [refusal {mos::geometry $type [dict get $device wmin] $short 1}]
+        if {$got ne [list 1 $expected]} {
+            lappend wrong $type $got
+        }
+    }
+    set wrong
+} -result {}
+
+test mos-2.2 {every transistor type refuses w one grid step below its wmin} -body {
+    set wrong {}
+    foreach type $transistors {
+        set device [kit get device.$type]
+        set narrow [step_below [dict get $device wmin]]
+        set expected "mos: w = $narrow is below the minimum [dict get $device wmin] of $type"
+        set got [refusal {mos::geometry $type $narrow [dict get $device lmin] 1}]
+        if {$got ne [list 1 $expected]} {
+            lappend wrong $type $got
+        }
+    }
+    set wrong
+} -result {}
+
+test mos-2.3 {the table holds at least one transistor type} -body {
+    expr {[llength $transistors] > 0}
+} -result 1
+
+# SIZES THAT ARE NOT NUMBERS
+test mos-3.0 {a word for w fails instead of comparing as text} -body {
+    mos::geometry nfet abc [dict get [kit get device.nfet] lmin] 1
+} -returnCodes error -result "mos: w = 'abc' is not a number"
+
+test mos-3.1 {a word for l fails instead of comparing as text} -body {
+    mos::geometry nfet 1.0 zz 1
+} -returnCodes error -result "mos: l = 'zz' is not a number"
+
+test mos-3.2 {an empty w fails} -body {
+    mos::geometry nfet {} 0.5 1
+} -returnCodes error -result "mos: w = '' is not a number"
+
+test mos-3.3 {an empty l fails} -body {
+    mos::geometry nfet 1.0 {} 1
+} -returnCodes error -result "mos: l = '' is not a number"
+
+test mos-3.4 {a w written in hex fails} -body {
+    mos::geometry nfet 0x10 0.5 1
+} -returnCodes error -result "mos: w = '0x10' is not a number"
+
+test mos-3.5 {an l with a leading zero, which Tcl would read as octal, fails} -body {
+    mos::geometry nfet 1.0 010 1
+} -returnCodes error -result "mos: l = '010' is not a number"
+
+test mos-3.6 {an infinite w fails} -body {
+    mos::geometry nfet 1e400 0.5 1
+} -returnCodes error -result "mos: w = '1e400' is not a number"
+
+test mos-3.7 {nan for l fails} -body {
+    mos::geometry nfet 1.0 nan 1
+} -returnCodes error -result "mos: l = 'nan' is not a number"
+
+test mos-3.8 {a number with trailing text fails} -body {
+    mos::geometry nfet 1.0um 0.5 1
+} -returnCodes error -result "mos: w = '1.0um' is not a number"
+
+test mos-3.9 {a negative w is a number below the minimum} -body {
+    mos::geometry nfet -1.0 0.5 1
+} -returnCodes error -result "mos: w = -1.0 is below the minimum [dict get [kit get device.nfet] wmin] of nfet"
+
+test mos-3.10 {plain decimal forms are accepted} -body {
+    lmap {w l} {1 1 2.5 .5 1e1 5e-1 10 0.50 +1.0 1.} {
+        lindex [refusal {mos::geometry nfet $w $l 1}] 0
+    }
+} -result {0 0 0 0 0}
+
+# FINGERS
+test mos-4.0 {one finger is accepted} -body {
+    lindex [refusal {mos::geometry nfet 1.0 0.5 1}] 0
+} -result 0
+
+test mos-4.1 {finger counts that are no whole number of 1 or more fail} -body {
+    lmap fingers {0 -1 {} two 2.0 010 0x2 { 2}} {
+        lindex [refusal {mos::geometry nfet 1.0 0.5 $fingers}] 1
+    }
+} -result [lmap fingers {0 -1 {} two 2.0 010 0x2 { 2}} {
+    string cat "mos: fingers must be a whole number of 1 or more, not '$fingers'"
+}]
+
+test mos-4.2 {ten fingers are accepted and longer than one} -body {
+    expr {[dict get [mos::geometry nfet 1.0 0.5 10] length] > [dict get [mos::geometry nfet 1.0 0.5 1] length]}
+} -result 1
+
+cleanupTests

@@ -75,27 +75,32 @@ Code c then starts at x = 2^N - g (2^N - c).
 
 ## Linearity
 
-`weights::linearity W p` runs a 4096-point ramp over the converter's own full scale, from half a code below its first transition to half a code above its last. The first and last transitions are found by bisection first. An average code then holds 4095/1023 = 4.003 points. Every transition is also found by bisection to 0.001 LSB, using the ramp points on either side as the bracket. DNL and INL use the endpoint method on both sets of transitions.
+`weights::linearity W p` measures each code's width in two ways and reports DNL and INL by the endpoint method for both.
+
+- Exact: the loop is run on intervals of the input instead of one input. Every node of the decision tree holds the inputs that reach it and splits them at its Vref(k), so the 4096 leaves give every interval of every code. A code's width is the sum of its intervals.
+- Ramp: 4096 points over the converter's own full scale, from half a code below its first transition to half a code above its last, each converted by `weights::code`. A code's width is the number of points that land in it (code density).
+
+Both normalise by the endpoint width, the distance from the top of the lowest code to the bottom of the highest code over the 1022 codes between them. A step k >= 2 heavier than its design weight folds the transfer back, so one code can own two intervals of the input. Total width and code density count both, and a search for the first crossing of each code does not. With W(2) = 246.1 codes 511 and 512 are each 1.1 LSB wide (DNL 0.0998), where the first crossings read 0.2.
 
 | figure | from |
 |---|---|
 | dnl_lsb | worst abs DNL of the ramp |
-| dnl_exact_lsb | worst abs DNL of the bisected transitions |
+| dnl_exact_lsb | worst abs DNL of the total widths |
 | inl_lsb | worst abs INL of the ramp |
-| inl_exact_lsb | worst abs INL of the bisected transitions (library only) |
+| inl_exact_lsb | worst abs INL of the total widths (library only) |
 | dnl_met | 1 when dnl_lsb and dnl_exact_lsb are both 0.5 or less |
 
-Note that the ramp resolves a code only to about a quarter code. A code narrower than 0.75 LSB can catch two points and read -0.5004, so a true DNL of 0.49 can miss the 0.5 limit on the ramp figure while the exact figure meets it. Bisection assumes a monotonic transfer. On a non-monotonic one it returns one of the crossings.
+Note that the ramp has a floor. An average code holds 4095/1023 = 4.003 points, so an ideal set reads 0.249 LSB of DNL and 0.167 LSB of INL on the ramp, and a code narrower than 0.75 LSB can catch three points instead of four. The set with W(12) = 0.7 has a true DNL of 0.301 LSB and reads -0.5002 at code 1 on the ramp, so it fails the ramp figure while the exact figure meets the 0.5 limit. Both cases are kept in `tests/weights_linearity.test`.
 
 ```
 tclsh weights/linearity.tcl WEIGHTS ?SETFILE?
 ```
 
-prints
+prints, for W(2) = 245.7 (`tests/cases/weights_w2_low.txt`),
 
 ```
 dnl_lsb = 0.250367
-dnl_exact_lsb = 0.300317
+dnl_exact_lsb = 0.299589
 inl_lsb = 0.314425
 dnl_met = 1
 ```
