@@ -1,4 +1,4 @@
-# Types out benches/vcm_return.sp: one cdac_switch returning its 64-unit slice to vcm.
+# Types out benches/vcm_return.sp: one cdac_driver and cdac_switch returning a 64-unit slice to vcm.
 # Run from the repository root: tclsh benches/vcm_return.tcl
 
 set units 64
@@ -19,13 +19,14 @@ Vtop top 0 {vdd/2}
 * sampling phase of two step clocks ends 20 ns later.
 Vsel sel 0 {vdd}
 Ven en 0 PWL(0 {vdd} 1n {vdd} 1.05n 0)
-Xswitch out vrefp vrefn vcm en sel vdd 0 cdac_switch
+Xdriver en sel pg ng tg_ng tg_pg vdd 0 cdac_driver
+Xswitch out vrefp vrefn vcm pg ng tg_ng tg_pg vdd 0 cdac_switch
 }
 for {set i 1} {$i <= $units} {incr i} {
     puts $out "Xunit$i top out cdac_unit"
 }
 puts $out [string map [list ENDSAMPLE [expr {$sampling_ns + 1.05}] END [expr {$sampling_ns + 5}]] {
-.tran 0.1n ENDn
+.tran 1n ENDn
 
 .control
 run
