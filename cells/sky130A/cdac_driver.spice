@@ -3,9 +3,11 @@
 .subckt cdac_driver en sel pg ng tg_ng tg_pg vdd vss
 
 * DELAY
+* en_d rises one short stage after en but falls late through the long NMOS.
+* The late fall holds the Vcm gate off until the reference gates are off.
 XDN1 en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XDP1 en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XDN2 en_d en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XDN2 en_d en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8
 XDP2 en_d en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
 * REFERENCE ENABLE
@@ -17,6 +19,8 @@ XRN1 ref ref_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XRP1 ref ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 
 * VCM NMOS GATE tg_ng = not (en or en_d)
+* Only the en devices switch the gate off. XTN2 just holds it low while en_d
+* falls, so it is small.
 XTN1 tg_ng en vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15
 XTN2 tg_ng en_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XTP1 nt en vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15
