@@ -5,7 +5,7 @@ export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 TECHFILE := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).tech
 BUILD    := build/$(KIT)
-CELLS    := cdac_unit cdac_switch cdac_array
+CELLS    := cdac_unit cdac_switch cdac_driver cdac_array
 NETLISTS := cdac_array
 LIB      := $(wildcard lib/*.tcl) lib/kits/$(KIT).tcl
 

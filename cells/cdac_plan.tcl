@@ -5,6 +5,7 @@ namespace eval ::cdac {
     variable rows 32
     variable cols 32
     variable slice 64
+    variable cell_height 20.21    ;# cdac_switch and cdac_driver, stacked in columns
 }
 
 # {name count} for groups b1 to b12 and the termination unit bt

@@ -4,16 +4,11 @@
 
 namespace eval ::route {}
 
-# pins: list of {net x0 x1 y}, one met1 stub each, rising from y.
-# Returns a dict net -> {x0 y0 x1 y1} of its track.
-proc ::route::channel {pins bottom left right buses {bus_width {}}} {
-    set track [kit get style.route.track]
-    if {$bus_width eq ""} {
-        set bus_width [kit get style.route.supply]
-    }
+# Left edge packing of the signal nets. pins: list of {net x0 x1 y}, one met1
+# stub each. Returns the spans of the signal nets and each one's track index.
+proc ::route::pack {pins buses} {
     set space [kit get rule.m2.space]
     set end [kit get rule.via1.enc_end]
-    set via_space [kit get rule.via1.space]
 
     # spans of the signal nets
     set spans [dict create]
@@ -28,7 +23,7 @@ proc ::route::channel {pins bottom left right buses {bus_width {}}} {
         }
     }
 
-    # left edge packing
+    # left edge first
     set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net {*}[dict get $spans $net]}]]
     set ends {}
     set assigned [dict create]
@@ -49,11 +44,27 @@ proc ::route::channel {pins bottom left right buses {bus_width {}}} {
         }
         dict set assigned $net $chosen
     }
+    return [list $spans $assigned [llength $ends]]
+}
+
+# How many signal tracks the channel needs below the buses
+proc ::route::tracks {pins buses} {
+    lindex [pack $pins $buses] 2
+}
+
+# Returns a dict net -> {x0 y0 x1 y1} of its track.
+proc ::route::channel {pins bottom left right buses {bus_width {}}} {
+    set track [kit get style.route.track]
+    if {$bus_width eq ""} {
+        set bus_width [kit get style.route.supply]
+    }
+    set space [kit get rule.m2.space]
+    set end [kit get rule.via1.enc_end]
+    lassign [pack $pins $buses] spans assigned rows
 
     # tracks
     set tracks [dict create]
     set y [expr {$bottom + $space}]
-    set rows [llength $ends]
     for {set t 0} {$t < $rows} {incr t} {
         dict for {net index} $assigned {
             if {$index == $t} {

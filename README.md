@@ -26,7 +26,7 @@ sub-1 V bandgap.
 
 Every layer name, rule value and device name lives in the kit's table in
 `lib/kits/`. Today only sky130A has a table and built cells (`cdac_unit`,
-`cdac_switch` and `cdac_array`). ihp-sg13g2 is planned and not built yet.
+`cdac_switch`, `cdac_driver` and `cdac_array`). ihp-sg13g2 is planned and not built yet.
 
 ## Library calls
 
@@ -44,6 +44,7 @@ Lengths are in um. `source lib/laccell.tcl` loads every primitive, and
 | `mos::draw` | device, x y, w l fingers | one transistor with contacts; returns its box, diffusion and the met1 stubs of s, g and d |
 | `tap::strip` | ptap or ntap, x y length | a tap strip with its met1 rail |
 | `route::channel` | pins, bottom, left, right, bus nets | a met2 channel above a row; returns each net's track |
+| `row::draw` | device table (name type source gate drain w l fingers, one a line), bus nets, ports, options `-ptap`, `-ntap`, `-height` | the NMOS row on a ptap strip, the PMOS row in its nwell, the met2 channel with a full-width track for each bus and the ports on their tracks; returns the cell box and each net's track |
 | `unitcap::draw` | x y, w l, options (pitch, arms, tie) | one MiM unit with its bottom-plate landing and top-plate mesh arms |
 | `guardring::draw` | ptap or ntap, box, gap | a closed tap ring round the box; returns its sides |
 | `caparray::place` | groups as {name count}, rows, cols | the common-centroid placement, cell {row col} to group |
