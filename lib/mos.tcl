@@ -35,6 +35,20 @@ proc ::mos::geometry {type w l fingers} {
     return [dict create device $device end $end pitch $pitch length $length contact $contact gate_space $gate_space]
 }
 
+# Extraction ties each source and drain to the diffusion at the middle of the
+# gate edge, so a column of contacts is trimmed to an odd number of cuts,
+# which puts one cut there. Returns the trimmed span, centred in low to high.
+proc ::mos::column {low high size space} {
+    set pitch [expr {$size + $space}]
+    set cuts [expr {[draw::internal [expr {$high - $low + $space}]] / [draw::internal $pitch]}]
+    if {$cuts % 2 == 0} {
+        incr cuts -1
+    }
+    set length [expr {$cuts * $pitch - $space}]
+    set bottom [draw::snap [expr {($low + $high - $length) / 2.0}]]
+    return [list $bottom [expr {$bottom + $length}]]
+}
+
 # How far the device reaches below its diffusion
 proc ::mos::depth {} {
     set contact [kit get rule.licon.size]
@@ -94,12 +108,13 @@ proc ::mos::draw {type x y w l fingers} {
     set top [expr {$drain_bottom + $strap}]
     set cy0 [expr {$y + $diff_enc_end}]
     set cy1 [expr {$y + $w - $diff_enc_end}]
+    lassign [column $cy0 $cy1 $contact [kit get rule.licon.space]] ly0 ly1
     set sources {}
     set drains {}
     for {set j 0} {$j <= $fingers} {incr j} {
         set cx0 [expr {$x + $end - $gate_space - $contact + $j * $pitch}]
         set cx1 [expr {$cx0 + $contact}]
-        draw::rect [dict get $device contact] $cx0 $cy0 $cx1 $cy1
+        draw::rect [dict get $device contact] $cx0 $ly0 $cx1 $ly1
         draw::rect li $cx0 [expr {$cy0 - $li_end}] $cx1 [expr {$cy1 + $li_end}]
         draw::rect mcon $cx0 $cy0 $cx1 $cy1
         set sx0 [expr {$cx0 - $m1_enc}]

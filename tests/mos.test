@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib kit.tcl]
+source [file join $root lib draw.tcl]
 source [file join $root lib mos.tcl]
 kit load sky130A
 
@@ -125,5 +126,59 @@ test mos-4.1 {finger counts that are no whole number of 1 or more fail} -body {
 test mos-4.2 {ten fingers are accepted and longer than one} -body {
     expr {[dict get [mos::geometry nfet 1.0 0.5 10] length] > [dict get [mos::geometry nfet 1.0 0.5 1] length]}
 } -result 1
+
+# CONTACT COLUMNS
+set cut [kit get rule.licon.size]
+set cut_space [kit get rule.licon.space]
+set cut_pitch [expr {$cut + $cut_space}]
+
+# Cuts in a span, as Magic lays them out
+proc cuts {span} {
+    expr {int(($span + $::cut_space) / $::cut_pitch + 1e-6)}
+}
+
+# Length of exactly n cuts
+proc exact {n} {
+    format %.6g [expr {$n * $::cut_pitch - $::cut_space}]
+}
+
+test mos-5.0 {a span of exactly five cuts keeps them} -body {
+    lassign [mos::column 0 [exact 5] $cut $cut_space] low high
+    list [format %.6g $low] [format %.6g $high]
+} -result [list 0 [exact 5]]
+
+test mos-5.1 {a span one grid step short of five cuts keeps three} -body {
+    lassign [mos::column 0 [expr {[exact 5] - $grid}] $cut $cut_space] low high
+    cuts [expr {$high - $low}]
+} -result 3
+
+test mos-5.2 {a span of exactly four cuts is trimmed to three} -body {
+    lassign [mos::column 0 [exact 4] $cut $cut_space] low high
+    cuts [expr {$high - $low}]
+} -result 3
+
+test mos-5.3 {the trimmed column is centred in the span, from either end} -body {
+    lmap {low high} [list 1.0 [expr {1.0 + [exact 4]}] 2.0 [expr {2.0 + [exact 6] + 0.05}]] {
+        lassign [mos::column $low $high $cut $cut_space] y0 y1
+        format %.3f [expr {($y0 + $y1 - $low - $high) / 2.0}]
+    }
+} -result {0.000 0.000}
+
+test mos-5.4 {one cut is kept where only one fits} -body {
+    lassign [mos::column 0 $cut $cut $cut_space] low high
+    list [format %.6g $low] [format %.6g $high]
+} -result [list 0 [format %.6g $cut]]
+
+test mos-5.5 {every odd length on the grid keeps an odd count} -body {
+    set even {}
+    for {set n 1} {$n <= 40} {incr n} {
+        set span [expr {[exact 1] + $n * 7 * $grid}]
+        lassign [mos::column 0 $span $cut $cut_space] low high
+        if {[cuts [expr {$high - $low}]] % 2 == 0} {
+            lappend even $span
+        }
+    }
+    set even
+} -result {}
 
 cleanupTests
