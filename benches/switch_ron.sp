@@ -7,14 +7,11 @@ vvrefp vrefp 0 {vdd}
 vvrefn vrefn 0 0
 vvcm vcm 0 {vdd/2}
 
-* STATIC CONTROLS
-ven_high en_high 0 {vdd}
-ven_low en_low 0 0
-
-* ONE SWITCH A PATH
-xrefp out_vrefp vrefp vrefn vcm en_high en_high vdd vss cdac_switch
-xrefn out_vrefn vrefp vrefn vcm en_high en_low vdd vss cdac_switch
-xvcm out_vcm vrefp vrefn vcm en_low en_low vdd vss cdac_switch
+* ONE SWITCH A PATH, GATES AT STATIC LEVELS
+* ports: out vrefp vrefn vcm pg ng tg_ng tg_pg vdd vss
+xrefp out_vrefp vrefp vrefn vcm vss vss vss vdd vdd vss cdac_switch
+xrefn out_vrefn vrefp vrefn vcm vdd vdd vss vdd vdd vss cdac_switch
+xvcm out_vcm vrefp vrefn vcm vdd vss vdd vss vdd vss cdac_switch
 
 * OUTPUTS 10 MV INSIDE THE RAIL
 vout_vrefp out_vrefp 0 {vdd-0.01}

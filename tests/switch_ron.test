@@ -8,10 +8,6 @@ namespace eval ::switch_ron {
     variable models [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
         sky130A libs.tech combined]
     variable rundir [file join $root build tests switch_ron]
-    # The bench still drives the switch through en and sel, so it runs on the
-    # 42-transistor switch kept in tests/cases until the bench takes the
-    # driver's gate nets.
-    variable cell [file join $root tests cases switch_ron_cell.spice]
     variable tolerance 0.10    ;# relative, simulated against hand value
     variable simulated {}
 }
@@ -170,8 +166,8 @@ proc ::switch_ron::figures {text names} {
 
 # Fingers between out and vrefn in the schematic, as {count width length}
 proc ::switch_ron::vrefn_fingers {} {
-    variable cell
-    set file [open $cell]
+    variable root
+    set file [open [file join $root cells sky130A cdac_switch.spice]]
     set text [read $file]
     close $file
     set sizes {}
@@ -201,7 +197,6 @@ proc ::switch_ron::simulate {} {
     variable rundir
     variable models
     variable root
-    variable cell
     if {[dict size $simulated] > 0} {
         return $simulated
     }
@@ -227,7 +222,7 @@ proc ::switch_ron::simulate {} {
     set lines [list \
         "* switch_ron bench at tt with the schematic" \
         ".lib [file join $models sky130.lib.spice] tt" \
-        ".include $cell" \
+        ".include [file join $root cells sky130A cdac_switch.spice]" \
         ".param vdd=1.8" ".option klu" ".temp 27" "" $body]
 
     file mkdir $rundir
