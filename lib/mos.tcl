@@ -24,6 +24,11 @@ proc ::mos::geometry {type w l fingers} {
     if {$w < [dict get $device wmin]} {
         error "mos: w = $w is below the minimum [dict get $device wmin] of $type"
     }
+    # A gate fed from one end turns off late at its far end, which eats the
+    # break-before-make gap of the CDAC switches, so fingers stay narrow.
+    if {$w > [kit get style.mos.finger_max]} {
+        error "mos: w = $w is above the widest finger [kit get style.mos.finger_max] fed from one end"
+    }
     if {![regexp {^(?!0)\d+$} $fingers]} {
         error "mos: fingers must be a whole number of 1 or more, not '$fingers'"
     }

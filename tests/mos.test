@@ -45,6 +45,21 @@ test mos-2.1 {every transistor type refuses l one grid step below its lmin} -bod
     set wrong
 } -result {}
 
+test mos-2.3 {every transistor type takes a 7 um finger and refuses one grid step wider} -body {
+    set wrong {}
+    set widest [kit get style.mos.finger_max]
+    set wide [format %.6g [expr {$widest + $grid}]]
+    foreach type $transistors {
+        set device [kit get device.$type]
+        set at [refusal {mos::geometry $type $widest [dict get $device lmin] 1}]
+        set past [refusal {mos::geometry $type $wide [dict get $device lmin] 1}]
+        if {[lindex $at 0] != 0 || $past ne [list 1 "mos: w = $wide is above the widest finger $widest fed from one end"]} {
+            lappend wrong $type $at $past
+        }
+    }
+    list $widest $wrong
+} -result {7.0 {}}
+
 test mos-2.2 {every transistor type refuses w one grid step below its wmin} -body {
     set wrong {}
     foreach type $transistors {
@@ -105,7 +120,7 @@ test mos-3.9 {a negative w is a number below the minimum} -body {
 } -returnCodes error -result "mos: w = -1.0 is below the minimum [dict get [kit get device.nfet] wmin] of nfet"
 
 test mos-3.10 {plain decimal forms are accepted} -body {
-    lmap {w l} {1 1 2.5 .5 1e1 5e-1 10 0.50 +1.0 1.} {
+    lmap {w l} {1 1 2.5 .5 5e0 5e-1 6 0.50 +1.0 1.} {
         lindex [refusal {mos::geometry nfet $w $l 1}] 0
     }
 } -result {0 0 0 0 0}

@@ -185,6 +185,7 @@ values rule.capm {
 values style.mos {
     strap        0.30
     stub         0.26
+    finger_max   7.0
 }
 values style.label {
     size         0.1
