@@ -5,8 +5,8 @@ export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 TECHFILE := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).tech
 BUILD    := build/$(KIT)
-CELLS    := cdac_unit cdac_switch cdac_driver cdac_array
-NETLISTS := cdac_array
+CELLS    := cdac_unit cdac_switch cdac_driver cdac_array cdac
+NETLISTS := cdac_array cdac
 LIB      := $(wildcard lib/*.tcl) lib/kits/$(KIT).tcl
 
 .PHONY: all layouts netlists signoff test lef clean layout-check pdk
@@ -32,12 +32,20 @@ $(BUILD)/%.gds: cells/$(KIT)/%.tcl cells/cdac_plan.tcl weights/sets/g10m12.tcl $
 	    rm -f $@; exit 1; \
 	  fi
 
+# the top cell places the built sub-cells
+$(BUILD)/cdac.gds: $(BUILD)/cdac_switch.gds $(BUILD)/cdac_driver.gds $(BUILD)/cdac_array.gds
+
 # generated schematics, compared with the committed ones by sign-off
 netlists: $(NETLISTS:%=$(BUILD)/%.spice)
 
 $(BUILD)/cdac_array.spice: cells/$(KIT)/cdac_array_spice.tcl cells/cdac_plan.tcl weights/sets/g10m12.tcl lib/caparray.tcl
 	@mkdir -p $(BUILD)
 	tclsh cells/$(KIT)/cdac_array_spice.tcl $@
+
+$(BUILD)/cdac.spice: cells/$(KIT)/cdac_spice.tcl cells/cdac_plan.tcl weights/sets/g10m12.tcl lib/caparray.tcl \
+  cells/$(KIT)/cdac_switch.spice cells/$(KIT)/cdac_driver.spice cells/$(KIT)/cdac_array.spice
+	@mkdir -p $(BUILD)
+	tclsh cells/$(KIT)/cdac_spice.tcl $@
 
 # committed LEF views, renewed from a fresh build
 lef: layouts

@@ -1,5 +1,5 @@
 set laccell_lib [file dirname [file normalize [info script]]]
-foreach part {kit draw mos tap route row unitcap guardring caparray check} {
+foreach part {kit draw mos tap route row wire unitcap guardring caparray check} {
     source [file join $laccell_lib $part.tcl]
 }
 
