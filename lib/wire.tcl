@@ -123,10 +123,11 @@ proc ::wire::via {via x0 y0 x1 y1} {
     set inset [inset $via]
     set size [kit get rule.$via.size]
     set grid [kit get grid]
-    set cx0 [draw::snap [expr {$x0 + $inset + $grid / 2.0}]]
-    set cy0 [draw::snap [expr {$y0 + $inset + $grid / 2.0}]]
-    set cx1 [draw::snap [expr {$x1 - $inset - $grid / 2.0}]]
-    set cy1 [draw::snap [expr {$y1 - $inset - $grid / 2.0}]]
+    # inward to the grid
+    set cx0 [expr {ceil(($x0 + $inset) / $grid - 1e-6) * $grid}]
+    set cy0 [expr {ceil(($y0 + $inset) / $grid - 1e-6) * $grid}]
+    set cx1 [expr {floor(($x1 - $inset) / $grid + 1e-6) * $grid}]
+    set cy1 [expr {floor(($y1 - $inset) / $grid + 1e-6) * $grid}]
     if {$cx1 - $cx0 < $size - $grid / 2.0 || $cy1 - $cy0 < $size - $grid / 2.0} {
         error "wire: $via does not fit in $x0 $y0 $x1 $y1"
     }
@@ -204,7 +205,9 @@ proc ::wire::assign {wires space} {
                 }
             }
             if {!$free} continue
-            if {$best eq "" || abs($candidate - $preferred) < abs($best - $preferred)} {
+            # ties go to the higher line
+            if {$best eq "" || abs($candidate - $preferred) < abs($best - $preferred) - 1e-9
+                    || (abs($candidate - $preferred) < abs($best - $preferred) + 1e-9 && $candidate > $best)} {
                 set best $candidate
             }
         }
@@ -215,4 +218,11 @@ proc ::wire::assign {wires space} {
         lappend placed [list $x0 $x1 $best $width]
     }
     return $result
+}
+
+# A net name on routing metal that is not a port, so that extraction and
+# benches can name the net
+proc ::wire::label {name layer x0 y0 x1 y1} {
+    draw::box $x0 $y0 $x1 $y1
+    magic::label $name FreeSans [kit get style.label.size] 0 0 0 c [kit get pin.$layer]
 }

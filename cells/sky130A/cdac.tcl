@@ -11,7 +11,7 @@ set edge 2.0              ;# from the outermost column to the cell edge
 set narrow 0.8            ;# gate rails and pin stubs
 set out_width 1.0         ;# slice wires on met4
 set control_width 0.5     ;# en and sel wires on met4
-set strap 3.0             ;# supply straps below and above the columns
+set strap 6.0             ;# supply straps below and above the columns
 set m3_space [kit get rule.m3.wide_space]
 set m4_space [kit get rule.m4.wide_space]
 
@@ -96,7 +96,7 @@ foreach net [concat en sel $gates out] {
     dict set tracks $net [list $x [expr {$x + $narrow}]]
     set x [expr {$x + $narrow + $m3_space}]
 }
-set widths {vss 2.0 vdd 2.0 vrefn 4.0 vcm 4.0 vrefp 4.0}
+set widths {vss 2.0 vdd 2.0 vrefn 6.0 vcm 6.0 vrefp 6.0}
 foreach net $supplies {
     set w [dict get $widths $net]
     dict set tracks $net [list $x [expr {$x + $w}]]
@@ -225,6 +225,7 @@ foreach column $columns {
             }
             lassign [track $c $net] tx0 tx1
             draw::rect m3 $tx0 $low $tx1 $high
+            wire::label $net$k m3 $tx0 $low $tx1 $high
         }
     }
 }
@@ -298,6 +299,7 @@ foreach wire $wires {
     }
     if {$net eq "out"} {
         extend_trunk $name $wy0 $wy1
+        wire::label $name m4 $x0 $wy0 $x1 $wy1
     }
 }
 

@@ -26,7 +26,7 @@ sub-1 V bandgap.
 
 Every layer name, rule value and device name lives in the kit's table in
 `lib/kits/`. Today only sky130A has a table and built cells (`cdac_unit`,
-`cdac_switch`, `cdac_driver` and `cdac_array`). ihp-sg13g2 is planned and not built yet.
+`cdac_switch`, `cdac_driver`, `cdac_array` and the top cell `cdac`). ihp-sg13g2 is planned and not built yet.
 
 ## Library calls
 
@@ -45,6 +45,12 @@ Lengths are in um. `source lib/laccell.tcl` loads every primitive, and
 | `tap::strip` | ptap or ntap, x y length | a tap strip with its met1 rail |
 | `route::channel` | pins, bottom, left, right, bus nets | a met2 channel above a row; returns each net's track |
 | `row::draw` | device table (name type source gate drain w l fingers, one a line), bus nets, ports, options `-ptap`, `-ntap`, `-height` | the NMOS row on a ptap strip, the PMOS row in its nwell, the met2 channel with a full-width track for each bus and the ports on their tracks; returns the cell box and each net's track |
+| `wire::cell` | cell name | loads a built cell into Magic; returns its box, its ports in order and each port's pin boxes and layer |
+| `wire::place` | cell, instance name, x y | the cell as an instance with its box's lower left corner at x y; returns its pins moved there |
+| `wire::via` | via role, box | the via filling the box inside both metals' enclosures; a box too small fails |
+| `wire::stack` | lower and upper metal, box | every metal and via between the two on the box |
+| `wire::assign` | wires as {name x0 x1 low high width preferred}, space | each wire's centre line, nearest its preferred one inside its window and clear of every wire placed before it over the same span |
+| `wire::label` | net, layer role, box | a net name that is not a port |
 | `unitcap::draw` | x y, w l, options (pitch, arms, tie) | one MiM unit with its bottom-plate landing and top-plate mesh arms |
 | `guardring::draw` | ptap or ntap, box, gap | a closed tap ring round the box; returns its sides |
 | `caparray::place` | groups as {name count}, rows, cols | the common-centroid placement, cell {row col} to group |
