@@ -9,9 +9,10 @@ set column_gap 3.0
 set trunk_gap 3.0         ;# from the last column to the array's trunks
 set edge 2.0              ;# from the outermost column to the cell edge
 set narrow 0.8            ;# gate rails and pin stubs
-set out_width 1.0         ;# slice wires on met4
+set out_width 2.0         ;# slice wires on met4 and their met3 stubs
 set control_width 0.5     ;# en and sel wires on met4
 set strap 6.0             ;# supply straps below and above the columns
+set drop 3.0              ;# vss strap up to the guard ring
 set m3_space [kit get rule.m3.wide_space]
 set m4_space [kit get rule.m4.wide_space]
 
@@ -90,14 +91,16 @@ for {set count 1} {$count <= 6} {incr count} {
 set column_width [expr {max([width $switch], [width $driver])}]
 
 # RAIL TRACKS over a column, left to right, as offsets from its left edge
+# The slice and reference rails come first, over the switches, because a
+# switch pin that misses its rail is drawn out to it on met2, which has
+# nearly three times the sheet resistance of met3.
+set widths [dict create out $out_width vrefp 6.0 vcm 6.0 vrefn 6.0 vdd 2.0 vss 2.0]
+foreach net [concat $gates en sel] {
+    dict set widths $net $narrow
+}
 set tracks [dict create]
 set x 0.0
-foreach net [concat en sel $gates out] {
-    dict set tracks $net [list $x [expr {$x + $narrow}]]
-    set x [expr {$x + $narrow + $m3_space}]
-}
-set widths {vss 2.0 vdd 2.0 vrefn 6.0 vcm 6.0 vrefp 6.0}
-foreach net $supplies {
+foreach net [concat out vrefp vcm vrefn $gates en sel vdd vss] {
     set w [dict get $widths $net]
     dict set tracks $net [list $x [expr {$x + $w}]]
     set x [expr {$x + $w + $m3_space}]
@@ -136,9 +139,6 @@ proc track {column net} {
     lassign [dict get $tracks $net] t0 t1
     set cx0 [lindex $column_x $column]
     return [list [expr {$cx0 + $t0}] [expr {$cx0 + $t1}]]
-}
-proc column_of {instance} {
-    return [dict get $instance column]
 }
 
 # A rail lands on its pin through a via stack where the two cross. A pin
@@ -197,7 +197,7 @@ foreach net $supplies {
 }
 foreach item $instances {
     lassign $item key instance
-    set c [column_of $instance]
+    set c [dict get $instance column]
     foreach net $supplies {
         if {[dict exists $instance pins $net]} {
             land $instance $net $c
@@ -235,7 +235,7 @@ set wires {}
 set ends [dict create]
 foreach item $instances {
     lassign $item key instance
-    set c [column_of $instance]
+    set c [dict get $instance column]
     lassign [dict get $instance bbox] bx0 by0 bx1 by1
     if {[string match d* $key]} {
         set k [string range $key 1 end]
@@ -288,15 +288,7 @@ foreach wire $wires {
     lassign [land $instance $net $c] py0 py1
     lassign [track $c $net] tx0 tx1
     draw::rect m3 $tx0 [expr {min($py0, $wy0)}] $tx1 [expr {max($py1, $wy1)}]
-    if {$width < [kit get rule.via3.size] + 2 * [wire::inset via3]} {
-        # narrow wires get a pad on met4 wide enough for the via
-        set pad [expr {([kit get rule.via3.size] + 2 * [wire::inset via3]) / 2.0}]
-        set centre_y [expr {($wy0 + $wy1) / 2.0}]
-        draw::rect m4 $tx0 [expr {$centre_y - $pad}] $tx1 [expr {$centre_y + $pad}]
-        wire::via via3 $tx0 [expr {$centre_y - $pad}] $tx1 [expr {$centre_y + $pad}]
-    } else {
-        wire::via via3 $tx0 $wy0 $tx1 $wy1
-    }
+    wire::via via3 $tx0 $wy0 $tx1 $wy1
     if {$net eq "out"} {
         extend_trunk $name $wy0 $wy1
         wire::label $name m4 $x0 $wy0 $x1 $wy1
@@ -306,8 +298,8 @@ foreach wire $wires {
 # VSS TO THE GUARD RING below the array
 lassign [lindex [dict get $trunks vss] 0] - gx0 gy0 gx1 gy1
 lassign [dict get $bottom_straps vss] by0 by1
-set drop_x0 [expr {$gx0}]
-set drop_x1 [expr {$gx0 + 3.0}]
+set drop_x0 $gx0
+set drop_x1 [expr {$gx0 + $drop}]
 draw::rect m4 $strap_x1 $by0 $drop_x1 $by1
 draw::rect m1 $drop_x0 $by0 $drop_x1 $gy1
 wire::stack m1 m4 $drop_x0 $by0 $drop_x1 $by1
@@ -317,10 +309,11 @@ set index 0
 lassign [lindex [dict get $trunks top] 0] - tx0 ty0 tx1 ty1
 draw::rect m5 $tx0 $ty0 $tx1 $ty1
 draw::pin top m5 $tx0 $ty0 $tx1 $ty1 [incr index]
+# Supply pins sit at the straps' right ends, under the column of group 1
 proc strap_pin {net index} {
-    global bottom_straps left strap
+    global bottom_straps strap_x1 strap
     lassign [dict get $bottom_straps $net] y0 y1
-    draw::pin $net m4 $left $y0 [expr {$left + $strap}] $y1 $index
+    draw::pin $net m4 [expr {$strap_x1 - $strap}] $y0 $strap_x1 $y1 $index
 }
 foreach net {vrefp vrefn vcm} {
     strap_pin $net [incr index]
