@@ -1,0 +1,601 @@
+# Shared by the cdac command benches: the signoff environment, ngspice runs,
+# SPICE parameter expressions and the capacitance sums of a netlist.
+
+namespace eval ::cdacbench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable ports [concat top vrefp vrefn vcm \
+        [lmap k {1 2 3 4 5 6 7 8 9 10 11 12} {string cat en $k}] \
+        [lmap k {1 2 3 4 5 6 7 8 9 10 11 12} {string cat sel $k}] vdd vss]
+    variable mim sky130_fd_pr__cap_mim_m3_1
+}
+
+proc ::cdacbench::fail {message} {
+    return -code error -errorcode {CDACBENCH} $message
+}
+
+# SIGNOFF ENVIRONMENT
+
+proc ::cdacbench::setting {name} {
+    set key SIGNOFF_[string toupper $name]
+    if {![info exists ::env($key)] || $::env($key) eq ""} {
+        fail "$key is not set"
+    }
+    return $::env($key)
+}
+
+proc ::cdacbench::vdd {} {
+    set vdd [setting vdd]
+    if {![string is double -strict $vdd] || !($vdd > 0 && $vdd < 10)} {
+        fail "SIGNOFF_VDD is not a supply voltage: '$vdd'"
+    }
+    return $vdd
+}
+
+proc ::cdacbench::input {name} {
+    set path [setting $name]
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "SIGNOFF_[string toupper $name] names no readable file: $path"
+    }
+    return $path
+}
+
+# NGSPICE
+
+# Runs the deck in its folder and returns the log. Any exit code, error line
+# or abort fails the run, because a voided analysis leaves partial output.
+proc ::cdacbench::ngspice {deck} {
+    set folder [file dirname $deck]
+    set log [file rootname $deck].log
+    set status [catch {exec ngspice -b [file tail $deck] >& $log} message options]
+    set file [open $log]
+    set text [read $file]
+    close $file
+    set errors [regexp -all -inline -line \
+        {^.*(?:\m(?:Error|ERROR|Fatal|FATAL)\M|error:|aborted|Timestep too small|Unable to open|no such vector|is not a valid).*$} $text]
+    if {[llength $errors] > 0} {
+        fail "ngspice in $folder: [lindex $errors 0]"
+    }
+    if {$status} {
+        fail "ngspice in $folder failed: [lindex [split [string trim $message] \n] end]"
+    }
+    return $text
+}
+
+# Writes the deck and runs it in the signoff folder, with the caller's cwd kept.
+proc ::cdacbench::simulate {folder name text} {
+    file mkdir $folder
+    set deck [file join [file normalize $folder] $name.sp]
+    set file [open $deck w]
+    puts -nonewline $file $text
+    close $file
+    set here [pwd]
+    cd [file dirname $deck]
+    try {
+        return [ngspice $deck]
+    } finally {
+        cd $here
+    }
+}
+
+# Values printed as 'name = number', each name printed exactly once and finite.
+proc ::cdacbench::printed {text names} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        foreach name $names {
+            if {![string match -nocase "$name *" $line] && ![string match -nocase "$name=*" $line]} {
+                continue
+            }
+            if {![regexp -nocase "^$name\\s*=\\s*(\\S+)\$" $line -> value]} {
+                fail "garbled line for $name: '$line'"
+            }
+            if {[dict exists $values $name]} {
+                fail "$name printed twice"
+            }
+            if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+                fail "$name is not a finite number: '$value'"
+            }
+            dict set values $name [expr {double($value)}]
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            fail "$name missing from the ngspice output"
+        }
+    }
+    return $values
+}
+
+# SPICE FILES
+
+# Logical lines of a SPICE file in lower case, continuations joined and
+# comments dropped.
+proc ::cdacbench::lines {path} {
+    if {![file isfile $path]} {
+        fail "no such file: $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set result {}
+    foreach line [split $text \n] {
+        set line [string trim [regsub {(\s\$\s|;).*$} $line ""]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        # paths keep their case
+        if {[regexp -nocase {^(\.(?:include|inc|lib))(\s+["']?[^"'\s]+["']?)(.*)$} $line -> directive path rest]} {
+            set line [string tolower $directive]$path[string tolower $rest]
+        } else {
+            set line [string tolower $line]
+        }
+        if {[string index $line 0] eq "+" && [llength $result] > 0} {
+            lset result end "[lindex $result end] [string range $line 1 end]"
+        } else {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+proc ::cdacbench::included {line from} {
+    if {![regexp {^\.(?:include|inc|lib)\s+["']?([^"'\s]+)["']?(?:\s+(\S+))?} $line -> path section]} {
+        fail "unreadable include: $line"
+    }
+    if {[file pathtype $path] ne "absolute"} {
+        set path [file join [file dirname $from] $path]
+    }
+    list [file normalize $path] $section
+}
+
+# Lines of one .lib section of a library file.
+proc ::cdacbench::section {path name} {
+    set inside 0
+    set found 0
+    set result {}
+    foreach line [lines $path] {
+        if {[regexp {^\.lib\s+(\S+)$} $line -> section]} {
+            set inside [expr {$section eq $name}]
+            incr found $inside
+            continue
+        }
+        if {[string match .endl* $line]} {
+            set inside 0
+            continue
+        }
+        if {$inside} {
+            lappend result $line
+        }
+    }
+    if {!$found} {
+        fail "no section $name in $path"
+    }
+    return $result
+}
+
+# Every line of a file with its includes and .lib sections read in, as pairs
+# of {file line}.
+proc ::cdacbench::expand {path {section ""} {depth 0}} {
+    if {$depth > 20} {
+        fail "includes nested too deep at $path"
+    }
+    set result {}
+    set body [expr {$section eq "" ? [lines $path] : [section $path $section]}]
+    foreach line $body {
+        if {[regexp {^\.(include|inc)\s} $line] || [regexp {^\.lib\s+\S+\s+\S+} $line]} {
+            lassign [included $line $path] other part
+            lappend result {*}[expand $other $part [expr {$depth + 1}]]
+        } else {
+            lappend result [list $path $line]
+        }
+    }
+    return $result
+}
+
+# PARAMETER EXPRESSIONS
+
+proc ::cdacbench::number {text} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?[a-z]*$} \
+            $text -> value suffix]} {
+        fail "not a number: '$text'"
+    }
+    set value [expr {double($value)}]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scale [string tolower $suffix]]}]
+    }
+    return $value
+}
+
+# name = value pairs of a .param line or an instance's tail. A value runs to
+# the next name = at brace depth 0, so {a} + b*c stays whole.
+proc ::cdacbench::assignments {text} {
+    set pairs {}
+    set text [string trim $text]
+    while {$text ne ""} {
+        if {![regexp {^([a-z_][a-z0-9_.]*)\s*=\s*(.*)$} $text -> name rest]} {
+            fail "unreadable parameter text: '$text'"
+        }
+        set depth 0
+        set quote 0
+        set end [string length $rest]
+        for {set i 0} {$i < [string length $rest]} {incr i} {
+            set char [string index $rest $i]
+            switch -- $char {
+                "\{" - "(" { incr depth }
+                "\}" - ")" { incr depth -1 }
+                "'" { set quote [expr {!$quote}] }
+            }
+            if {$depth == 0 && !$quote && [string is space $char]
+                    && [regexp {^\s+[a-z_][a-z0-9_.]*\s*=[^=]} [string range $rest $i end]]
+                    && ![regexp {[-+*/(,=<>!?:]\s*$} [string range $rest 0 $i]]} {
+                set end $i
+                break
+            }
+        }
+        lappend pairs $name [string trim [string range $rest 0 [expr {$end - 1}]]]
+        set text [string trim [string range $rest $end end]]
+    }
+    return $pairs
+}
+
+# The nominal value of the statistical functions, so a formula gives the
+# mean of a mismatch sample.
+namespace eval ::cdacbench::tcl::mathfunc {
+    proc agauss {nominal args} { return $nominal }
+    proc gauss {nominal args} { return $nominal }
+    proc aunif {nominal args} { return $nominal }
+    proc unif {nominal args} { return $nominal }
+    proc ln {x} { return [expr {log($x)}] }
+}
+
+# Value of an expression. scopes is a list of dicts of name to text,
+# innermost first, and a name is looked up from the scope that holds it on.
+proc ::cdacbench::evaluate {text scopes {trail {}}} {
+    set text [string map {\{ " " \} " " ' " "} $text]
+    set text [string map {^ **} $text]
+    set out ""
+    while {[string length [set text [string trimleft $text]]] > 0} {
+        if {[regexp {^((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?(?:meg|mil|[tgkmunpfa])?[a-z]*)(.*)$} $text -> word text]} {
+            append out " [number $word]"
+        } elseif {[regexp {^([a-z_][a-z0-9_.]*)\s*\((.*)$} $text -> word text]} {
+            append out " $word\("
+        } elseif {[regexp {^([a-z_][a-z0-9_.]*)(.*)$} $text -> word text]} {
+            append out " [lookup $word $scopes $trail]"
+        } elseif {[regexp {^(\*\*|==|!=|<=|>=|&&|\|\||[-+*/(),<>?:!%])(.*)$} $text -> word text]} {
+            append out " $word"
+        } else {
+            fail "unreadable expression at '$text'"
+        }
+    }
+    if {[catch {namespace eval ::cdacbench [list expr "double($out)"]} value]} {
+        fail "cannot evaluate '$out': $value"
+    }
+    return $value
+}
+
+proc ::cdacbench::lookup {name scopes trail} {
+    if {$name in $trail} {
+        fail "parameter $name refers to itself"
+    }
+    for {set i 0} {$i < [llength $scopes]} {incr i} {
+        set scope [lindex $scopes $i]
+        if {[dict exists $scope $name]} {
+            return [evaluate [dict get $scope $name] [lrange $scopes $i end] [linsert $trail end $name]]
+        }
+    }
+    fail "parameter $name is not defined"
+}
+
+# KIT MIM FORMULA
+
+# The MiM unit of the models that the header loads: its global parameters,
+# the subcircuit's defaults and .param lines, and the C elements between its
+# ports, resistors inside it counted as shorts.
+proc ::cdacbench::mim_formula {header} {
+    variable mim
+    set globals [dict create]
+    set inside ""
+    set found 0
+    set body {}
+    foreach pair [expand $header] {
+        lassign $pair path line
+        if {[regexp {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
+            set inside $name
+            if {$name eq $mim} {
+                incr found
+                set words [split [regsub -all {\s*=\s*} $rest =]]
+                set words [lsearch -all -inline -not $words {}]
+                set ports [lmap word $words {expr {[string first = $word] < 0 ? $word : [continue]}}]
+                set defaults [assignments [join [lmap word $words {expr {[string first = $word] >= 0 ? $word : [continue]}}]]]
+            }
+            continue
+        }
+        if {[string match .ends* $line]} {
+            set inside ""
+            continue
+        }
+        if {$inside eq "" && [regexp {^\.param\s+(.*)$} $line -> text]} {
+            set globals [dict merge $globals [assignments $text]]
+        } elseif {$inside eq $mim && $found == 1} {
+            lappend body $line
+        }
+    }
+    if {$found == 0} {
+        fail "the models of $header define no $mim"
+    }
+    if {[llength $ports] != 2} {
+        fail "$mim has ports '$ports', two expected"
+    }
+    set locals [dict create]
+    set elements {}
+    foreach line $body {
+        if {[regexp {^\.param\s+(.*)$} $line -> text]} {
+            set locals [dict merge $locals [assignments $text]]
+        } elseif {[regexp {^([cr]\S*)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> name a b value]} {
+            regsub {^[cr]\s*=\s*} $value "" value
+            lappend elements [string index $name 0] $a $b $value
+        }
+    }
+    dict create ports $ports defaults $defaults locals $locals elements $elements globals $globals
+}
+
+# Capacitance of one unit for instance parameters such as {w 4 l 4}.
+proc ::cdacbench::mim_value {formula parameters} {
+    set local [dict merge [dict get $formula defaults] $parameters]
+    set scopes [list [dict merge $local [dict get $formula locals]] [dict get $formula globals]]
+    # resistors join nodes, capacitors between the two ports add up
+    set join [dict create]
+    foreach {kind a b value} [dict get $formula elements] {
+        if {$kind eq "r"} {
+            dict set join $a $b
+        }
+    }
+    lassign [dict get $formula ports] first second
+    set total 0.0
+    foreach {kind a b value} [dict get $formula elements] {
+        if {$kind ne "c"} {
+            continue
+        }
+        set ends [lsort [list [follow $join $a] [follow $join $b]]]
+        if {$ends eq [lsort [list [follow $join $first] [follow $join $second]]]} {
+            set total [expr {$total + [evaluate $value $scopes]}]
+        }
+    }
+    if {!($total > 0)} {
+        fail "the $::cdacbench::mim formula gives $total F for $parameters"
+    }
+    return $total
+}
+
+proc ::cdacbench::follow {join node} {
+    set seen {}
+    while {[dict exists $join $node] && $node ni $seen} {
+        lappend seen $node
+        set node [dict get $join $node]
+    }
+    return $node
+}
+
+# NETLIST CAPACITANCE
+
+# Capacitance on the top plate of the cell, summed from the netlist: MiM units
+# by the kit formula, and C elements. Resistors join pieces of one net.
+# Returns groups (C of group k), termination, parasitic (everything else on
+# top), units (MiM count of each group) and slices (net names of each group).
+# A slice net is found by its name in any level of the hierarchy (b1_1, b12,
+# bt, also as xarray/b1_1 or b1_1__3), so a net that carries two slice names
+# fails, as does a device other than a capacitor on top.
+proc ::cdacbench::capsum {netlist cell formula} {
+    variable mim
+    set definitions [dict create]
+    set current ""
+    foreach pair [expand $netlist] {
+        lassign $pair path line
+        if {[regexp {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
+            set current $name
+            set ports [lmap word [split $rest] {expr {$word eq "" || [string first = $word] >= 0 ? [continue] : $word}}]
+            dict set definitions $name [dict create ports $ports lines {}]
+            continue
+        }
+        if {[string match .ends* $line]} {
+            set current ""
+            continue
+        }
+        if {$current ne ""} {
+            dict with definitions $current {
+                lappend lines $line
+            }
+        }
+    }
+    if {![dict exists $definitions $cell]} {
+        fail "$netlist defines no subcircuit $cell"
+    }
+
+    # flatten, collecting joins, capacitors and devices on nets
+    variable parent
+    variable aliases
+    array unset parent
+    array unset aliases
+    set capacitors {}
+    set devices {}
+    set stack [list [list "" $cell {}]]
+    while {[llength $stack] > 0} {
+        set stack [lassign $stack item]
+        lassign $item prefix name binding
+        set definition [dict get $definitions $name]
+        foreach line [dict get $definition lines] {
+            set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
+            set element [lindex $words 0]
+            switch -- [string index $element 0] {
+                r {
+                    lassign [lmap node [lrange $words 1 2] {node $prefix $binding $node}] a b
+                    join_nets $a $b
+                }
+                c {
+                    lassign [lmap node [lrange $words 1 2] {node $prefix $binding $node}] a b
+                    set value [lindex $words 3]
+                    regsub {^c=} $value "" value
+                    lappend capacitors [list $a $b [number $value] $prefix$element]
+                }
+                x {
+                    set names [lmap word [lrange $words 1 end] {expr {[string first = $word] >= 0 ? [continue] : $word}}]
+                    set subckt [lindex $names end]
+                    set nodes [lmap node [lrange $names 0 end-1] {node $prefix $binding $node}]
+                    set parameters [dict create]
+                    foreach word [lrange $words 1 end] {
+                        if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                            dict set parameters $key $value
+                        }
+                    }
+                    if {$subckt eq $mim} {
+                        set size [dict create]
+                        set count 1.0
+                        dict for {key value} $parameters {
+                            switch -- $key {
+                                m - mult - mf { set count [expr {$count * [number $value]}] }
+                                default { dict set size $key [number $value] }
+                            }
+                        }
+                        lappend capacitors [list {*}$nodes [list mim $size $count] $prefix$element]
+                    } elseif {[dict exists $definitions $subckt]} {
+                        set ports [dict get $definitions $subckt ports]
+                        if {[llength $ports] != [llength $nodes]} {
+                            fail "$prefix$element connects [llength $nodes] nodes to $subckt of [llength $ports] ports"
+                        }
+                        set inner [dict create]
+                        foreach port $ports node $nodes {
+                            dict set inner $port $node
+                            lappend aliases($node) $prefix$element/$port
+                        }
+                        lappend stack [list $prefix$element/ $subckt $inner]
+                    } elseif {[string match sky130_fd_pr__* $subckt]} {
+                        lappend devices [list $prefix$element $subckt $nodes]
+                    } else {
+                        fail "$prefix$element instantiates $subckt, which $netlist does not define"
+                    }
+                }
+                default {
+                    set last [expr {[string index $element 0] in {m s e g} ? 4 : [string index $element 0] eq "q" ? 3 : 2}]
+                    set nodes [lmap node [lrange $words 1 $last] {node $prefix $binding $node}]
+                    lappend devices [list $prefix$element [string index $element 0] $nodes]
+                }
+            }
+        }
+    }
+
+    # slice name of each net
+    set labels [dict create]
+    set slices [dict create]
+    foreach node [array names parent] {
+        set names [list $node]
+        if {[info exists aliases($node)]} {
+            lappend names {*}$aliases($node)
+        }
+        foreach alias $names {
+            set base [regsub {__.*$} [lindex [split $alias /] end] ""]
+            if {[regexp {^b([0-9]+)(?:_[0-9]+)?$} $base -> group] && $group >= 1 && $group <= 12} {
+                set label [expr {int($group)}]
+            } elseif {$base eq "bt"} {
+                set label bt
+            } else {
+                continue
+            }
+            set root [find $node]
+            if {[dict exists $labels $root] && [dict get $labels $root] ne $label} {
+                fail "one net carries the slice names of [dict get $labels $root] and $label ($alias)"
+            }
+            dict set labels $root $label
+            dict lappend slices $label [regsub {__.*$} $alias ""]
+        }
+    }
+    if {![info exists parent(top)]} {
+        fail "$cell has no node top"
+    }
+    set top [find top]
+    if {[dict exists $labels $top]} {
+        fail "the top plate carries the slice name of [dict get $labels $top]"
+    }
+    foreach device $devices {
+        lassign $device name kind nodes
+        foreach node $nodes {
+            if {[find $node] eq $top} {
+                fail "$name ($kind) is on the top plate, and only capacitance on it can be summed"
+            }
+        }
+    }
+
+    set groups [dict create]
+    set units [dict create]
+    foreach k {1 2 3 4 5 6 7 8 9 10 11 12 bt} {
+        dict set groups $k 0.0
+        dict set units $k 0
+    }
+    set parasitic 0.0
+    set values [dict create]
+    foreach capacitor $capacitors {
+        lassign $capacitor a b value name
+        set ends [list [find $a] [find $b]]
+        set on [lsearch -all $ends $top]
+        if {[llength $on] != 1} {
+            continue
+        }
+        set other [lindex $ends [expr {1 - [lindex $on 0]}]]
+        if {[lindex $value 0] eq "mim"} {
+            lassign $value - size count
+            if {![dict exists $values $size]} {
+                dict set values $size [mim_value $formula $size]
+            }
+            set value [expr {$count * [dict get $values $size]}]
+        }
+        if {[dict exists $labels $other]} {
+            set label [dict get $labels $other]
+            dict set groups $label [expr {[dict get $groups $label] + $value}]
+            if {[lindex $capacitor 2 0] eq "mim"} {
+                dict set units $label [expr {[dict get $units $label] + [lindex $capacitor 2 2]}]
+            }
+        } else {
+            set parasitic [expr {$parasitic + $value}]
+        }
+    }
+    dict for {label value} $groups {
+        if {!($value > 0)} {
+            fail "no capacitance between top and the slice nets of [expr {$label eq "bt" ? "the termination" : "group $label"}]"
+        }
+    }
+    set termination [dict get $groups bt]
+    dict unset groups bt
+    dict create groups $groups termination $termination parasitic $parasitic units $units slices $slices
+}
+
+proc ::cdacbench::node {prefix binding node} {
+    variable parent
+    if {$node in {0 gnd}} {
+        set node 0
+    } elseif {[dict exists $binding $node]} {
+        set node [dict get $binding $node]
+    } else {
+        set node $prefix$node
+    }
+    if {![info exists parent($node)]} {
+        set parent($node) $node
+    }
+    return $node
+}
+
+proc ::cdacbench::find {node} {
+    variable parent
+    while {$parent($node) ne $node} {
+        set parent($node) [set node $parent($parent($node))]
+    }
+    return $node
+}
+
+proc ::cdacbench::join_nets {a b} {
+    variable parent
+    set a [find $a]
+    set b [find $b]
+    if {$a ne $b} {
+        set parent($a) $b
+    }
+}
