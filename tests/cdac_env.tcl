@@ -2,6 +2,7 @@
 # and for runs by hand: the header of a corner, .spiceinit and the variables.
 
 namespace eval ::cdac_env {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable corners {
         tt      {process tt vdd 1.8 temp 27 passives typ}
@@ -57,4 +58,42 @@ proc ::cdac_env::prepare {folder corner netlist {seed ""}} {
         SIGNOFF_NETLIST [file normalize $netlist] SIGNOFF_DIR [file normalize $folder] \
         SIGNOFF_VDD [dict get $corners $corner vdd] SIGNOFF_CORNER $corner SIGNOFF_SEED $seed \
         SPICE_USERINIT_DIR [file normalize $folder]
+}
+
+# Runs the command as signoff would, with ngspice replaced by a script that
+# prints a stored output when one is given. Returns {exit-status output}.
+proc ::cdac_env::command {bench folder netlist {output ""} {corner tt}} {
+    variable root
+    file delete -force $folder
+    set settings [::cdac_env::prepare $folder $corner $netlist]
+    # env entries are set and restored one by one, since array unset ::env
+    # stops later changes from reaching child processes
+    set saved [dict create]
+    foreach key [list PATH {*}[dict keys $settings]] {
+        dict set saved $key [expr {[info exists ::env($key)] ? [list $::env($key)] : {}}]
+    }
+    try {
+        dict for {key value} $settings {
+            set ::env($key) $value
+        }
+        if {$output ne ""} {
+            set bin [file join $folder bin]
+            file mkdir $bin
+            set fake [open [file join $bin ngspice] w]
+            puts $fake "#!/bin/sh\ncat '$output'"
+            close $fake
+            file attributes [file join $bin ngspice] -permissions 0755
+            set ::env(PATH) $bin:$::env(PATH)
+        }
+        set status [catch {exec tclsh [file join $root benches $bench.tcl] 2>@1} text]
+    } finally {
+        dict for {key value} $saved {
+            if {[llength $value] == 0} {
+                unset -nocomplain ::env($key)
+            } else {
+                set ::env($key) [lindex $value 0]
+            }
+        }
+    }
+    list $status $text
 }

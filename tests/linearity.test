@@ -1,6 +1,8 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
+# globals that the bodies leave are removed at the end, so no later file sees them
+set ::linearity_test_globals [info globals]
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests cdac_env.tcl]
 source [file join $root benches linearity.tcl]
@@ -20,44 +22,9 @@ proc ::linearity_test::read_case {name} {
     return $text
 }
 
-# Runs the command as signoff would, with ngspice replaced by a script that
-# prints a stored output when one is given. Returns {exit-status output}.
 proc ::linearity_test::command {name netlist {output ""} {corner tt}} {
-    variable root
     variable rundir
-    set folder [file join $rundir $name]
-    file delete -force $folder
-    set settings [::cdac_env::prepare $folder $corner $netlist]
-    # env entries are set and restored one by one, since array unset ::env
-    # stops later changes from reaching child processes
-    set saved [dict create]
-    foreach key [list PATH {*}[dict keys $settings]] {
-        dict set saved $key [expr {[info exists ::env($key)] ? [list $::env($key)] : {}}]
-    }
-    try {
-        dict for {key value} $settings {
-            set ::env($key) $value
-        }
-        if {$output ne ""} {
-            set bin [file join $folder bin]
-            file mkdir $bin
-            set fake [open [file join $bin ngspice] w]
-            puts $fake "#!/bin/sh\ncat '$output'"
-            close $fake
-            file attributes [file join $bin ngspice] -permissions 0755
-            set ::env(PATH) $bin:$::env(PATH)
-        }
-        set status [catch {exec tclsh [file join $root benches linearity.tcl] 2>@1} text]
-    } finally {
-        dict for {key value} $saved {
-            if {[llength $value] == 0} {
-                unset -nocomplain ::env($key)
-            } else {
-                set ::env($key) [lindex $value 0]
-            }
-        }
-    }
-    list $status $text
+    ::cdac_env::command linearity [file join $rundir $name] $netlist $output $corner
 }
 
 proc ::linearity_test::figure {text name} {
@@ -223,4 +190,10 @@ test linearity-standin {the stand-in at tt: both methods agree and Cp is the one
         [format %.4f [expr {100 * 603 / (1024 * 34.445 + 2.5)}]] [::linearity_test::figure $text dnl_met]
 } -result [list 0 1 1.7095 1.7095 1]
 
+foreach name [info globals] {
+    if {$name ni $::linearity_test_globals && $name ne "linearity_test_globals"} {
+        unset ::$name
+    }
+}
+unset ::linearity_test_globals
 cleanupTests

@@ -46,8 +46,8 @@ puts $out "* CONTROLS"
 puts $out "* The vcm path opens below 0.3 vdd of en and the reference path closes above"
 puts $out "* 0.7 vdd, so the stand-in breaks before it makes on either edge."
 # An S switch reads open in .ac here, so each switch is a B source whose
-# conductance follows its control, 50 mS on and 1 pS off.
-puts $out ".func on(control) {0.5 + 0.5 * tanh(100 * (control - 0.5))}"
+# conductance follows its control, 50 mS on and 1 fS off.
+puts $out ".func on(control) {0.5 + 0.5 * tanh(40 * (control - 0.5))}"
 for {set k 1} {$k <= 12} {incr k} {
     puts $out "Bcvcm$k vcm_on$k 0 v = 0.8 - v(en$k) / v(vdd)"
     puts $out "Bcref$k ref_on$k 0 v = v(en$k) / v(vdd) - 0.2"
@@ -64,7 +64,7 @@ foreach slice $slices {
     puts $out "* SLICE $net, $units units"
     foreach {name a b control} [list vcm $net vcm vcm_on$group ref $net ref_$net ref_on$group \
             p ref_$net vrefp p_on$group n ref_$net vrefn n_on$group] {
-        puts $out "B${name}_$net $a $b i = v($a, $b) * (1e-12 + 0.05 * on(v($control)))"
+        puts $out "B${name}_$net $a $b i = v($a, $b) * (1e-15 + 0.05 * on(v($control)))"
     }
     puts $out "Cgsn_$net vcm gn$group $n"
     puts $out "Cgsp_$net vcm gp$group $p"
