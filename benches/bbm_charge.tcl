@@ -5,35 +5,40 @@
 # A move away from vcm is judged by the charge of the vcm source, and a move
 # back to vcm by the charge of the reference it leaves, because the vcm source
 # then carries the group's own charge back (about C (Vrefp - Vcm), 100 %).
-# With break-before-make intact the judged source carries only the gate
+# With break-before-make intact the judged source carries the gate
 # feedthrough of the switch that opens, and any crossover adds the charge
 # that flows from one reference to the other.
 #
-# HAND CALCULATION, one move of a 64-unit slice from vcm to vrefp at tt
-# The Vcm gate of cdac_switch is six nfet_01v8_lvt fingers (w 5, l 0.15) and
-# four pfet_01v8_lvt fingers (w 5, l 0.35). Their cards (nlowvt_model.16 and
-# plowvt_model.14 of the continuous models, sw_func_tox_lv_ratio 1 at tt) give
+# On the extracted cdac a move away also pushes the coupling of the group's
+# bottom plates into the slices that vcm holds: group 1 has 1.35 pF to other
+# slices and vcm (1.08 pF of it to group 2), 1.2 pC at tt, against the
+# 0.1 pC of feedthrough. That charge is taken from the netlist's C elements
+# (the coupling of ::cdacbench::capsum) and added back before the move is
+# judged, so the figure keeps the feedthrough and any crossover.
 #
-#   nfet cgso 2.3929e-10 F/m over Weffcv = 5 - 2 x 0.026 um     1.184 fF a finger
-#   pfet cgso 2e-11 F/m over 5 um (dwc 0)                        0.100 fF a finger
-#   vcm side, 6 x 1.184 on the n gate, 4 x 0.1 on the p gate     7.104 and 0.4 fF
+# HAND CALCULATION, one move of a 64-unit slice from vcm to vrefp at tt
+# The Vcm gate of cdac_switch is four nfet_01v8_lvt fingers (w 7, l 0.15) and
+# one pfet_01v8_lvt finger (w 7, l 0.35). Their cards (nlowvt_model.8 and
+# plowvt_model.7 of the continuous models, sw_func_tox_lv_ratio 1 at tt) give
+#
+#   nfet cgso 2.3929e-10 F/m over Weffcv = 7 - 2 x 0.026 um     1.663 fF a finger
+#   pfet cgso 2e-11 F/m over 7 um (dwc 0)                        0.140 fF
+#   vcm side, 4 x 1.663 on the n gate, 0.14 on the p gate         6.650 and 0.140 fF
 #
 # en rises by vdd, so the n gate falls by 1.8 V and the p gate rises by 1.8 V,
-# and the vcm source feeds (7.104 - 0.4) fF x 1.8 V = 12.07 fC into the
-# vcm-side overlaps. The slice-side overlaps add at most another 6.70 fF x
-# 0.54 V = 3.62 fC while the gate still conducts (the stand-in opens at
-# 0.3 vdd), 15.69 fC in all. Against the slice charge, 64 x 34.445 fF x 0.9 V
-# = 1984 fC, the move reads between 0.608 % and 0.791 %. The bias-dependent
-# overlap (cgsl, up to 0.114 fF a nfet finger) and the channel charge are
-# left out of the hand value.
+# and the vcm source feeds (6.650 - 0.140) fF x 1.8 V = 11.72 fC into the
+# vcm-side overlaps. The slice-side overlaps add at most another 6.51 fF x
+# 0.54 V = 3.52 fC while the gate still conducts up to 0.3 vdd, 15.23 fC in
+# all. Against the slice charge, 64 x 34.445 fF x 0.9 V = 1984 fC, the move
+# reads between 0.591 % and 0.768 %. The bias-dependent overlap (cgsl, up to
+# 0.16 fF a nfet finger), the fringe (cf) and the channel charge are left out.
+# Every slice has the same switch, so a one-unit slice (group 12) reads about
+# 64 times more, near 36 %.
 #
-# The stand-in (tests/cases/cdac_standin.spice) holds exactly these overlaps,
-# scaled by slice size. At tt the bench reads 102.1 fC for group 1 (eight
-# slices) moving to vrefp, 12.77 fC a slice or 0.644 %, so 5.8 % above the
-# vcm-side hand value: the slice-side overlap passes only partly before the
-# vcm path opens, because the slice's own 20 ohm x 2.2 pF is comparable to
-# the 30 ps that en takes to reach 0.3 vdd.
-
+# On the extracted cdac at tt group 1 moving to vrefp leaves 150 fC on vcm
+# after its 1.22 pC of coupling is added back, 18.8 fC a slice or 0.90 %,
+# 1.6 times the vcm-side hand value. Group 12 leaves 17.4 fC, 54 %.
+#
 source [file join [file dirname [file normalize [info script]]] cdac_bench.tcl]
 
 namespace eval ::bbm_charge {
@@ -127,8 +132,9 @@ proc ::bbm_charge::names {} {
 }
 
 # Per group, the worst judged charge over its four moves as a percentage of
-# C(k) (Vrefp - Vcm), and the move that sets it.
-proc ::bbm_charge::figures {charges groups vdd} {
+# C(k) (Vrefp - Vcm), and the move that sets it. coupling holds the
+# capacitance from each group's slices to the nets that vcm holds.
+proc ::bbm_charge::figures {charges groups coupling vdd} {
     variable moves
     set figures [dict create]
     for {set k 1} {$k <= 12} {incr k} {
@@ -136,9 +142,11 @@ proc ::bbm_charge::figures {charges groups vdd} {
         if {!($slice > 0)} {
             ::cdacbench::fail "group $k has no capacitance"
         }
+        set pushed [expr {[dict get $coupling $k] * $vdd / 2}]
         set worst -1.0
-        foreach move $moves judged {vcm reference vcm reference} {
-            set share [expr {100 * abs([dict get $charges q_${judged}_${k}_$move]) / $slice}]
+        foreach move $moves judged {vcm reference vcm reference} step {1 0 -1 0} {
+            set charge [expr {[dict get $charges q_${judged}_${k}_$move] + $step * $pushed}]
+            set share [expr {100 * abs($charge) / $slice}]
             if {$share > $worst} {
                 set worst $share
                 set where $move
@@ -158,7 +166,7 @@ proc ::bbm_charge::main {} {
     set sums [::cdacbench::capsum $netlist cdac [::cdacbench::mim_formula $header]]
     set text [::cdacbench::simulate $folder bbm_charge [deck $header $netlist $vdd]]
     set charges [::cdacbench::printed $text [names]]
-    set figures [figures $charges [dict get $sums groups] $vdd]
+    set figures [figures $charges [dict get $sums groups] [dict get $sums coupling] $vdd]
 
     set worst -1.0
     dict for {k figure} $figures {

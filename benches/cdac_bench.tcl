@@ -382,10 +382,14 @@ proc ::cdacbench::follow {join node} {
 # Capacitance on the top plate of the cell, summed from the netlist: MiM units
 # by the kit formula, and C elements. Resistors join pieces of one net.
 # Returns groups (C of group k), termination, parasitic (everything else on
-# top), units (MiM count of each group) and slices (net names of each group).
+# top), units (MiM count of each group), slices (net names of each group) and
+# coupling (C elements from a group's slices to other slices, the termination
+# and vcm).
 # A slice net is found by its name in any level of the hierarchy (b1_1, b12,
 # bt, also as xarray/b1_1 or b1_1__3), so a net that carries two slice names
-# fails, as does a device other than a capacitor on top.
+# fails, as does a device other than a capacitor on top. Where no net is
+# named bt, the termination is taken to sit on vcm, and everything between
+# top and vcm counts as termination.
 proc ::cdacbench::capsum {netlist cell formula} {
     variable mim
     set definitions [dict create]
@@ -512,6 +516,15 @@ proc ::cdacbench::capsum {netlist cell formula} {
     if {![info exists parent(top)]} {
         fail "$cell has no node top"
     }
+    # a termination tied to vcm in the cell has no net of its own
+    if {"bt" ni [dict values $labels] && [info exists parent(vcm)]} {
+        set root [find vcm]
+        if {[dict exists $labels $root]} {
+            fail "the vcm net carries the slice name of [dict get $labels $root]"
+        }
+        dict set labels $root bt
+        dict lappend slices bt vcm
+    }
     set top [find top]
     if {[dict exists $labels $top]} {
         fail "the top plate carries the slice name of [dict get $labels $top]"
@@ -565,7 +578,34 @@ proc ::cdacbench::capsum {netlist cell formula} {
     }
     set termination [dict get $groups bt]
     dict unset groups bt
-    dict create groups $groups termination $termination parasitic $parasitic units $units slices $slices
+
+    # capacitance from each group's slices to the nets that vcm holds when the
+    # group moves: other slices, the termination and vcm itself
+    set held [expr {[info exists parent(vcm)] ? [find vcm] : ""}]
+    set coupling [dict create]
+    for {set k 1} {$k <= 12} {incr k} {
+        dict set coupling $k 0.0
+    }
+    foreach capacitor $capacitors {
+        lassign $capacitor a b value
+        if {[lindex $value 0] eq "mim"} {
+            continue
+        }
+        set ends [lmap end [list [find $a] [find $b]] {
+            expr {[dict exists $labels $end] ? [dict get $labels $end] : $end eq $held ? "bt" : ""}
+        }]
+        lassign $ends one other
+        if {$one eq "" || $other eq "" || $one eq $other} {
+            continue
+        }
+        foreach label [list $one $other] {
+            if {$label ne "bt"} {
+                dict set coupling $label [expr {[dict get $coupling $label] + $value}]
+            }
+        }
+    }
+    dict create groups $groups termination $termination parasitic $parasitic units $units slices $slices \
+        coupling $coupling
 }
 
 proc ::cdacbench::node {prefix binding node} {

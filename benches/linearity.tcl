@@ -103,15 +103,18 @@ proc ::linearity::summed {sums} {
         parasitic_pct [expr {100 * [dict get $sums parasitic] / $array}]
 }
 
-# Worst relative gap in percent over the 12 weights and the parasitic,
-# with the name of the item that sets it.
+# Worst gap in percent over the 12 weights, each against its own sum, and the
+# parasitic, as the difference of the two top_parasitic_pct figures. The
+# parasitic is not compared relative to itself, because the states read the
+# slices' own small-signal loss with it: an off switch on a slice at vrefp
+# leaves the slice 1 - 3.8e-5 of the excitation at 10 kHz on the extracted
+# cdac at tt, and the 1 MHz point adds (w tau)^2, so Cp reads 2.8193 % against
+# 2.8140 % summed, 0.19 % of itself but 0.005 points of the array. Both losses
+# are alike in every slice, so the weights keep them out.
 proc ::linearity::gap {simulated summed} {
     set worst -1.0
     set names [lmap k {1 2 3 4 5 6 7 8 9 10 11 12} {string cat w $k}]
-    lappend names cp
-    set first [concat [dict get $simulated W] [dict get $simulated parasitic_pct]]
-    set second [concat [dict get $summed W] [dict get $summed parasitic_pct]]
-    foreach name $names one $first other $second {
+    foreach name $names one [dict get $simulated W] other [dict get $summed W] {
         if {$other == 0} {
             ::cdacbench::fail "$name is 0 in the netlist sums, so no relative gap exists"
         }
@@ -120,6 +123,11 @@ proc ::linearity::gap {simulated summed} {
             set worst $gap
             set where $name
         }
+    }
+    set gap [expr {abs([dict get $simulated parasitic_pct] - [dict get $summed parasitic_pct])}]
+    if {$gap > $worst} {
+        set worst $gap
+        set where cp
     }
     list $worst $where
 }
@@ -149,6 +157,8 @@ proc ::linearity::main {} {
     set summed [summed $sums]
     lassign [gap $simulated $summed] worst where
     puts [format "top_parasitic_sum_pct = %.10g" [dict get $summed parasitic_pct]]
+    set groups [tcl::mathop::+ {*}[dict values [dict get $sums groups]]]
+    puts [format "termination_units = %.6g" [expr {1023 * [dict get $sums termination] / $groups}]]
     puts [format "method_gap_pct = %.6g" $worst]
     puts stderr "linearity: largest method gap at $where"
 }

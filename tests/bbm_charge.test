@@ -44,12 +44,20 @@ proc ::bbm_charge_test::groups {} {
     return $groups
 }
 
+proc ::bbm_charge_test::coupling {{value 0.0}} {
+    set coupling [dict create]
+    for {set k 1} {$k <= 12} {incr k} {
+        dict set coupling $k $value
+    }
+    return $coupling
+}
+
 # JUDGED CHARGE
 # A move away from vcm is judged by the vcm source, a move back by the
 # reference it leaves. The vcm charge of a move back is the group's own.
 test bbm-judged-sources {the vcm charge of a move back and the reference charge of a move away are not judged} {
     set figures [::bbm_charge::figures [::bbm_charge_test::charges q_vcm_5_from_vrefp -3.1e-14 \
-        q_reference_5_to_vrefn -3.1e-14 q_vcm_5_to_vrefp 1e-16] [::bbm_charge_test::groups] 1.8]
+        q_reference_5_to_vrefn -3.1e-14 q_vcm_5_to_vrefp 1e-16] [::bbm_charge_test::groups] [::bbm_charge_test::coupling] 1.8]
     lassign [dict get $figures 5] share move
     list [format %.4f $share] $move
 } [list [format %.4f [expr {100 * 1e-16 / (34.445e-15 * 0.9)}]] to_vrefp]
@@ -58,14 +66,24 @@ test bbm-worst-orders {the worst move is found whichever holds it, and either si
     set result {}
     foreach {first second} {2e-16 -1e-16 1e-16 -2e-16 -2e-16 1e-16} {
         set figures [::bbm_charge::figures [::bbm_charge_test::charges q_vcm_9_to_vrefp $first \
-            q_reference_9_from_vrefn $second] [::bbm_charge_test::groups] 1.8]
+            q_reference_9_from_vrefn $second] [::bbm_charge_test::groups] [::bbm_charge_test::coupling] 1.8]
         lappend result [lindex [dict get $figures 9] 1]
     }
     set result
 } {to_vrefp from_vrefn to_vrefp}
 
+# A group whose bottom plates hold 10 fF to slices at vcm pushes 9 fC into
+# vcm when it moves by 0.9 V: the vcm source takes it in on a move to vrefp
+# and gives it out on a move to vrefn. Only the 1 and 1.5 fC beyond it are judged.
+test bbm-coupling {the bottom-plate coupling to held slices is added back before a move is judged} {
+    set figures [::bbm_charge::figures [::bbm_charge_test::charges q_vcm_4_to_vrefp -8e-15 \
+        q_vcm_4_to_vrefn 1.05e-14] [::bbm_charge_test::groups] [::bbm_charge_test::coupling 1e-14] 1.8]
+    lassign [dict get $figures 4] share move
+    list [format %.4f $share] $move
+} [list [format %.4f [expr {100 * 1.5e-15 / (34.445e-15 * 0.9)}]] to_vrefn]
+
 test bbm-no-capacitance {a group without capacitance fails} -body {
-    ::bbm_charge::figures [::bbm_charge_test::charges] [dict replace [::bbm_charge_test::groups] 3 0.0] 1.8
+    ::bbm_charge::figures [::bbm_charge_test::charges] [dict replace [::bbm_charge_test::groups] 3 0.0] [::bbm_charge_test::coupling] 1.8
 } -returnCodes error -result {group 3 has no capacitance}
 
 # COMMAND ON STORED OUTPUTS
@@ -99,8 +117,8 @@ test bbm-command-no-netlist {the command fails without its netlist} -body {
 
 # STAND-IN AGAINST THE HAND CALCULATION
 # Group 1 moving to vrefp at tt must lie between the vcm-side overlap alone,
-# 6.704 fF x 1.8 V a slice, and that plus the slice side up to 0.3 vdd,
-# 6.704 fF x 2.34 V, against 64 x 34.445 fF x 0.9 V a slice.
+# 6.51 fF x 1.8 V a slice, and that plus the slice side up to 0.3 vdd,
+# 6.51 fF x 2.34 V, against 64 x 34.445 fF x 0.9 V a slice.
 test bbm-standin-hand {the stand-in's group 1 reads within the hand bounds at tt} -body {
     lassign [::bbm_charge_test::command standin [file join $::bbm_charge_test::cases cdac_standin.spice]] status text
     set file [open [file join $::bbm_charge_test::rundir standin bbm_charge.log]]
@@ -109,7 +127,7 @@ test bbm-standin-hand {the stand-in's group 1 reads within the hand bounds at tt
     set charge [dict get [::cdacbench::printed $log q_vcm_1_to_vrefp] q_vcm_1_to_vrefp]
     set slice [expr {64 * 34.445e-15 * 0.9}]
     set share [expr {100 * $charge / 8 / $slice}]
-    list $status [expr {$share >= 100 * 6.704e-15 * 1.8 / $slice}] [expr {$share <= 100 * 6.704e-15 * 2.34 / $slice}] \
+    list $status [expr {$share >= 100 * 6.51e-15 * 1.8 / $slice}] [expr {$share <= 100 * 6.51e-15 * 2.34 / $slice}] \
         [expr {[::bbm_charge_test::figure $text bbm_charge_pct] < 1}]
 } -result {0 1 1 1}
 

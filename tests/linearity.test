@@ -130,6 +130,31 @@ test linearity-capsum-corner {ss_cold takes the kit's high-capacitance MiM} {
     format %.4e [dict get [::linearity_test::sums capsum_small.spice ss_cold] termination]
 } [format %.4e [expr {2.23e-15 * 4.245 * 4.245}]]
 
+test linearity-capsum-termination-on-vcm {a termination tied to vcm counts everything between top and vcm} {
+    set folder [file join $::linearity_test::rundir on_vcm]
+    file mkdir $folder
+    set file [open [file join $folder on_vcm.spice] w]
+    puts $file [string map {"XCT top bt" "XCT top vcm" "Cw4 b5 vss 3f" "Cw4 vcm top 0.5f"} \
+        [::linearity_test::read_case capsum_small.spice]]
+    close $file
+    set sums [::cdacbench::capsum [file join $folder on_vcm.spice] cdac \
+        [::cdacbench::mim_formula [::cdac_env::header [file join $folder header.spice] tt]]]
+    list [format %.4e [dict get $sums termination]] [format %.4e [dict get $sums parasitic]] \
+        [dict get $sums slices bt]
+} [list [format %.4e 34.945e-15] [format %.4e 11e-15] vcm]
+
+test linearity-capsum-coupling {bottom-plate coupling to other slices, the termination and vcm} {
+    set folder [file join $::linearity_test::rundir coupling]
+    file mkdir $folder
+    set file [open [file join $folder coupling.spice] w]
+    puts $file [string map {"Cw4 b5 vss 3f" "Cw4 b5 b6 3f\nCw5 b7 vcm 2f\nCw6 b7 bt 1f\nCw7 b8 vrefp 4f"} \
+        [::linearity_test::read_case capsum_small.spice]]
+    close $file
+    set sums [::cdacbench::capsum [file join $folder coupling.spice] cdac \
+        [::cdacbench::mim_formula [::cdac_env::header [file join $folder header.spice] tt]]]
+    lmap k {5 6 7 8 9} {format %.3g [dict get $sums coupling $k]}
+} {3e-15 3e-15 3e-15 0 0}
+
 test linearity-capsum-two-slices {a net with two slice names fails} -body {
     set folder [file join $::linearity_test::rundir joined]
     file mkdir $folder
@@ -166,19 +191,25 @@ test linearity-capsum-group-missing {a group without capacitance fails} -body {
 
 # METHOD GAP
 # Two items differ, one by just past 0.1 % and one by 0.05 %, in both orders
-# and with the simulated value above and below the sum.
+# and with the simulated value above and below the sum. The weights are
+# compared relative to themselves, the parasitic as the difference of the
+# two percentages.
 proc ::linearity_test::gap {weight parasitic} {
     set W {512 246 113 65 37 21 13 7 4 2 2 1}
     set summed [dict create W $W parasitic_pct 2.0]
-    set simulated [dict create W [lreplace $W 2 2 [expr {113 * $weight}]] parasitic_pct [expr {2.0 * $parasitic}]]
+    set simulated [dict create W [lreplace $W 2 2 [expr {113 * $weight}]] parasitic_pct [expr {2.0 + $parasitic}]]
     lassign [::linearity::gap $simulated $summed] worst where
     list [format %.4f $worst] $where
 }
 
 test linearity-gap-orders {the worst gap is found whichever item holds it, on either side} {
-    list [::linearity_test::gap 1.001001 1.0005] [::linearity_test::gap 1.0005 1.001001] \
-        [::linearity_test::gap 0.998999 0.9995] [::linearity_test::gap 0.9995 0.998999]
+    list [::linearity_test::gap 1.001001 0.0005] [::linearity_test::gap 1.0005 0.1001] \
+        [::linearity_test::gap 0.998999 -0.0005] [::linearity_test::gap 0.9995 -0.1001]
 } {{0.1001 w3} {0.1001 cp} {0.1001 w3} {0.1001 cp}}
+
+test linearity-gap-parasitic-points {a parasitic 0.19 % off itself but 0.005 points off is within} {
+    ::linearity_test::gap 1.0 [expr {2.0 * 0.0019}]
+} {0.0038 cp}
 
 # STAND-IN
 # The stand-in holds 600 fF to vss and 3 fF to vrefp on top, so Cp is
