@@ -28,14 +28,16 @@
 # en rises by vdd, so the n gate falls by 1.8 V and the p gate rises by 1.8 V,
 # and the vcm source feeds (6.650 - 0.140) fF x 1.8 V = 11.72 fC into the
 # vcm-side overlaps. The slice-side overlaps add at most another 6.51 fF x
-# 0.54 V = 3.52 fC while the gate still conducts up to 0.3 vdd, 15.23 fC in
-# all. Against the slice charge, 64 x 34.445 fF x 0.9 V = 1984 fC, the move
+# 0.54 V = 3.52 fC if the gate conducts up to 0.3 vdd (the stand-in's
+# threshold), 15.23 fC in all. Against the slice charge, 64 x 34.445 fF x 0.9 V = 1984 fC, the move
 # reads between 0.591 % and 0.768 %. The bias-dependent overlap (cgsl, up to
 # 0.16 fF a nfet finger), the fringe (cf) and the channel charge are left out.
 # Every slice has the same switch, so a one-unit slice (group 12) reads about
 # 64 times more, near 36 %.
 #
-# On the extracted cdac at tt group 1 moving to vrefp leaves 150 fC on vcm
+# The stand-in (tests/cases/cdac_standin.spice) holds these overlaps, scaled
+# by slice size, and reads 99.2 fC for group 1 at tt, 12.40 fC a slice or
+# 0.625 %. On the extracted cdac at tt group 1 moving to vrefp leaves 150 fC on vcm
 # after its 1.22 pC of coupling is added back, 18.8 fC a slice or 0.90 %,
 # 1.6 times the vcm-side hand value. Group 12 leaves 17.4 fC, 54 %.
 #
