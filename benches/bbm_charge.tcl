@@ -10,9 +10,9 @@
 # that flows from one reference to the other.
 #
 # On the extracted cdac a move away also pushes the coupling of the group's
-# bottom plates into the slices that vcm holds: group 1 has 1.35 pF to other
-# slices and vcm (1.08 pF of it to group 2), 1.2 pC at tt, against the
-# 0.1 pC of feedthrough. That charge is taken from the netlist's C elements
+# bottom plates into the slices that vcm holds: group 1 has 1.37 pF to other
+# slices and vcm (most of it to group 2), 1.24 pC at tt, against about
+# 0.15 pC of feedthrough. That charge is taken from the netlist's C elements
 # (the coupling of ::cdacbench::capsum) and added back before the move is
 # judged, so the figure keeps the feedthrough and any crossover.
 #
@@ -37,9 +37,9 @@
 #
 # The stand-in (tests/cases/cdac_standin.spice) holds these overlaps, scaled
 # by slice size, and reads 99.2 fC for group 1 at tt, 12.40 fC a slice or
-# 0.625 %. On the extracted cdac at tt group 1 moving to vrefp leaves 150 fC on vcm
-# after its 1.22 pC of coupling is added back, 18.8 fC a slice or 0.90 %,
-# 1.6 times the vcm-side hand value. Group 12 leaves 17.4 fC, 54 %.
+# 0.625 %. On the extracted cdac at tt group 1 moving to vrefp leaves 162 fC
+# on vcm after its 1.24 pC of coupling is added back, 20.2 fC a slice or
+# 0.97 %, 1.7 times the vcm-side hand value. Group 12 leaves 16.8 fC, 52 %.
 #
 source [file join [file dirname [file normalize [info script]]] cdac_bench.tcl]
 

@@ -108,8 +108,8 @@ proc ::linearity::summed {sums} {
 # parasitic is not compared relative to itself, because the states read the
 # slices' own small-signal loss with it: an off switch on a slice at vrefp
 # leaves the slice 1 - 3.8e-5 of the excitation at 10 kHz on the extracted
-# cdac at tt, and the 1 MHz point adds (w tau)^2, so Cp reads 2.8193 % against
-# 2.8140 % summed, 0.19 % of itself but 0.005 points of the array. Both losses
+# cdac at tt, and the 1 MHz point adds (w tau)^2, so Cp reads 2.819 % against
+# 2.814 % summed, 0.19 % of itself but 0.005 points of the array. Both losses
 # are alike in every slice, so the weights keep them out.
 proc ::linearity::gap {simulated summed} {
     set worst -1.0
