@@ -384,7 +384,8 @@ proc ::cdacbench::follow {join node} {
 # Returns groups (C of group k), termination, parasitic (everything else on
 # top), units (MiM count of each group), slices (net names of each group) and
 # coupling (C elements from a group's slices to other slices, the termination
-# and vcm).
+# and vcm) and switching (the part of the parasitic to nets other than the
+# slices, vss, vdd, vrefp, vrefn and vcm, such as gate and control nets).
 # A slice net is found by its name in any level of the hierarchy (b1_1, b12,
 # bt, also as xarray/b1_1 or b1_1__3), so a net that carries two slice names
 # fails, as does a device other than a capacitor on top. Where no net is
@@ -545,6 +546,13 @@ proc ::cdacbench::capsum {netlist cell formula} {
         dict set units $k 0
     }
     set parasitic 0.0
+    set switching 0.0
+    set static {}
+    foreach name {vss vdd vrefp vrefn vcm} {
+        if {[info exists parent($name)]} {
+            lappend static [find $name]
+        }
+    }
     set values [dict create]
     foreach capacitor $capacitors {
         lassign $capacitor a b value name
@@ -569,6 +577,9 @@ proc ::cdacbench::capsum {netlist cell formula} {
             }
         } else {
             set parasitic [expr {$parasitic + $value}]
+            if {$other ni $static} {
+                set switching [expr {$switching + $value}]
+            }
         }
     }
     dict for {label value} $groups {
@@ -605,7 +616,7 @@ proc ::cdacbench::capsum {netlist cell formula} {
         }
     }
     dict create groups $groups termination $termination parasitic $parasitic units $units slices $slices \
-        coupling $coupling
+        coupling $coupling switching $switching
 }
 
 proc ::cdacbench::node {prefix binding node} {

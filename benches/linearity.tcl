@@ -160,6 +160,10 @@ proc ::linearity::main {} {
     set groups [tcl::mathop::+ {*}[dict values [dict get $sums groups]]]
     puts [format "termination_units = %.6g" [expr {1023 * [dict get $sums termination] / $groups}]]
     puts [format "method_gap_pct = %.6g" $worst]
+
+    # A gate or control net moves during a conversion while top floats, so
+    # its coupling to top is a code-dependent error that no .ac state sees.
+    puts [format "top_switching_ff = %.6g" [expr {1e15 * [dict get $sums switching]}]]
     puts stderr "linearity: largest method gap at $where"
 }
 

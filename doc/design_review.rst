@@ -7,7 +7,11 @@ to 8 were found from the requirements and the plan alone, before any design
 work. Rows 9 and 10 come from a second reading of the plan, in which nothing
 was simulated, and row 11 from the layout of the array. Rows 12 and 13 come
 from trying the project as a new user would and from a random draw of layout
-faults against the layout check. A row whose test does not exist yet says so.
+faults against the layout check. Rows 14 to 18 come from a reviewer who read
+only the requirements and the plan, given the design of ``cdac`` before it was
+drawn: one switch size for every slice, one driver size for every group, the
+linearity states and the break-before-make bench. A row whose test does not
+exist yet says so.
 
 Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
 --corner ss_cold`` on the netlists extracted from the current layouts.
@@ -167,3 +171,64 @@ Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
      - Tests ``layout_check-3.0`` and ``layout_check-3.8`` to
        ``layout_check-3.11``. CI is run with an empty HOME, and once with
        PDK_ROOT unset.
+   * - 14
+     - The break-before-make charge, taken as a share of the slice charge C
+       (Vrefp - Vcm) from the vcm source over every move, reads about 100 % on
+       a move back to Vcm, where vcm supplies the slice's whole charge. With one
+       switch size for every slice, the gate feedthrough alone is about 59 % of
+       a one-unit slice's charge, so a limit that passes group 12 passes 1 pC of
+       crossover in group 1.
+     - high
+     - A move away from Vcm is judged by the vcm source, with the coupling of
+       the moving slices to the slices that vcm holds added back from the
+       extracted capacitors. A move back is judged by the reference source it
+       leaves. The charge is taken per switch in units of one unit's charge
+       C_u (Vrefp - Vcm), about 30.6 fC, and a quiet window gives the static
+       leakage that is subtracted.
+     - Row ``bbm_charge`` of our own on the extracted ``cdac``, at every corner.
+   * - 15
+     - A gate or control net that couples to ``top`` moves while ``top``
+       floats. The charge stays on ``top`` and shifts the code, but no ``.ac``
+       linearity state moves those nets, so the DNL rows cannot see it. 1.8 fF
+       on a gate net is 0.1 LSB.
+     - medium
+     - Drivers, gate rails and control pins sit in columns left of the array's
+       bottom-plate trunks, away from the met4 mesh and the met5 strap of
+       ``top``. The extracted ``cdac`` has no capacitor between ``top`` and any
+       gate, enable, select or supply net other than vss and vcm.
+     - Row ``top_switching`` of our own (at most 0.5 fF, 0.03 LSB at 1.98 V),
+       read by the linearity bench from the extracted netlist, and the tests
+       ``linearity-capsum-switching*`` on a small netlist.
+   * - 16
+     - Magic extracts each finger as one lumped transistor, so an extracted
+       bench cannot see the late turn-off at the far end of a wide finger fed
+       from one end, which eats the break-before-make gap.
+     - medium
+     - The kit table holds the widest finger fed from one end (7 um) and
+       ``mos::geometry`` refuses a wider one, so no cell can be drawn with it.
+     - Test ``mos-2.3`` (7 um accepted, one grid step wider refused, for every
+       transistor type).
+   * - 17
+     - Bottom-plate wiring from the array to the switches could add coupling
+       to ``top`` that differs between groups. 1 fF on one group's net is 0.029
+       LSB of that weight.
+     - medium
+     - The switches, drivers and slice wires stay left of the array's trunks,
+       and the nearest ``top`` metal is behind the dummy column. The extracted
+       ``cdac`` gives 1.6390 to 1.6444 fF a unit between ``top`` and each slice
+       net beyond the MiM units, equal to 1e-6 fF to the array extracted alone.
+     - Row ``method_gap`` (the simulated weights against the netlist sums,
+       within 0.1 %) and the linearity rows. The table of coupling a unit was
+       taken once from ``signoff extract signoff/cdac_sky130.toml cdac``.
+   * - 18
+     - The resistance of the vrefp and vcm wiring is in series with the whole
+       step-1 loop, while each switch's resistance is shared by eight slices.
+       300 um of 1 um met1 would be 37 ohm, a fifth of the 180 ohm loop.
+     - medium
+     - vrefp, vrefn and vcm run on 6 um met3 rails and met4 straps. An
+       operating point on the extracted resistors, 5 mA spread over the device
+       terminals of each net, gave 0.88 ohm for vrefp into group 1, 1.16 ohm for
+       vcm out of the other 16 switches and 0.71 ohm for vrefn.
+     - No test holds the wiring resistance. The step-1 loop row measures the
+       switch alone. The codes bench (step-1 settling on the extracted
+       ``cdac``) will cover it.

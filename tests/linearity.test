@@ -125,6 +125,16 @@ test linearity-capsum-summed {weights and parasitic of the small netlist} {
     list [format %.6f [lindex [dict get $summed W] 0]] [format %.6f [dict get $summed parasitic_pct]]
 } [list [format %.6f [expr {1024 * 68.89 / 481.23}]] [format %.6f [expr {100 * 11 / 481.23}]]]
 
+test linearity-capsum-switching-none {top couples only to static nets in the small netlist} {
+    dict get [::linearity_test::sums] switching
+} 0.0
+
+# 0.3 fF to pg1 and 0.2 fF to en4 count, 0.7 fF to vdd and 1 fF to vrefp do not
+test linearity-capsum-switching {coupling from top to a gate net and an enable is summed apart} {
+    set sums [::linearity_test::sums capsum_switching.spice]
+    list [format %.4g [expr {1e15 * [dict get $sums switching]}]] [format %.4g [expr {1e15 * [dict get $sums parasitic]}]]
+} {0.5 12.2}
+
 # The high-capacitance corner: 2.23 fF/um2 and 0.245 um of growth.
 test linearity-capsum-corner {ss_cold takes the kit's high-capacitance MiM} {
     format %.4e [dict get [::linearity_test::sums capsum_small.spice ss_cold] termination]
