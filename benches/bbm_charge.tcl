@@ -4,10 +4,23 @@
 #
 # A move away from vcm is judged by the charge of the vcm source, and a move
 # back to vcm by the charge of the reference it leaves, because the vcm source
-# then carries the group's own charge back (about C (Vrefp - Vcm), 100 %).
-# With break-before-make intact the judged source carries the gate
-# feedthrough of the switch that opens, and any crossover adds the charge
-# that flows from one reference to the other.
+# then carries the group's own charge back. With break-before-make intact the
+# judged source carries the gate feedthrough of the switch that opens, and
+# any crossover adds the charge that flows from one reference to the other.
+#
+# The figure is the judged charge per switch of the group, in Q_LSB = C_unit
+# (Vrefp - Vcm). Every slice has the same switch, so its feedthrough does not
+# scale with the slice, and a share of the slice charge would read 64 times
+# higher for a one-unit slice than for a full one.
+#
+# Each move gets 20 ns, the sampling phase, because group 1 returning from
+# vrefp at ss_cold needs more than 10 ns. The out and back charge of every
+# excursion is printed to show that it completes.
+#
+# A quiet window of the same length, with every group at vcm, is measured
+# after the operating point and subtracted from each move. At ff_hot the
+# static leakage into vcm reaches several uA, which would otherwise dominate
+# the small groups.
 #
 # On the extracted cdac a move away also pushes the coupling of the group's
 # bottom plates into the slices that vcm holds: group 1 has 1.37 pF to other
@@ -16,7 +29,7 @@
 # (the coupling of ::cdacbench::capsum) and added back before the move is
 # judged, so the figure keeps the feedthrough and any crossover.
 #
-# HAND CALCULATION, one move of a 64-unit slice from vcm to vrefp at tt
+# HAND CALCULATION, one switch moving from vcm to vrefp at tt
 # The Vcm gate of cdac_switch is four nfet_01v8_lvt fingers (w 7, l 0.15) and
 # one pfet_01v8_lvt finger (w 7, l 0.35). Their cards (nlowvt_model.8 and
 # plowvt_model.7 of the continuous models, sw_func_tox_lv_ratio 1 at tt) give
@@ -29,33 +42,37 @@
 # and the vcm source feeds (6.650 - 0.140) fF x 1.8 V = 11.72 fC into the
 # vcm-side overlaps. The slice-side overlaps add at most another 6.51 fF x
 # 0.54 V = 3.52 fC if the gate conducts up to 0.3 vdd (the stand-in's
-# threshold), 15.23 fC in all. Against the slice charge, 64 x 34.445 fF x 0.9 V = 1984 fC, the move
-# reads between 0.591 % and 0.768 %. The bias-dependent overlap (cgsl, up to
-# 0.16 fF a nfet finger), the fringe (cf) and the channel charge are left out.
-# Every slice has the same switch, so a one-unit slice (group 12) reads about
-# 64 times more, near 36 %.
+# threshold), 15.23 fC in all. Against Q_LSB = 34.445 fF x 0.9 V = 31.0 fC
+# the switch reads between 0.378 and 0.491. The bias-dependent overlap (cgsl,
+# up to 0.16 fF a nfet finger), the fringe (cf) and the channel charge are
+# left out.
 #
 # The stand-in (tests/cases/cdac_standin.spice) holds these overlaps, scaled
-# by slice size, and reads 99.2 fC for group 1 at tt, 12.40 fC a slice or
-# 0.625 %. On the extracted cdac at tt group 1 moving to vrefp leaves 162 fC
-# on vcm after its 1.24 pC of coupling is added back, 20.2 fC a slice or
-# 0.97 %, 1.7 times the vcm-side hand value. Group 12 leaves 16.8 fC, 52 %.
+# by slice size, and reads 12.40 fC a switch for group 1 at tt, 0.40 Q_LSB.
+# The extracted cdac reads 20.2 fC a switch there, 0.65 Q_LSB.
+#
+# At ff_hot the Vcm gate of a slice held at vrefp leaks about 2.1 uA into
+# vcm, which the quiet window cannot remove because it flows only after the
+# move. Over the 19 ns after the edge it is about 1.4 Q_LSB a switch, against
+# the feedthrough, so a move to vrefp reads between -1.1 and -0.25 Q_LSB there.
 #
 source [file join [file dirname [file normalize [info script]]] cdac_bench.tcl]
 
 namespace eval ::bbm_charge {
-    variable slot 10e-9        ;# one move
+    variable slot 20e-9        ;# one move, the sampling phase
     variable edge 100e-12
     variable sel_lead 0.5e-9   ;# sel settles before en rises
     variable en_delay 1e-9
     variable moves {to_vrefp from_vrefp to_vrefn from_vrefn}
+    variable sources {vcm vrefp vrefn}
 }
 
-# Slot 0 settles, then group k makes its four moves in slots 4k-3 to 4k.
+# Slot 0 settles and slot 1 is the quiet window, then group k makes its four
+# moves in slots 4k-2 to 4k+1.
 proc ::bbm_charge::start {group move} {
     variable slot
     variable moves
-    expr {(4 * ($group - 1) + [lsearch $moves $move] + 1) * $slot}
+    expr {(4 * ($group - 1) + [lsearch $moves $move] + 2) * $slot}
 }
 
 proc ::bbm_charge::pwl {points} {
@@ -72,7 +89,8 @@ proc ::bbm_charge::deck {header netlist vdd} {
     variable sel_lead
     variable en_delay
     variable moves
-    set stop [expr {49 * $slot}]
+    variable sources
+    set stop [expr {50 * $slot}]
     set lines [list "* cdac break-before-make charge, four moves a group (written by benches/bbm_charge.tcl)" \
         ".include \"$header\"" ".include \"$netlist\"" "" \
         "* SUPPLIES AND REFERENCES" \
@@ -106,6 +124,16 @@ proc ::bbm_charge::deck {header netlist vdd} {
     }
     lappend lines "" "Xdut [join $::cdacbench::ports] cdac" "" ".tran 1n [format %.6g $stop]" "" \
         ".control" "set numdgt=12" "save q_vcm q_vrefp q_vrefn" "run"
+
+    # quiet window
+    foreach source $sources {
+        lappend lines "meas tran m_base_${source}_start find v(q_$source) at=[format %.6g $slot]" \
+            "meas tran m_base_${source}_end find v(q_$source) at=[format %.6g [expr {2 * $slot}]]" \
+            "let q_base_$source = (m_base_${source}_end - m_base_${source}_start) * 1e-12" \
+            "print q_base_$source"
+    }
+
+    # moves
     for {set k 1} {$k <= 12} {incr k} {
         foreach move $moves reference {vrefp vrefp vrefn vrefn} {
             set from [format %.6g [start $k $move]]
@@ -124,7 +152,8 @@ proc ::bbm_charge::deck {header netlist vdd} {
 
 proc ::bbm_charge::names {} {
     variable moves
-    set names {}
+    variable sources
+    set names [lmap source $sources {string cat q_base_ $source}]
     for {set k 1} {$k <= 12} {incr k} {
         foreach move $moves {
             lappend names q_vcm_${k}_$move q_reference_${k}_$move
@@ -133,22 +162,44 @@ proc ::bbm_charge::names {} {
     return $names
 }
 
-# Per group, the worst judged charge over its four moves as a percentage of
-# C(k) (Vrefp - Vcm), and the move that sets it. coupling holds the
-# capacitance from each group's slices to the nets that vcm holds.
-proc ::bbm_charge::figures {charges groups coupling vdd} {
+# Charge of each move less the quiet window of its source.
+proc ::bbm_charge::moved {charges} {
     variable moves
+    set result [dict create]
+    for {set k 1} {$k <= 12} {incr k} {
+        foreach move $moves reference {vrefp vrefp vrefn vrefn} {
+            foreach name {vcm reference} source [list vcm $reference] {
+                dict set result q_${name}_${k}_$move [expr {[dict get $charges q_${name}_${k}_$move] \
+                    - [dict get $charges q_base_$source]}]
+            }
+        }
+    }
+    return $result
+}
+
+# Per group, the worst judged charge over its four moves in Q_LSB a switch,
+# and the move that sets it. sums holds the capsum of the netlist: the slice
+# nets of each group (one switch each), the unit and the capacitance from
+# each group's slices to the nets that vcm holds.
+proc ::bbm_charge::figures {charges sums vdd} {
+    variable moves
+    set unit [dict get $sums unit]
+    if {!($unit > 0)} {
+        ::cdacbench::fail "the unit has no capacitance"
+    }
+    set lsb [expr {$unit * $vdd / 2}]
+    set charges [moved $charges]
     set figures [dict create]
     for {set k 1} {$k <= 12} {incr k} {
-        set slice [expr {[dict get $groups $k] * $vdd / 2}]
-        if {!($slice > 0)} {
-            ::cdacbench::fail "group $k has no capacitance"
+        set switches [dict get $sums nets $k]
+        if {!($switches > 0)} {
+            ::cdacbench::fail "group $k has no slice net"
         }
-        set pushed [expr {[dict get $coupling $k] * $vdd / 2}]
+        set pushed [expr {[dict get $sums coupling $k] * $vdd / 2}]
         set worst -1.0
         foreach move $moves judged {vcm reference vcm reference} step {1 0 -1 0} {
             set charge [expr {[dict get $charges q_${judged}_${k}_$move] + $step * $pushed}]
-            set share [expr {100 * abs($charge) / $slice}]
+            set share [expr {abs($charge) / ($switches * $lsb)}]
             if {$share > $worst} {
                 set worst $share
                 set where $move
@@ -159,7 +210,46 @@ proc ::bbm_charge::figures {charges groups coupling vdd} {
     return $figures
 }
 
+# Per group and reference, the charge that the reference delivers on the way
+# out and the charge that comes back through vcm, with the coupling to held
+# slices added back, so the two agree when the return completes. A move that
+# carries less than half the group's charge on top did not happen, and the
+# run fails, because a group that never moves reads no excess charge.
+proc ::bbm_charge::returns {charges sums vdd} {
+    set charges [moved $charges]
+    set result [dict create]
+    for {set k 1} {$k <= 12} {incr k} {
+        set pushed [expr {[dict get $sums coupling $k] * $vdd / 2}]
+        set least [expr {[dict get $sums groups $k] * $vdd / 4}]
+        foreach reference {vrefp vrefn} sign {1 -1} {
+            set out [expr {$sign * [dict get $charges q_reference_${k}_to_$reference]}]
+            set back [expr {-$sign * [dict get $charges q_vcm_${k}_from_$reference] + $pushed}]
+            foreach way {to from} charge [list $out $back] {
+                if {!($charge >= $least)} {
+                    ::cdacbench::fail [format "group %d moved %.4g fC %s %s, less than half of %.4g fC" \
+                        $k [expr {$charge * 1e15}] $way $reference [expr {2 * $least * 1e15}]]
+                }
+            }
+            dict set result $k $reference [list $out $back]
+        }
+    }
+    return $result
+}
+
+# The worst of the per-group figures: {figure group move}.
+proc ::bbm_charge::worst {figures} {
+    set worst {-1.0 {} {}}
+    dict for {k figure} $figures {
+        lassign $figure share move
+        if {$share > [lindex $worst 0]} {
+            set worst [list $share $k $move]
+        }
+    }
+    return $worst
+}
+
 proc ::bbm_charge::main {} {
+    variable sources
     set header [::cdacbench::input header]
     set netlist [::cdacbench::input netlist]
     set folder [::cdacbench::setting dir]
@@ -168,19 +258,28 @@ proc ::bbm_charge::main {} {
     set sums [::cdacbench::capsum $netlist cdac [::cdacbench::mim_formula $header]]
     set text [::cdacbench::simulate $folder bbm_charge [deck $header $netlist $vdd]]
     set charges [::cdacbench::printed $text [names]]
-    set figures [figures $charges [dict get $sums groups] [dict get $sums coupling] $vdd]
+    set returns [returns $charges $sums $vdd]
+    set figures [figures $charges $sums $vdd]
 
-    set worst -1.0
-    dict for {k figure} $figures {
-        lassign $figure share move
-        puts [format "bbm_g%d_pct = %.6g" $k $share]
-        if {$share > $worst} {
-            set worst $share
-            set where "group $k $move"
+    puts [format "bbm_qlsb_fc = %.6g" [expr {[dict get $sums unit] * $vdd / 2 * 1e15}]]
+    foreach source $sources {
+        puts [format "bbm_base_%s_fc = %.6g" $source [expr {[dict get $charges q_base_$source] * 1e15}]]
+    }
+    dict for {k pair} $returns {
+        dict for {reference charges} $pair {
+            lassign $charges out back
+            puts [format "bbm_g%d_%s_out_fc = %.6g" $k $reference [expr {$out * 1e15}]]
+            puts [format "bbm_g%d_%s_back_fc = %.6g" $k $reference [expr {$back * 1e15}]]
+            puts [format "bbm_g%d_%s_back_ratio = %.6g" $k $reference [expr {$back / $out}]]
         }
     }
-    puts [format "bbm_charge_pct = %.6g" $worst]
-    puts stderr "bbm_charge: worst move $where"
+
+    dict for {k figure} $figures {
+        puts [format "bbm_charge_g%d_lsb = %.6g" $k [lindex $figure 0]]
+    }
+    lassign [worst $figures] share k move
+    puts [format "bbm_charge_lsb = %.6g" $share]
+    puts stderr "bbm_charge: worst move group $k $move"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

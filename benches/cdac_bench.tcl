@@ -382,9 +382,10 @@ proc ::cdacbench::follow {join node} {
 # Capacitance on the top plate of the cell, summed from the netlist: MiM units
 # by the kit formula, and C elements. Resistors join pieces of one net.
 # Returns groups (C of group k), termination, parasitic (everything else on
-# top), units (MiM count of each group), slices (net names of each group) and
-# coupling (C elements from a group's slices to other slices, the termination
-# and vcm).
+# top), units (MiM count of each group), unit (MiM capacitance of one unit,
+# the mean over the twelve groups), slices (net names of each group), nets
+# (count of slice nets of each group, one switch each) and coupling (C
+# elements from a group's slices to other slices, the termination and vcm).
 # A slice net is found by its name in any level of the hierarchy (b1_1, b12,
 # bt, also as xarray/b1_1 or b1_1__3), so a net that carries two slice names
 # fails, as does a device other than a capacitor on top. Where no net is
@@ -540,9 +541,11 @@ proc ::cdacbench::capsum {netlist cell formula} {
 
     set groups [dict create]
     set units [dict create]
+    set mims [dict create]
     foreach k {1 2 3 4 5 6 7 8 9 10 11 12 bt} {
         dict set groups $k 0.0
         dict set units $k 0
+        dict set mims $k 0.0
     }
     set parasitic 0.0
     set values [dict create]
@@ -566,6 +569,7 @@ proc ::cdacbench::capsum {netlist cell formula} {
             dict set groups $label [expr {[dict get $groups $label] + $value}]
             if {[lindex $capacitor 2 0] eq "mim"} {
                 dict set units $label [expr {[dict get $units $label] + [lindex $capacitor 2 2]}]
+                dict set mims $label [expr {[dict get $mims $label] + $value}]
             }
         } else {
             set parasitic [expr {$parasitic + $value}]
@@ -578,6 +582,25 @@ proc ::cdacbench::capsum {netlist cell formula} {
     }
     set termination [dict get $groups bt]
     dict unset groups bt
+
+    # unit and slice nets of the twelve groups
+    set count 0
+    set sum 0.0
+    set nets [dict create]
+    for {set k 1} {$k <= 12} {incr k} {
+        set count [expr {$count + [dict get $units $k]}]
+        set sum [expr {$sum + [dict get $mims $k]}]
+        dict set nets $k 0
+    }
+    if {!($count > 0)} {
+        fail "no MiM unit between top and the slice nets"
+    }
+    set unit [expr {$sum / $count}]
+    dict for {root label} $labels {
+        if {$label ne "bt"} {
+            dict incr nets $label
+        }
+    }
 
     # capacitance from each group's slices to the nets that vcm holds when the
     # group moves: other slices, the termination and vcm itself
@@ -604,8 +627,8 @@ proc ::cdacbench::capsum {netlist cell formula} {
             }
         }
     }
-    dict create groups $groups termination $termination parasitic $parasitic units $units slices $slices \
-        coupling $coupling
+    dict create groups $groups termination $termination parasitic $parasitic units $units unit $unit \
+        slices $slices nets $nets coupling $coupling
 }
 
 proc ::cdacbench::node {prefix binding node} {

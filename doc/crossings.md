@@ -28,3 +28,7 @@ least 0 ps). The least break-before-make gap is 119 ps, fast and cold. The
 crossing of passives against transistors (slow transistors with low R and C,
 fast ones with high R and C) was not run, because `--at` does not change the
 corner's R and C. The crossings of the whole CDAC are still open.
+
+The `break_before_make` bench used here judged the gap inside one driver with
+a wire model. It has since been replaced by the `bbm_charge` row, which counts
+the crossover charge of every group on the extracted `cdac`.
