@@ -260,4 +260,9 @@ foreach name [info globals] {
     }
 }
 unset ::bbm_charge_test_globals
+# The run folder is kept for a failed run only.
+if {$::tcltest::numTests(Failed) == 0} {
+    file delete -force $::bbm_charge_test::rundir
+}
+
 cleanupTests
