@@ -121,6 +121,24 @@ We scale as before, now at 7.6 s of setup plus 0.74 s per simulated ns:
 - More than two concurrent runs, whether `signoff` spreads a bench's runs over several cores, and a machine with 2 cores.
 - DRC, LVS and the rest of `signoff run` on the array, apart from the match inside `signoff extract`.
 
+## Benches on the extracted cdac
+
+With the logic moved into one `cdac_driver` a group, `cdac` holds 480 transistors (24 switches of 8 and 12 drivers of 24), against 1,008 before. Its RC extraction holds 1,156 MiM units, 12,799 resistors and 8,898 capacitors.
+
+| Item | Measured | Target | Command |
+|---|---|---|---|
+| RC extraction of `cdac` | 30.9 s, 237 MB | | `taskset -c 0 signoff extract signoff/cdac_sky130.toml cdac` |
+| one 140 ns conversion, tt, one core | 40.2 s, 389 MB (31.7 s of analysis) | 18 s, 450 MB | `HOME=build/budget OMP_NUM_THREADS=1 /usr/bin/time -v taskset -c 0 ngspice -b scripts/budget/tran140_cdac.sp` |
+| one 13-state weight run (the linearity command), tt, alone on one core | 32 s, 388 MB | 12 s | `signoff sim signoff/cdac_sky130.toml linearity --corner tt` |
+| the linearity bench, 3 corners and 40 samples | 7 min 13 s | | `taskset -c 6,7 signoff sim signoff/cdac_sky130.toml linearity` |
+| the bbm_charge bench, 3 corners of 1 us | 4 min 25 s, 385 MB a run | | `taskset -c 6,7 signoff sim signoff/cdac_sky130.toml bbm_charge` |
+| whole `signoff run`, cdac_sky130 | 6 min 44 s, 622 MB | | `taskset -c 4-7 signoff run signoff/cdac_sky130.toml` on main |
+| whole `.ci/run` on a clean clone, 4 cores | 7 min 13 s, 600 MB | 60 min | `env -i PATH=$PATH HOME=/nonexist taskset -c 4-7 bash .ci/run` |
+
+The memory target is met and the time targets are not. The conversion deck (`scripts/budget/tran140_cdac.sp`) samples `top` at vcm for 20 ns and then enables one group a slot, with sel high in odd steps. With `.options acct` it took 429 accepted and 66 rejected time points and 1,832 iterations, of which the matrix factor took 13.1 s and the matrix load 10.0 s. The weight run spends about 7 s in setup and one operating point before its 13 `.ac` points. Inside a `signoff run` the weight runs took 14 to 25 s of ngspice each, because several ran at once.
+
+The conversion is the input to the codes bench, which runs 20 conversions back to back, one run a corner. At 40 s a conversion that run takes about 13 minutes, which sets the time of a whole CI on 8 cores.
+
 ## Machine
 
 | | |
