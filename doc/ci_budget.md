@@ -132,3 +132,104 @@ We scale as before, now at 7.6 s of setup plus 0.74 s per simulated ns:
 | Tools | ngspice-45 (KLU built in), Magic 8.3.629, netgen 1.5.321, signoff 1.6c |
 
 The real array was measured on the same machine and day, from 04:17 to 04:30 UTC. Other developers were working on the machine, which accounts for some of the spread between runs.
+
+## Extracted cdac
+
+One conversion on the RC-extracted `cdac` is the unit of the codes bench, and its target is 18 s and 450 MB on one core. We measured where its time goes with `scripts/budget/tran140_cdac.sp` (tt, KLU, `.tran 1n 140n`, no maximum step) on the extraction of main at 2a60506, and tried layout changes and ngspice settings against it. Each run was
+
+    taskset -c 0 signoff extract signoff/cdac_sky130.toml cdac
+    HOME=build/budget OMP_NUM_THREADS=1 /usr/bin/time -v taskset -c N ngspice -b DECK
+
+with `set ngbehavior=hsa` and `set num_threads=1` in `build/budget/.spiceinit` and `.options klu acct` in the deck. Every deck and netlist of this study was kept under `build/`.
+
+Other sessions were running on cores 4 to 7 throughout, and the same deck took anywhere from 21 to 40 s. The matrix load alone moved from 4.3 to 12.5 s between repeats with identical iteration counts, so the load phase is bound by the shared cache rather than by arithmetic. We therefore ran every variant at least twice in batches of four on cores 0 to 3 with the baseline in each batch, and measured small effects in pairs, each variant started together with the baseline, six pairs a variant. The iteration counts, time points and matrix sizes below do not depend on the load.
+
+### Baseline
+
+| Item | Figure |
+|---|---|
+| Extracted netlist | 480 transistors, 1,156 MiM units, 12,789 resistors, 8,617 capacitors (four extractions, same counts) |
+| Time, memory | 21 to 40 s, median 28.6 s in 21 runs, 389 MB |
+| Setup | 4.7 to 6.5 s of netlist and model loading through `.lib sky130.lib.spice tt`, 1.2 s of expansion and parsing |
+| Analysis | 428 accepted and 63 rejected time points, 1,814 iterations |
+| Matrix | 7,884 equations, 66,241 entries and 135,000 to 140,000 of fill-in |
+| Slot ends of `top` | 0.900000, 1.337614, 1.127449, 1.224006, 1.168424, 1.200055, 1.182102, 1.193216, 1.187231, 1.190650, 1.188942, 1.190646, 1.189796 V |
+
+Magic names the nodes in a different order in each extraction, and that alone moved the fill-in by 3 % and the slot ends by up to 0.007 mV.
+
+The resistors by net are 3,220 on the 25 slice nets (191 to 209 on each group-1 slice), 2,950 on `top`, 2,949 on vss, 1,904 on vdd, 588 on the 48 gate nets, 408 inside the drivers, 356 on vcm, 216 on en and sel, 129 on vrefp and 69 on vrefn. By place, the array holds 6,293 (2,939 of `top`, 636 of vss), the 12 drivers 3,901 (1,637 of vdd and 1,553 of vss), the 24 switches 1,172 (320 of vcm) and the top-level wiring and the cell edges the other 1,420. Extracted alone, `cdac_array` has 6,280 resistors and 967 capacitors, `cdac_switch` 80 and 153 and `cdac_driver` 328 and 311. Every capacitor joins two nets, 2,381 pairs of them, and the 197 pairs with vss land on the vss port, which is the bench's ground.
+
+### Where the time goes
+
+The first group of decks swaps the extracted `cdac` for `cells/sky130A/cdac.spice` with each of `cdac_array`, `cdac_switch` and `cdac_driver` taken either from `cells/sky130A/` or from its own extraction (`signoff extract signoff/cdac_sky130.toml CELL`). The second group edits the flat netlist. These edits drop parasitics and are diagnostics only.
+
+| Deck | Time, two rounds (s) | Against baseline | Load (s) | Factor (s) | Matrix entries | Largest slot-end change (mV) |
+|---|---|---|---|---|---|---|
+| flat extracted `cdac` (baseline) | 31.6, 28.3 | 1.00 | 9.0 | 11.3 | 201,114 | 0 |
+| all schematic | 6.2, 6.3 | 0.21 | 1.3 | 0.2 | 16,082 | 12.0 |
+| array extracted, the rest schematic | 12.8, 9.3 | 0.37 | 2.6 | 1.7 | 66,904 | 0.065 |
+| switches and drivers extracted, array schematic | 13.8, 9.8 | 0.39 | 4.2 | 1.3 | 78,046 | 12.7 |
+| each cell extracted alone, no top-level parasitics | 20.7, 15.1 | 0.59 | 7.0 | 3.1 | 132,320 | 0.080 |
+| vdd and vss resistors shorted | 18.6, 17.9 | 0.61 | 4.9 | 5.7 | 131,526 | 0.063 |
+| vdd, vss, vcm, vrefp and vrefn resistors shorted | 19.9, 15.9 | 0.60 | 6.4 | 3.9 | 104,216 | 0.067 |
+| driver vdd and vss resistors shorted | 27.5, 21.5 | 0.81 | 7.5 | 8.2 | 162,024 | 0.072 |
+| `top` resistors shorted | 25.4, 23.6 | 0.82 | 7.7 | 7.8 | 158,248 | 0.003 |
+| slice resistors shorted | 22.7, 17.1 | 0.66 | 6.6 | 5.0 | 133,076 | 0.052 |
+| gate, en, sel and driver-internal resistors shorted | 21.0, 21.8 | 0.72 | 6.8 | 6.4 | 144,270 | 0.063 |
+| resistors of the top-level wiring shorted | 18.0, 18.2 | 0.60 | 6.6 | 3.3 | 110,044 | 0.057 |
+| capacitors between two cells moved to vss | 22.9, 24.4 | 0.79 | 8.2 | 4.4 | 147,826 | 0.041 |
+| resistors above 100 kohm dropped (1,513) | 29.4, 25.1 | 0.91 | 8.6 | 10.1 | 190,906 | 0.001 |
+| each net's coupling on one of its nodes | 15.8 (median of four) | 0.69 | 4.5 | 3.9 | 144,182 | 0.012 |
+
+Every deck took 370 to 390 MB, so memory is set by the transistors and meets its target.
+
+- About half of the analysis comes from parasitics that only the flat extraction has. With each cell extracted alone the run takes 15 to 21 s. The slot ends hardly depend on the switches, the drivers and the top-level wiring, which moved them by 0.065 mV when drawn as schematics next to the extracted array.
+- The number of resistors is not what costs. Replacing every net's resistors by a spanning tree over the same nodes (5,256 resistors, wrong values) made the run slower, because the matrix grew. Dropping the 1,513 resistors above 100 kohm, which the reduction leaves between distant nodes, gained 9 %.
+- The fill-in is the cost. Sign-off spreads the capacitance of each net over up to four of its nodes, picked by their share of the net's capacitance (`PIECES` in the tool's `drawing.py`), and a coupling capacitor between two nets becomes four capacitors between their pieces. The pieces of a slice lie in the array, those of a gate net in its driver and rails, so about 8,100 capacitors between 2,184 net pairs tie distant cells together into a dense block of a few hundred nodes. Moving each net's coupling onto one of its own nodes cuts the factor time from 9.8 to 3.9 s and the run by 31 %, and the slot ends move by 0.012 mV.
+- No single class of parasitics dominates. Shorting the supplies, the slices or the top-level wiring each gains 30 to 40 %, and grounding any one class of coupling (slice to slice, gate to slice, rails over the drivers, en and sel across columns, any one pair of cell kinds) removes at most a third of the factor work in a minimum-degree count of the fill.
+
+### Layout changes tried
+
+The changes that cut resistors without touching the array were drawn, extracted and run in pairs against the baseline. None gained more than the spread between repeats, so none was kept, and the layout of main is unchanged. The top-to-slice coupling stayed at 1.6396 to 1.6444 fF a unit in every variant.
+
+| Change | Resistors | Time against baseline | Largest slot-end change (mV) | Kept |
+|---|---|---|---|---|
+| tap contacts of the switch and driver strips at most 10 um apart | 10,741 | 0.98 | 0.013 | no |
+| the same at most 5 um apart | 11,123 | 0.96 (two rounds) | 0.016 | no |
+| tap contacts only at the two ends of each strip | 10,510 | 0.96 | 0.015 | no |
+| no supply straps above the columns | 12,699 | 1.00 | 0.003 | no |
+| guard-ring contacts at most 10 um apart, with the 10 um taps | 10,698 | not run | | no |
+
+- A tap strip with a contact row extracts as a ladder, and the reduction joins every device terminal on it. With contacts only at the strip ends a driver's supply resistors fall from 260 to 81, but the terminals stay, and so does the time.
+- A coarser top-plate mesh cannot gain more than shorting `top` (0.82), because every unit keeps its own top-plate terminal, and the spanning-tree test above shows that fewer `top` resistors over the same terminals do not help.
+- The array's vss (shield planes, guard ring and dummies) costs nothing measurable. Shorting it left the time and the fill unchanged.
+
+### ngspice settings
+
+| Setting | Time against baseline | Largest slot-end change (mV) |
+|---|---|---|
+| the model files that sign-off includes at tt instead of `.lib sky130.lib.spice tt` (`scripts/budget/tran140_cdac_models.sp`) | 0.87, loading 4.7 to 6.5 s down to 1.4 to 1.9 s | 0 |
+| `.options bypass=1` | 0.96 | 0.003 |
+| both | 0.86 | 0.003 |
+| `set ng_nomodcheck` in `.spiceinit` | 0.94 (two rounds) | 0 |
+| `.save v(top)` | 0.98 | 0 |
+| `.options pivrel=1e-5` | 1.06 (one round) | 0 |
+| `.options pivrel=1e-1` | 1.18 (one round), 20,000 more entries | 0 |
+
+None moves a slot end by more than 0.04 mV. ngspice 45 offers no KLU setting besides the choice of `klu` or `sparse`, and Sparse 1.3 was four times slower on the throwaway array (section Results). Sign-off's own bench runs already include only these model files, so a conversion inside a bench costs what the second deck costs.
+
+### Final figures
+
+| Deck | Time | Memory |
+|---|---|---|
+| `scripts/budget/tran140_cdac.sp` | 21 to 40 s, median 28.6 s (21 runs) | 389 MB |
+| `scripts/budget/tran140_cdac_models.sp` | 20.6 to 25.5 s, median 23.3 s (19 runs) | 385 MB |
+
+Both ran as `HOME=build/budget OMP_NUM_THREADS=1 /usr/bin/time -v taskset -c N ngspice -b DECK` on cores 0 to 3, on the extraction of 2a60506. The target of 18 s is not met.
+
+### Open
+
+- The remaining 20 s is analysis, and no layout change tried reached it. The largest lever is how sign-off spreads coupling over four pieces a net, which is the tool's and not ours. With one piece a net the run took 31 % less, which would put the second deck near 16 s (arithmetic, not run).
+- Sign-off accepts the project's own extraction (`extracted = "path"`) if it matches the schematic and holds at least half of Magic's capacitance. A reduction of our own would then be product code with its own tests, and we have not tried it.
+- The weight run (13 `.ac` points) and the ss_cold and ff_hot corners were not studied.
+- The figures depend on what runs on the other cores. With eight runs at once in CI the load phase will be slower than measured here.
