@@ -128,7 +128,7 @@ With the logic moved into one `cdac_driver` a group, `cdac` holds 480 transistor
 | Item | Measured | Target | Command |
 |---|---|---|---|
 | RC extraction of `cdac` | 30.9 s, 237 MB | | `taskset -c 0 signoff extract signoff/cdac_sky130.toml cdac` |
-| one 140 ns conversion, tt, one core | 40.2 s, 389 MB (31.7 s of analysis) | 18 s, 450 MB | `HOME=build/budget OMP_NUM_THREADS=1 /usr/bin/time -v taskset -c 0 ngspice -b scripts/budget/tran140_cdac.sp` |
+| one 140 ns conversion, tt, one core | 40.2 s, 389 MB (31.7 s of analysis) in the first run; 21 to 40 s, median 28.6 s, in 21 runs under load (section Extracted cdac) | 18 s, 450 MB | `HOME=build/budget OMP_NUM_THREADS=1 /usr/bin/time -v taskset -c 0 ngspice -b scripts/budget/tran140_cdac.sp` |
 | one 13-state weight run (the linearity command), tt, alone on one core | 32 s, 388 MB | 12 s | `signoff sim signoff/cdac_sky130.toml linearity --corner tt` |
 | the linearity bench, 3 corners and 40 samples | 7 min 13 s | | `taskset -c 6,7 signoff sim signoff/cdac_sky130.toml linearity` |
 | the bbm_charge bench, 3 corners of 1 us | 4 min 25 s, 385 MB a run | | `taskset -c 6,7 signoff sim signoff/cdac_sky130.toml bbm_charge` |
@@ -137,19 +137,7 @@ With the logic moved into one `cdac_driver` a group, `cdac` holds 480 transistor
 
 The memory target is met and the time targets are not. The conversion deck (`scripts/budget/tran140_cdac.sp`) samples `top` at vcm for 20 ns and then enables one group a slot, with sel high in odd steps. With `.options acct` it took 429 accepted and 66 rejected time points and 1,832 iterations, of which the matrix factor took 13.1 s and the matrix load 10.0 s. The weight run spends about 7 s in setup and one operating point before its 13 `.ac` points. Inside a `signoff run` the weight runs took 14 to 25 s of ngspice each, because several ran at once.
 
-The conversion is the input to the codes bench, which runs 20 conversions back to back, one run a corner. At 40 s a conversion that run takes about 13 minutes, which sets the time of a whole CI on 8 cores.
-
-## Machine
-
-| | |
-|---|---|
-| Date | Thu Dec 24 04:00:54 UTC 2026 |
-| Cores (`nproc`) | 8 |
-| CPU (`/proc/cpuinfo`) | AMD EPYC |
-| Memory | 23 GiB |
-| Tools | ngspice-45 (KLU built in), Magic 8.3.629, netgen 1.5.321, signoff 1.6c |
-
-The real array was measured on the same machine and day, from 04:17 to 04:30 UTC. Other developers were working on the machine, which accounts for some of the spread between runs.
+The conversion is the input to the codes bench, which runs 20 conversions back to back, one run a corner. At 23 to 40 s a conversion that run takes 8 to 13 minutes, which sets the time of a whole CI on 8 cores.
 
 ## Extracted cdac
 
@@ -203,7 +191,7 @@ Every deck took 370 to 390 MB, so memory is set by the transistors and meets its
 
 - About half of the analysis comes from parasitics that only the flat extraction has. With each cell extracted alone the run takes 15 to 21 s. The slot ends hardly depend on the switches, the drivers and the top-level wiring, which moved them by 0.065 mV when drawn as schematics next to the extracted array.
 - The number of resistors is not what costs. Replacing every net's resistors by a spanning tree over the same nodes (5,256 resistors, wrong values) made the run slower, because the matrix grew. Dropping the 1,513 resistors above 100 kohm, which the reduction leaves between distant nodes, gained 9 %.
-- The fill-in is the cost. Sign-off spreads the capacitance of each net over up to four of its nodes, picked by their share of the net's capacitance (`PIECES` in the tool's `drawing.py`), and a coupling capacitor between two nets becomes four capacitors between their pieces. The pieces of a slice lie in the array, those of a gate net in its driver and rails, so about 8,100 capacitors between 2,184 net pairs tie distant cells together into a dense block of a few hundred nodes. Moving each net's coupling onto one of its own nodes cuts the factor time from 9.8 to 3.9 s and the run by 31 %, and the slot ends move by 0.012 mV.
+- The fill-in is the cost. The extracted netlist spreads the capacitance of each net over up to four of its nodes, and a coupling capacitor between two nets becomes up to four capacitors between their pieces. The pieces of a slice lie in the array, those of a gate net in its driver and rails, so about 8,100 capacitors between 2,184 net pairs tie distant cells together into a dense block of a few hundred nodes. Moving each net's coupling onto one of its own nodes cuts the factor time from 9.8 to 3.9 s and the run by 31 %, and the slot ends move by 0.012 mV.
 - No single class of parasitics dominates. Shorting the supplies, the slices or the top-level wiring each gains 30 to 40 %, and grounding any one class of coupling (slice to slice, gate to slice, rails over the drivers, en and sel across columns, any one pair of cell kinds) removes at most a third of the factor work in a minimum-degree count of the fill.
 
 ### Layout changes tried
@@ -247,7 +235,21 @@ Both ran as `HOME=build/budget OMP_NUM_THREADS=1 /usr/bin/time -v taskset -c N n
 
 ### Open
 
-- The remaining 20 s is analysis, and no layout change tried reached it. The largest lever is how sign-off spreads coupling over four pieces a net, which is the tool's and not ours. With one piece a net the run took 31 % less, which would put the second deck near 16 s (arithmetic, not run).
+- The remaining 20 s is analysis, and no layout change tried reached it. The largest lever is how the sign-off extraction spreads coupling over up to four pieces a net, which is the tool's and not ours. With one piece a net the run took 31 % less, which would put the second deck near 16 s (arithmetic, not run).
 - Sign-off accepts the project's own extraction (`extracted = "path"`) if it matches the schematic and holds at least half of Magic's capacitance. A reduction of our own would then be product code with its own tests, and we have not tried it.
 - The weight run (13 `.ac` points) and the ss_cold and ff_hot corners were not studied.
 - The figures depend on what runs on the other cores. With eight runs at once in CI the load phase will be slower than measured here.
+
+## Machine
+
+| | |
+|---|---|
+| Date | Thu Dec 24 04:00:54 UTC 2026 |
+| Cores (`nproc`) | 8 |
+| CPU (`/proc/cpuinfo`) | AMD EPYC |
+| Memory | 23 GiB |
+| Tools | ngspice-45 (KLU built in), Magic 8.3.629, netgen 1.5.321, signoff 1.6c |
+
+The real array was measured on the same machine and day, from 04:17 to 04:30 UTC. Other developers were working on the machine, which accounts for some of the spread between runs.
+
+The extracted `cdac` and its benches were measured on the same machine on the same day, from 06:40 to 08:00 UTC, with other runs of this project on the other cores.
