@@ -28,6 +28,22 @@ proc ::cdac::nets {} {
     return [caparray::slices [caparray::place [groups] $rows $cols] $slice]
 }
 
+# {k slices} for groups 1 to 12, the slice nets of group bk in order
+proc ::cdac::group_slices {} {
+    set slices [lsort -dictionary -unique [dict values [nets]]]
+    set groups {}
+    foreach group [groups] {
+        set name [lindex $group 0]
+        if {$name eq "bt"} continue
+        set mine [lsearch -all -inline -regexp $slices "^${name}(_\[0-9\]+)?\$"]
+        if {[llength $mine] == 0} {
+            error "cdac: group $name has no slice net"
+        }
+        lappend groups [list [string range $name 1 end] $mine]
+    }
+    return $groups
+}
+
 # What the layout check holds cdac_array to
 proc layout_plan {} {
     dict create nets [cdac::nets] groups [concat {*}[cdac::groups]]

@@ -41,17 +41,7 @@ foreach net {en sel vdd vss} {
 }
 
 # GROUPS and their slices, from the plan
-set slices [lsort -dictionary -unique [dict values [cdac::nets]]]
-set groups {}
-foreach group [cdac::groups] {
-    set name [lindex $group 0]
-    if {$name eq "bt"} continue
-    set mine [lsearch -all -inline -regexp $slices "^${name}(_\[0-9\]+)?\$"]
-    if {[llength $mine] == 0} {
-        error "cdac: group $name has no slice net"
-    }
-    lappend groups [list [string range $name 1 end] $mine]
-}
+set groups [cdac::group_slices]
 
 proc height {cell} {
     lassign [dict get $cell bbox] x0 y0 x1 y1

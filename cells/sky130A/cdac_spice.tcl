@@ -38,17 +38,7 @@ proc instance {name cell map} {
     return "$name [join $nets] $cell"
 }
 
-set slices [lsort -dictionary -unique [dict values [cdac::nets]]]
-set groups {}
-foreach group [cdac::groups] {
-    set name [lindex $group 0]
-    if {$name eq "bt"} continue
-    set mine [lsearch -all -inline -regexp $slices "^${name}(_\[0-9\]+)?\$"]
-    if {[llength $mine] == 0} {
-        error "cdac_spice: group $name has no slice net"
-    }
-    lappend groups [list [string range $name 1 end] $mine]
-}
+set groups [cdac::group_slices]
 set numbers [lmap group $groups {lindex $group 0}]
 set ports [concat top vrefp vrefn vcm [lmap k $numbers {string cat en $k}] [lmap k $numbers {string cat sel $k}] vdd vss]
 
@@ -60,7 +50,7 @@ puts $out ".subckt cdac [join $ports]"
 puts $out ""
 puts $out "* array, termination unit on vcm"
 set map [dict create top top vss vss]
-foreach net $slices {
+foreach net [lsort -dictionary -unique [dict values [cdac::nets]]] {
     dict set map $net [expr {$net eq "bt" ? "vcm" : $net}]
 }
 puts $out [instance Xarray cdac_array $map]
