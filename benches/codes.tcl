@@ -1,0 +1,295 @@
+# Closed-loop conversions of cdac: codes against the design-weight loop, and
+# the top plate at each slot end against its settled value.
+# Run by signoff as a command bench: tclsh benches/codes.tcl
+#
+# Two ngspice runs make up the bench. The first is the 13-state .ac deck of
+# the linearity bench, which gives the weights W(k) and the gain g. The
+# inputs sit at code centres of the design-weight loop with that g, so the
+# second run, the transient, can only be written once the first has ended.
+#
+# A conversion is 20 ns of top-plate sampling with every group at vcm and
+# twelve 10 ns slots. The sequencer (benches/sar_sequencer.v, run by
+# d_cosim under Icarus) moves group k 0.6 ns into slot k, with sel 0.5 ns
+# ahead of en, and the ideal comparator decides on top against vcm at the
+# slot end. The 20 conversions of a corner run back to back in one
+# transient, so every middle code follows an extreme one after only the
+# sampling phase.
+
+source [file join [file dirname [file normalize [info script]]] cdac_bench.tcl]
+source [file join $::cdacbench::root benches linearity.tcl]
+
+namespace eval ::codes {
+    variable steps 12
+    variable period 10e-9        ;# one slot, one clock
+    variable sampling 2          ;# clocks of sampling
+    variable delay 0.1e-9        ;# clock to sequencer output
+    variable edge 0.1e-9
+    # extreme and middle codes in turn, the middle ones at the two major
+    # carries (511, 512, 757, 758) and at the references of steps 2 and 3
+    variable codes {0 511 1023 512 1 757 1022 758 2 266 1021 265 3 379 1020 645 7 871 1016 153}
+    variable sequencer sar_sequencer
+}
+
+proc ::codes::conversion {} {
+    variable steps
+    variable period
+    variable sampling
+    expr {($sampling + $steps) * $period}
+}
+
+# End of slot k of conversion i, both from 1.
+proc ::codes::slot_end {i k} {
+    variable period
+    variable sampling
+    expr {($i - 1) * [conversion] + ($sampling + $k) * $period}
+}
+
+# INPUTS
+
+# Centre of code c of the design-weight loop referred to vcm, in LSB above
+# vrefn: code c starts at 1024 - g (1024 - c) and is g wide.
+proc ::codes::centre {code gain} {
+    expr {1024 - $gain * (1023.5 - $code)}
+}
+
+proc ::codes::pwl {points} {
+    set text {}
+    foreach {time value} $points {
+        lappend text [format %.6g $time] [format %.10g $value]
+    }
+    return "PWL([join $text])"
+}
+
+# DECK
+
+# inputs in volts, one a conversion. Each input changes 0.5 ns before its
+# conversion starts, while the sampling switch is open.
+proc ::codes::deck {header netlist vdd inputs} {
+    variable steps
+    variable period
+    variable delay
+    variable edge
+    variable sequencer
+    set count [llength $inputs]
+    set length [conversion]
+    set points [list 0 [lindex $inputs 0]]
+    for {set i 1} {$i < $count} {incr i} {
+        set at [expr {$i * $length}]
+        lappend points [expr {$at - 0.5e-9}] [lindex $inputs $i-1] [expr {$at - 0.4e-9}] [lindex $inputs $i]
+    }
+    # The last decision reaches its output after the last slot end, so the
+    # run goes 5 ns further.
+    set stop [expr {$count * $length + 5e-9}]
+    set en [lmap k [range $steps] {string cat en $k}]
+    set sel [lmap k [range $steps] {string cat sel $k}]
+    set decisions [lmap k [range $steps] {string cat decision $k}]
+    set lines [list "* cdac closed-loop conversions (written by benches/codes.tcl)" \
+        ".include \"$header\"" ".include \"$netlist\"" "" \
+        "* SUPPLIES AND REFERENCES" \
+        "Vdd vdd 0 {vdd}" "Vss vss 0 0" "Vrefp vrefp 0 {vdd}" "Vrefn vrefn 0 0" "Vcm vcm 0 {vdd/2}" "" \
+        "* INPUT AND SAMPLING SWITCH" \
+        "Vin in 0 [pwl $points]" \
+        "Ssample top in sample 0 sampling" \
+        ".model sampling sw vt=0.5 vh=0.1 ron=10 roff=1e12" "" \
+        "* CLOCK, rising at every slot end" \
+        [format "Vclock clock 0 PULSE(0 1 %.6g 10p 10p %.6g %.6g)" [expr {$period - 5e-12}] \
+            [expr {$period / 2 - 10e-12}] $period] \
+        "Aclock \[clock\] \[d_clock\] threshold" \
+        ".model threshold adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12" "" \
+        "* COMPARATOR" \
+        "Acompare \[%vd(top vcm)\] \[d_comp\] comparator" \
+        ".model comparator adc_bridge in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12" "" \
+        "* SEQUENCER" \
+        "Asequencer \[d_clock d_comp\] \[d_sample [join [lmap name [concat $en $sel $decisions] {string cat d_ $name}]]\] sequencer" \
+        ".model sequencer d_cosim simulation=\"ivlng\" sim_args=\[\"$sequencer\"\] delay=[format %.6g $delay]" \
+        "Acontrols \[[join [lmap name [concat $en $sel] {string cat d_ $name}]]\] \[[join [concat $en $sel]]\] controls" \
+        [format ".model controls dac_bridge out_low=0 out_high=%.6g t_rise=%.6g t_fall=%.6g" $vdd $edge $edge] \
+        "Alevels \[d_sample [join [lmap name $decisions {string cat d_ $name}]]\] \[sample [join $decisions]\] levels" \
+        [format ".model levels dac_bridge out_low=0 out_high=1 t_rise=%.6g t_fall=%.6g" $edge $edge] "" \
+        "Xdut [join $::cdacbench::ports] cdac" "" \
+        ".tran 1n [format %.6g $stop]" "" \
+        ".control" "save top [join $decisions]" "run"]
+    for {set i 1} {$i <= $count} {incr i} {
+        for {set k 1} {$k <= $steps} {incr k} {
+            lappend lines [format "meas tran top_%d_%d find v(top) at=%.6g" $i $k [slot_end $i $k]]
+        }
+        # decisions hold through the next sampling phase
+        set read [format %.6g [expr {$i * $length + 5e-9}]]
+        for {set k 1} {$k <= $steps} {incr k} {
+            lappend lines "meas tran decision_${i}_$k find v(decision$k) at=$read"
+        }
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+proc ::codes::range {count} {
+    set result {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend result $k
+    }
+    return $result
+}
+
+proc ::codes::names {count} {
+    variable steps
+    set names {}
+    for {set i 1} {$i <= $count} {incr i} {
+        for {set k 1} {$k <= $steps} {incr k} {
+            lappend names top_${i}_$k decision_${i}_$k
+        }
+    }
+    return $names
+}
+
+# FIGURES
+
+# Decisions of conversion i, d(1) first. A level that is neither 0 nor 1 is
+# an unknown state of the sequencer and fails.
+proc ::codes::decisions {values i} {
+    variable steps
+    set result {}
+    for {set k 1} {$k <= $steps} {incr k} {
+        set level [dict get $values decision_${i}_$k]
+        if {abs($level) < 0.1} {
+            lappend result 0
+        } elseif {abs($level - 1) < 0.1} {
+            lappend result 1
+        } else {
+            ::cdacbench::fail "decision $k of conversion $i reads $level, neither 0 nor 1"
+        }
+    }
+    return $result
+}
+
+# Code of a decision list by Eq. (2) with the design weights p.
+proc ::codes::decode {decisions p} {
+    set code [lindex $p 0]
+    set M [llength $p]
+    for {set k 1} {$k < $M} {incr k} {
+        incr code [expr {[lindex $decisions $k-1] ? [lindex $p $k] : -[lindex $p $k]}]
+    }
+    if {![lindex $decisions end]} {
+        incr code -1
+    }
+    return $code
+}
+
+# Settled top plate after each step of one conversion, in volts: the input
+# plus the move of every group that has left vcm, group k moving by
+# +-g W(k) LSB.
+proc ::codes::settled {input decisions W gain vdd} {
+    set lsb [expr {$vdd / 2048.0}]
+    set level $input
+    set result {}
+    foreach weight $W k [range [llength $W]] {
+        set up [expr {$k == 1 || ![lindex $decisions $k-2]}]
+        set level [expr {$level + ($up ? 1 : -1) * $gain * $weight * $lsb}]
+        lappend result $level
+    }
+    return $result
+}
+
+# Figures of the transient. expected holds the code of the design-weight
+# loop for each input, inputs the inputs in volts. Returns matched, the
+# worst error of each step in LSB with the conversion that sets it, and
+# each conversion's code.
+proc ::codes::figures {values inputs expected W gain vdd p} {
+    variable steps
+    if {[llength $W] != $steps} {
+        ::cdacbench::fail "[llength $W] weights for $steps steps"
+    }
+    set lsb [expr {$vdd / 2048.0}]
+    set matched 0
+    set codes {}
+    set worst [lrepeat $steps {-1.0 0}]
+    foreach input $inputs model $expected i [range [llength $inputs]] {
+        set decisions [decisions $values $i]
+        set code [decode $decisions $p]
+        lappend codes $code
+        if {$code == $model} {
+            incr matched
+        }
+        foreach level [settled $input $decisions $W $gain $vdd] k [range $steps] {
+            set error [expr {abs([dict get $values top_${i}_$k] - $level) / $lsb}]
+            if {$error > [lindex $worst $k-1 0]} {
+                lset worst $k-1 [list $error $i]
+            }
+        }
+    }
+    dict create matched $matched worst $worst codes $codes
+}
+
+# MAIN
+
+proc ::codes::compile {folder} {
+    variable sequencer
+    set source [file join $::cdacbench::root benches $sequencer.v]
+    if {[catch {exec iverilog -o [file join $folder $sequencer] $source 2>@1} message]} {
+        ::cdacbench::fail "iverilog could not compile $source: $message"
+    }
+}
+
+proc ::codes::main {} {
+    variable codes
+    set header [::cdacbench::input header]
+    set netlist [::cdacbench::input netlist]
+    set folder [::cdacbench::setting dir]
+    set vdd [::cdacbench::vdd]
+    set p [dict get [weights::design] p]
+    file mkdir $folder
+    compile $folder
+
+    # WEIGHTS
+    set text [::cdacbench::simulate $folder codes_weights [::linearity::deck $header $netlist $vdd]]
+    set weights [::linearity::weights [::linearity::states $text]]
+    set W [dict get $weights W]
+    set gain [dict get $weights gain]
+
+    # INPUTS
+    set inputs {}
+    set expected {}
+    set loop {}
+    set lsb [expr {$vdd / 2048.0}]
+    foreach code $codes {
+        set x [centre $code $gain]
+        lappend inputs [expr {$x * $lsb}]
+        lappend expected [lindex [weights::convert_vcm $x $gain $p] 0]
+        # the same loop with the measured weights in place of the design ones
+        set steps [lmap weight [lrange $W 1 end] {expr {$gain * $weight}}]
+        lappend loop [lindex [weights::approximate $x [expr {1024 - $gain * [lindex $W 0]}] $steps $p {}] 0]
+    }
+
+    # CONVERSIONS
+    set text [::cdacbench::simulate $folder codes [deck $header $netlist $vdd $inputs]]
+    set values [::cdacbench::printed $text [names [llength $inputs]]]
+    set result [figures $values $inputs $expected $W $gain $vdd $p]
+
+    puts [format "gain = %.10g" $gain]
+    foreach weight $W k [range [llength $W]] {
+        puts [format "w%d_lsb = %.10g" $k $weight]
+    }
+    foreach code [dict get $result codes] model $expected measured $loop i [range [llength $codes]] {
+        puts [format "code%d = %d" $i $code]
+        puts [format "code%d_model = %d" $i $model]
+        puts [format "code%d_measured_weights = %d" $i $measured]
+    }
+    set agree 0
+    foreach code [dict get $result codes] measured $loop {
+        incr agree [expr {$code == $measured}]
+    }
+    puts "matched_measured_weights = $agree"
+    puts "matched = [dict get $result matched]"
+    foreach pair [dict get $result worst] k [range [llength $W]] {
+        lassign $pair error i
+        puts [format "step%d_lsb = %.6g" $k $error]
+        puts stderr "codes: step $k worst in conversion $i (code [lindex $codes $i-1])"
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::codes::main} message]} {
+        puts stderr "codes: $message"
+        exit 1
+    }
+}
