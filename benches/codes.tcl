@@ -2,18 +2,16 @@
 # the top plate at each slot end against its settled value.
 # Run by signoff as a command bench: tclsh benches/codes.tcl
 #
-# Two ngspice runs make up the bench. The first is the 13-state .ac deck of
-# the linearity bench, which gives the weights W(k) and the gain g. The
-# inputs sit at code centres of the design-weight loop with that g, so the
-# second run, the transient, can only be written once the first has ended.
+# The bench makes two ngspice runs. The first holds the 13 .ac states of the
+# linearity bench for W(k) and two settled transient moves for the gain g.
+# The inputs sit at code centres of the design-weight loop with that g, so
+# the second run, the 20 conversions, is written once the first has ended.
 #
-# A conversion is 20 ns of top-plate sampling with every group at vcm and
-# twelve 10 ns slots. The sequencer (benches/sar_sequencer.v, run by
-# d_cosim under Icarus) moves group k 0.6 ns into slot k, with sel 0.5 ns
-# ahead of en, and the ideal comparator decides on top against vcm at the
-# slot end. The 20 conversions of a corner run back to back in one
-# transient, so every middle code follows an extreme one after only the
-# sampling phase.
+# The sequencer (benches/sar_sequencer.v) runs under d_cosim in Icarus. It
+# holds no delays of its own, because Icarus cannot step back in time: with
+# en delayed inside the Verilog, ngspice rejected a time point at ss_cold
+# after Icarus had passed it and printed a time reversal error. en is
+# delayed 0.5 ns by a d_buffer instead, which XSPICE can roll back.
 
 source [file join [file dirname [file normalize [info script]]] cdac_bench.tcl]
 source [file join $::cdacbench::root benches linearity.tcl]
@@ -42,6 +40,66 @@ proc ::codes::slot_end {i k} {
     variable period
     variable sampling
     expr {($i - 1) * [conversion] + ($sampling + $k) * $period}
+}
+
+# WEIGHTS
+
+# The .ac states of the linearity bench give W(k) and a small-signal gain.
+# At ff_hot the off switches of a slice conduct enough at 1 MHz that the
+# states read every group about 1 % low (gain 0.9579 against 0.9678 from a
+# settled step), while the leakage current itself moves a bottom plate by
+# well under a millivolt. A conversion sees the settled step, so the same
+# run ends with two transients from the all-vcm state that move every group
+# at once, to vrefp and to vrefn. sel sits at its level from the operating
+# point on, so only en moves, and its coupling to top, which adds to one
+# move and takes from the other, leaves their mean.
+proc ::codes::prelude {header netlist vdd} {
+    variable steps
+    set text [::linearity::deck $header $netlist $vdd]
+    set en [pwl [list 0 0 5.4e-9 0 5.5e-9 $vdd]]
+    set sources [dict create]
+    foreach k [range $steps] {
+        dict set sources "Ven$k en$k 0 0" "Ven$k en$k 0 dc 0 $en"
+    }
+    set lines [split $text \n]
+    set edited 0
+    set lines [lmap line $lines {
+        if {[dict exists $sources $line]} {
+            incr edited
+            dict get $sources $line
+        } else {
+            set line
+        }
+    }]
+    set end [lsearch -exact $lines .endc]
+    if {$edited != $steps || $end < 0} {
+        ::cdacbench::fail "the linearity deck no longer has the en sources or the .endc that the prelude edits"
+    }
+    set tran [list "* SETTLED MOVES OF THE WHOLE ARRAY"]
+    foreach move {up down} level [list $vdd 0] sign {{} -} {
+        foreach k [range $steps] {
+            lappend tran "alter @vsel$k\[dc\] = $level"
+        }
+        lappend tran "tran 1n 25.5n" "meas tran m_${move}_from find v(top) at=5n" \
+            "meas tran m_${move}_to find v(top) at=25.5n" \
+            "let move_$move = ${sign}(m_${move}_to - m_${move}_from)" "print move_$move" "destroy all"
+    }
+    join [linsert $lines $end {*}$tran] \n
+}
+
+# Gain from the settled moves of all twelve groups, the mean of the two
+# directions, with the termination taken as the mean unit as the .ac states
+# take it. Returns the gain and the two moves in volts.
+proc ::codes::gain {text vdd} {
+    set values [::cdacbench::printed $text {move_up move_down}]
+    foreach name {move_up move_down} {
+        set gain [expr {1024 / 1023.0 * [dict get $values $name] / ($vdd / 2)}]
+        if {!($gain > 0.5 && $gain <= 1)} {
+            ::cdacbench::fail "$name gives a gain of $gain, outside 0.5 to 1"
+        }
+    }
+    set mean [expr {([dict get $values move_up] + [dict get $values move_down]) / 2}]
+    list [expr {1024 / 1023.0 * $mean / ($vdd / 2)}] [dict get $values move_up] [dict get $values move_down]
 }
 
 # INPUTS
@@ -102,11 +160,16 @@ proc ::codes::deck {header netlist vdd inputs} {
         "* SEQUENCER" \
         "Asequencer \[d_clock d_comp\] \[d_sample [join [lmap name [concat $en $sel $decisions] {string cat d_ $name}]]\] sequencer" \
         ".model sequencer d_cosim simulation=\"ivlng\" sim_args=\[\"$sequencer\"\] delay=[format %.6g $delay]" \
-        "Acontrols \[[join [lmap name [concat $en $sel] {string cat d_ $name}]]\] \[[join [concat $en $sel]]\] controls" \
+        "* en follows the sequencer 0.5 ns late and falls with it, so sel settles first" \
+        {*}[lmap name $en {string cat "A$name d_$name d_late_$name enable"}] \
+        ".model enable d_buffer rise_delay=0.5n fall_delay=1p" \
+        "Acontrols \[[join [lmap name $en {string cat d_late_ $name}]] [join [lmap name $sel {string cat d_ $name}]]\] \[[join [concat $en $sel]]\] controls" \
         [format ".model controls dac_bridge out_low=0 out_high=%.6g t_rise=%.6g t_fall=%.6g" $vdd $edge $edge] \
         "Alevels \[d_sample [join [lmap name $decisions {string cat d_ $name}]]\] \[sample [join $decisions]\] levels" \
         [format ".model levels dac_bridge out_low=0 out_high=1 t_rise=%.6g t_fall=%.6g" $edge $edge] "" \
         "Xdut [join $::cdacbench::ports] cdac" "" \
+        "* the operating point of every extracted node would fill the log" \
+        ".options noinit" \
         ".tran 1n [format %.6g $stop]" "" \
         ".control" "save top [join $decisions]" "run"]
     for {set i 1} {$i <= $count} {incr i} {
@@ -241,10 +304,10 @@ proc ::codes::main {} {
     compile $folder
 
     # WEIGHTS
-    set text [::cdacbench::simulate $folder codes_weights [::linearity::deck $header $netlist $vdd]]
+    set text [::cdacbench::simulate $folder codes_weights [prelude $header $netlist $vdd]]
     set weights [::linearity::weights [::linearity::states $text]]
     set W [dict get $weights W]
-    set gain [dict get $weights gain]
+    lassign [gain $text $vdd] gain up down
 
     # INPUTS
     set inputs {}
@@ -256,8 +319,8 @@ proc ::codes::main {} {
         lappend inputs [expr {$x * $lsb}]
         lappend expected [lindex [weights::convert_vcm $x $gain $p] 0]
         # the same loop with the measured weights in place of the design ones
-        set steps [lmap weight [lrange $W 1 end] {expr {$gain * $weight}}]
-        lappend loop [lindex [weights::approximate $x [expr {1024 - $gain * [lindex $W 0]}] $steps $p {}] 0]
+        set moves [lmap weight [lrange $W 1 end] {expr {$gain * $weight}}]
+        lappend loop [lindex [weights::approximate $x [expr {1024 - $gain * [lindex $W 0]}] $moves $p {}] 0]
     }
 
     # CONVERSIONS
@@ -266,6 +329,9 @@ proc ::codes::main {} {
     set result [figures $values $inputs $expected $W $gain $vdd $p]
 
     puts [format "gain = %.10g" $gain]
+    puts [format "gain_ac = %.10g" [dict get $weights gain]]
+    puts [format "move_up_mv = %.6g" [expr {1e3 * $up}]]
+    puts [format "move_down_mv = %.6g" [expr {1e3 * $down}]]
     foreach weight $W k [range [llength $W]] {
         puts [format "w%d_lsb = %.10g" $k $weight]
     }

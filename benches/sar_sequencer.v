@@ -4,13 +4,12 @@
 
 module sar_sequencer #(
     parameter STEPS = 12,
-    parameter SAMPLING = 2,           // clocks of sampling
-    parameter real EN_DELAY = 0.5     // sel leads en by this, in ns
+    parameter SAMPLING = 2            // clocks of sampling
 ) (
     input wire clk,
     input wire comp,                  // top above vcm
     output reg sample,
-    output reg [1:STEPS] en,
+    output reg [1:STEPS] en,          // delayed outside, so that sel settles first
     output reg [1:STEPS] sel,
     output reg [1:STEPS] d
 );
@@ -37,7 +36,7 @@ module sar_sequencer #(
         next = (period + 1) % PERIODS;
         period <= next;
 
-        // SAMPLING: every group back to vcm
+        // SAMPLING, every group back to vcm
         if (next == 0) begin
             sample <= 1'b1;
             en <= 0;
@@ -48,7 +47,7 @@ module sar_sequencer #(
             k = next - SAMPLING + 1;
             sample <= 1'b0;
             sel[k] <= (k == 1) ? 1'b1 : ~comp;
-            en[k] <= #(EN_DELAY) 1'b1;
+            en[k] <= 1'b1;
         end
     end
 

@@ -90,11 +90,11 @@ test codes-decode-ends {all decisions 0 give code 0, all 1 give 1023} {
     list [::codes::decode [lrepeat 12 0] $::codes_test::p] [::codes::decode [lrepeat 12 1] $::codes_test::p]
 } {0 1023}
 
-# Input 0.45 V at 1.8 V, g = 0.98: step 1 adds 0.98 x 512 LSB, and a 1 at
-# step 1 takes 0.98 x 246 LSB off at step 2.
+# Input 0.45 V at 1.8 V, g = 0.98: step 1 adds 0.98 x 512 LSB, a 1 at
+# step 1 takes 0.98 x 246 LSB off at step 2, and a 0 at step 2 adds
+# 0.98 x 113 LSB at step 3.
 test codes-settled {the settled level follows the moves of the decisions} {
     set levels [::codes::settled 0.45 {1 0 1 1 1 1 1 1 1 1 1 1} $::codes_test::p 0.98 1.8]
-    set lsb $::codes_test::lsb
     list [format %.9f [lindex $levels 0]] [format %.9f [lindex $levels 1]] [format %.9f [lindex $levels 2]]
 } [list [format %.9f [expr {0.45 + 0.98 * 512 * 1.8 / 2048}]] \
     [format %.9f [expr {0.45 + 0.98 * (512 - 246) * 1.8 / 2048}]] \
@@ -152,7 +152,7 @@ test codes-steps-apart {each step keeps its own worst} {
 test codes-decision-unknown {a decision level between 0 and 1 fails} -body {
     lassign [::codes_test::readings] values inputs expected
     dict set values decision_9_4 0.5
-    ::codes::figures $values $inputs $expected $::codes_test::p $::codes_test::gain $::codes_test::vdd $::codes_test::p
+    ::codes::figures $values $inputs $expected $::codes_test::p 0.98 $::codes_test::vdd $::codes_test::p
 } -returnCodes error -result {decision 4 of conversion 9 reads 0.5, neither 0 nor 1}
 
 test codes-weights-count {a weight list of the wrong length fails} -body {
@@ -173,7 +173,9 @@ proc ::codes_test::output {name {errors {}} {change {}}} {
     foreach weight $p k [::codes::range 12] {
         lappend lines [format "state%d = %.12e" $k [expr {1e-4 + $weight * $gain / 1024}]]
     }
-    lappend lines "state13 = 1.000000000000e-04" "" \
+    lappend lines "state13 = 1.000000000000e-04" \
+        [format "move_up = %.12e" [expr {$gain * 1023 / 1024 * 0.9}]] \
+        [format "move_down = %.12e" [expr {$gain * 1023 / 1024 * 0.9}]] "" \
         "Circuit: * cdac closed-loop conversions (written by benches/codes.tcl)" "" "No. of Data Rows : 4021"
     lassign [readings $errors] values
     dict for {key value} $values {
@@ -205,6 +207,8 @@ test codes-command-stored {the command prints the figures of the stored output} 
 foreach {name change message} {
     missing_reading {top_5_7 ""} {top_5_7 missing from the ngspice output}
     missing_state {state4 ""} {state4 missing from the ngspice output}
+    missing_move {move_down ""} {move_down missing from the ngspice output}
+    gain_low {move_up "move_up = 0.4"} {move_up gives a gain of 0.44}
     garbled {decision_3_2 "decision_3_2        =  1.0Note: run interrupted"} {garbled line for decision_3_2}
     twice {top_9_9 "top_9_9 = 0.9\ntop_9_9 = 0.9"} {top_9_9 printed twice}
     nan {top_1_1 "top_1_1             =  nan"} {top_1_1 is not a finite number: 'nan'}
@@ -256,6 +260,32 @@ test codes-command-no-iverilog {the command fails when the sequencer does not co
 } -result {1 1}
 
 # STAND-IN
+# A copy of the stand-in with the changes given, for {from to} pairs. Its
+# B-source switches leave ngspice 0.1 to 0.3 mV off the settled levels at the
+# default reltol of 1e-3, a third of an LSB, so the copy tightens it to
+# 1e-4. The extracted cdac moves by under 0.01 LSB between the two.
+proc ::codes_test::standin {name {changes {}}} {
+    variable rundir
+    variable cases
+    variable root
+    file mkdir $rundir
+    set file [open [file join $cases cdac_standin.spice]]
+    set text [read $file]
+    close $file
+    foreach {from to} $changes {
+        if {[string first $from $text] < 0} {
+            error "no '$from' in the stand-in"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    set text [string map [list "../../cells" [file join $root cells]] $text]
+    set path [file join $rundir $name.spice]
+    set file [open $path w]
+    puts $file "$text\n.options reltol=1e-4"
+    close $file
+    return $path
+}
+
 # The bench's steps run in this process on a few codes: weights, inputs,
 # transient and figures.
 proc ::codes_test::direct {name netlist codes} {
@@ -267,10 +297,10 @@ proc ::codes_test::direct {name netlist codes} {
     set header [dict get $settings SIGNOFF_HEADER]
     set vdd [dict get $settings SIGNOFF_VDD]
     ::codes::compile $folder
-    set text [::cdacbench::simulate $folder weights [::linearity::deck $header $netlist $vdd]]
+    set text [::cdacbench::simulate $folder weights [::codes::prelude $header $netlist $vdd]]
     set weights [::linearity::weights [::linearity::states $text]]
     set W [dict get $weights W]
-    set gain [dict get $weights gain]
+    set gain [lindex [::codes::gain $text $vdd] 0]
     set inputs [lmap code $codes {expr {[::codes::centre $code $gain] * $vdd / 2048}}]
     set text [::cdacbench::simulate $folder codes [::codes::deck $header $netlist $vdd $inputs]]
     set values [::cdacbench::printed $text [::codes::names [llength $inputs]]]
@@ -281,7 +311,7 @@ proc ::codes_test::direct {name netlist codes} {
 # 0.01 LSB and the codes are those of the model and of the loop with the
 # measured weights.
 test codes-standin {the stand-in converts the 20 inputs to their codes} -body {
-    lassign [::codes_test::command standin [file join $::codes_test::cases cdac_standin.spice]] status text
+    lassign [::codes_test::command standin [::codes_test::standin standin]] status text
     set steps [lmap k [::codes::range 12] {expr {[::codes_test::figure $text step${k}_lsb] < 0.01}}]
     list $status [::codes_test::figure $text matched] [::codes_test::figure $text matched_measured_weights] \
         [lsort -unique $steps] [::codes_test::figure $text code10]
@@ -298,26 +328,12 @@ test codes-standin {the stand-in converts the 20 inputs to their codes} -body {
 # within 10 % of that, which a factor of 2 in R or C would break many times
 # over.
 test codes-standin-step1 {step 1 of a slow stand-in matches one time constant} -body {
-    file mkdir $::codes_test::rundir
-    set file [open [file join $::codes_test::cases cdac_standin.spice]]
-    set text [read $file]
-    close $file
-    set count 0
+    set changes {}
     for {set s 1} {$s <= 8} {incr s} {
-        set from "Bp_b1_$s ref_b1_$s vrefp i = v(ref_b1_$s, vrefp) * (1e-15 + 0.05 * on(v(p_on1)))"
-        set to "Bp_b1_$s ref_b1_$s vrefp i = v(ref_b1_$s, vrefp) * (1e-15 + 0.0007 * on(v(p_on1)))"
-        incr count [expr {[string first $from $text] >= 0}]
-        set text [string map [list $from $to] $text]
+        lappend changes "Bp_b1_$s ref_b1_$s vrefp i = v(ref_b1_$s, vrefp) * (1e-15 + 0.05 * on(v(p_on1)))" \
+            "Bp_b1_$s ref_b1_$s vrefp i = v(ref_b1_$s, vrefp) * (1e-15 + 0.0007 * on(v(p_on1)))"
     }
-    if {$count != 8} {
-        error "$count of 8 group-1 vrefp switches found in the stand-in"
-    }
-    set text [string map [list "../../cells" [file join $::codes_test::root cells]] $text]
-    set netlist [file join $::codes_test::rundir slow.spice]
-    set file [open $netlist w]
-    puts $file $text
-    close $file
-
+    set netlist [::codes_test::standin slow $changes]
     lassign [::codes_test::direct slow $netlist {0 511}] result W gain
     set header [::cdac_env::header [file join $::codes_test::rundir header_tt.spice] tt]
     set sums [::cdacbench::capsum $netlist cdac [::cdacbench::mim_formula $header]]

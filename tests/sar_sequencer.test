@@ -99,11 +99,13 @@ test sar-sequencer-loop {the decisions follow the behavioural loop with non-desi
     list [llength $decisions] $wrong [lindex $summary 5]
 } -result {134 {} 0}
 
-# A sequencer whose sel leads en by 0.3 ns only, or that starts a step
-# while sampling, is caught by the testbench.
-foreach {name from to count} {
-    sel_late {EN_DELAY = 0.5} {EN_DELAY = 0.3} {12 12 {violation sel1 settled 0.30 ns before en1}}
-    sample_late {sample <= 1'b0;} {sample <= #(EN_DELAY + 0.1) 1'b0;} {1 1 {violation en1 rose while sampling at 20.50 ns}}
+# A sequencer that keeps the groups off vcm while sampling, clears sel
+# together with en, or starts step 1 while sampling is caught by the
+# testbench.
+foreach {name from to first} {
+    no_return {en <= 0;} {} {violation sampling with en 111111111111 at 140.10 ns}
+    sel_cleared {en <= 0;} {en <= 0; sel <= 0;} {violation sel1 changed with en1 high at 140.00 ns}
+    sample_late {sample <= 1'b0;} {sample <= (k == 1);} {violation en1 rose while sampling at 20.50 ns}
 } {
     test sar-sequencer-$name "the testbench reports a sequencer with $name" -body {
         file mkdir $::sar_sequencer_test::rundir
@@ -117,9 +119,10 @@ foreach {name from to count} {
         set file [open $copy w]
         puts $file [string map [list $from $to] $text]
         close $file
-        lassign [::sar_sequencer_test::run $name 1.0 $::sar_sequencer_test::p {0.5} $copy] decisions summary violations
-        list [lindex $summary 5] [llength $violations] [lindex $violations 0]
-    } -result $count
+        lassign [::sar_sequencer_test::run $name 1.0 $::sar_sequencer_test::p {0.5 1023.5} $copy] \
+            decisions summary violations
+        list [expr {[lindex $summary 5] > 0}] [lindex $violations 0]
+    } -result [list 1 $first]
 }
 
 test sar-sequencer-no-file {the testbench stops without its inputs} -body {

@@ -7,6 +7,7 @@ module sar_sequencer_tb;
     reg clk = 1'b0;
     wire sample;
     wire [1:12] en, sel, d;
+    wire [1:12] en_late;              // en as the bench delays it
     real x;                           // input in LSB, vcm at 1024
     real gain;
     real weight [1:12];
@@ -29,7 +30,7 @@ module sar_sequencer_tb;
     always @* begin
         top = x;
         for (k = 1; k <= 12; k = k + 1)
-            if (en[k])
+            if (en_late[k])
                 top = top + (sel[k] ? gain : -gain) * weight[k];
         comp = top > 1024.0;
     end
@@ -38,14 +39,15 @@ module sar_sequencer_tb;
     genvar j;
     generate
         for (j = 1; j <= 12; j = j + 1) begin : order
+            assign #(0.5, 0.01) en_late[j] = en[j];
             always @(sel[j]) begin
                 sel_changed[j] = $realtime;
-                if (en[j]) begin
+                if (en_late[j]) begin
                     $display("violation sel%0d changed with en%0d high at %0.2f ns", j, j, $realtime);
                     violations = violations + 1;
                 end
             end
-            always @(posedge en[j]) begin
+            always @(posedge en_late[j]) begin
                 steps = steps + 1;
                 if (sample) begin
                     $display("violation en%0d rose while sampling at %0.2f ns", j, $realtime);
@@ -59,11 +61,13 @@ module sar_sequencer_tb;
         end
     endgenerate
 
-    always @(posedge sample)
-        if (en !== 0) begin
-            $display("violation sampling with en %b at %0.2f ns", en, $realtime);
+    always @(posedge sample) begin
+        #0.1;
+        if (en_late !== 0) begin
+            $display("violation sampling with en %b at %0.2f ns", en_late, $realtime);
             violations = violations + 1;
         end
+    end
 
     // CONVERSIONS
     // The input file holds the gain, the twelve weights in LSB and then
