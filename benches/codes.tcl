@@ -12,6 +12,28 @@
 # en delayed inside the Verilog, ngspice rejected a time point at ss_cold
 # after Icarus had passed it and printed a time reversal error. en is
 # delayed 0.5 ns by a d_buffer instead, which XSPICE can roll back.
+#
+# HAND CALCULATION, step 1 at tt
+# Group 1 moves through one loop, its eight vrefp paths in series with the
+# vcm gates of the other 512 units. switch_ron gives 51.7 ohm for that loop
+# on the extracted switch at tt, and the rails and slice wires add at most
+# a few ohm more. The netlist sums give C1 = 18.48 pF, the rest of the array
+# 18.48 pF and Cp = 1.04 pF, so the series capacitance is
+# 18.48 x 19.52 / 37.99 = 9.49 pF, and the group-1 bottom plates add
+# 1.37 pF to slices that vcm holds, 10.87 pF in all.
+#
+#   tau = 51.7 ohm x 10.87 pF                                   0.56 ns
+#   en rises 0.6 ns into the slot, so t = 10 - 0.7                9.3 ns
+#   g W(1) exp(-t/tau) = 498 x 6.5e-8                         3e-5 LSB
+#
+# The bench reads 0.023 LSB at tt, the same 0.012 to 0.023 LSB in every
+# conversion and unchanged through the later slots, so the tt figure is a
+# held offset and not the settling of step 1. At ss_cold the same sum
+# (97.1 ohm, 12.34 pF, 1.20 ns) gives 0.21 LSB, and the first conversion,
+# which starts from rest, reads 5.39 LSB: the loop settles there as if it
+# had 2.05 ns, the vcm gates being weak at mid-rail when cold. The bench's
+# arithmetic is held to one time constant within 10 % by the stand-in test
+# with a 181 ohm loop (tests/codes.test).
 
 source [file join [file dirname [file normalize [info script]]] cdac_bench.tcl]
 source [file join $::cdacbench::root benches linearity.tcl]

@@ -143,11 +143,12 @@ test codes-worst-conversions {the worst conversion of a step is found whichever 
     set result
 } {0.5002 3 0.5002 4}
 
-# Errors of 0.4 and 9.99 LSB at steps 2 and 1 stay with their own steps.
+# 10.01 LSB at step 1, just past its limit of 10, and 19.99 LSB at step 2,
+# just under its limit of 20, stay with their own steps.
 test codes-steps-apart {each step keeps its own worst} {
-    set worst [dict get [::codes_test::figures [dict create {5 1} 9.99 {6 2} -0.4]] worst]
+    set worst [dict get [::codes_test::figures [dict create {5 1} 10.01 {6 2} -19.99]] worst]
     lmap pair [lrange $worst 0 2] {format "%.4f %d" {*}$pair}
-} {{9.9900 5} {0.4000 6} {0.0000 1}}
+} {{10.0100 5} {19.9900 6} {0.0000 1}}
 
 test codes-decision-unknown {a decision level between 0 and 1 fails} -body {
     lassign [::codes_test::readings] values inputs expected
