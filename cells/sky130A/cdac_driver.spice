@@ -24,10 +24,15 @@ XRP1 ref ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XTN1 tg_ng en vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15
 XTN2 tg_ng en_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XTP1 nt en vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15
-XTP2 tg_ng en_d nt vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15
+XTP2 nt en vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15
+XTP3 tg_ng en_d nt vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15
+XTP4 tg_ng en_d nt vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15
 
 * VCM PMOS GATE
-XUN1 tg_pg tg_ng vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+* The pull-down is wide to bring the Vcm PMOS on early, which carries most of
+* the return from vrefp.
+XUN1 tg_pg tg_ng vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15
+XUN2 tg_pg tg_ng vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15
 XUP1 tg_pg tg_ng vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15
 
 * VREFP GATE pg = not (ref and sel)

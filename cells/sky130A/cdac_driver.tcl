@@ -13,7 +13,7 @@ set devices {
     XRN1 nfet vss   ref_b ref   1    0.15 1
     XTN1 nfet vss   en    tg_ng 7    0.15 1
     XTN2 nfet vss   en_d  tg_ng 1    0.15 1
-    XUN1 nfet vss   tg_ng tg_pg 3    0.15 1
+    XUN  nfet vss   tg_ng tg_pg 7    0.15 2
     XPN1 nfet np    ref   pg    7    0.15 1
     XPN2 nfet vss   sel   np    7    0.15 1
     XNN1 nfet vss   ref_b ng    3    0.15 1
@@ -23,8 +23,8 @@ set devices {
     XAP1 pfet vdd   en    ref_b 1    0.15 1
     XAP2 pfet vdd   en_d  ref_b 1    0.15 1
     XRP1 pfet vdd   ref_b ref   2    0.15 1
-    XTP1 pfet vdd   en    nt    7    0.15 1
-    XTP2 pfet nt    en_d  tg_ng 7    0.15 1
+    XTP1 pfet vdd   en    nt    7    0.15 2
+    XTP2 pfet nt    en_d  tg_ng 7    0.15 2
     XUP1 pfet vdd   tg_ng tg_pg 7    0.15 1
     XPP1 pfet vdd   ref   pg    7    0.15 1
     XPP2 pfet vdd   sel   pg    1    0.15 1
