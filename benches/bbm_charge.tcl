@@ -30,26 +30,27 @@
 # judged, so the figure keeps the feedthrough and any crossover.
 #
 # HAND CALCULATION, one switch moving from vcm to vrefp at tt
-# The Vcm gate of cdac_switch is four nfet_01v8_lvt fingers (w 7, l 0.15) and
+# The Vcm gate of cdac_switch is five nfet_01v8_lvt fingers (w 7, l 0.15) and
 # one pfet_01v8_lvt finger (w 7, l 0.35). Their cards (nlowvt_model.8 and
 # plowvt_model.7 of the continuous models, sw_func_tox_lv_ratio 1 at tt) give
 #
 #   nfet cgso 2.3929e-10 F/m over Weffcv = 7 - 2 x 0.026 um     1.663 fF a finger
 #   pfet cgso 2e-11 F/m over 7 um (dwc 0)                        0.140 fF
-#   vcm side, 4 x 1.663 on the n gate, 0.14 on the p gate         6.650 and 0.140 fF
+#   vcm side, 5 x 1.663 on the n gate, 0.14 on the p gate         8.315 and 0.140 fF
 #
 # en rises by vdd, so the n gate falls by 1.8 V and the p gate rises by 1.8 V,
-# and the vcm source feeds (6.650 - 0.140) fF x 1.8 V = 11.72 fC into the
-# vcm-side overlaps. The slice-side overlaps add at most another 6.51 fF x
-# 0.54 V = 3.52 fC if the gate conducts up to 0.3 vdd (the stand-in's
-# threshold), 15.23 fC in all. Against Q_LSB = 34.445 fF x 0.9 V = 31.0 fC
-# the switch reads between 0.378 and 0.491. The bias-dependent overlap (cgsl,
+# and the vcm source feeds (8.315 - 0.140) fF x 1.8 V = 14.72 fC into the
+# vcm-side overlaps. The slice-side overlaps add at most another 8.175 fF x
+# 0.54 V = 4.41 fC if the gate conducts up to 0.3 vdd (the stand-in's
+# threshold), 19.13 fC in all. Against Q_LSB = 34.445 fF x 0.9 V = 31.0 fC
+# the switch reads between 0.475 and 0.617. The bias-dependent overlap (cgsl,
 # up to 0.16 fF a nfet finger), the fringe (cf) and the channel charge are
 # left out.
 #
-# The stand-in (tests/cases/cdac_standin.spice) holds these overlaps, scaled
-# by slice size, and reads 12.40 fC a switch for group 1 at tt, 0.40 Q_LSB.
-# The extracted cdac reads 20.2 fC a switch there, 0.65 Q_LSB.
+# The stand-in (tests/cases/cdac_standin.spice) holds the overlaps of four
+# nfet fingers, scaled by slice size, and reads 12.40 fC a switch for group 1
+# at tt, 0.40 Q_LSB. The extracted cdac with four fingers read 20.2 fC a
+# switch there, 0.65 Q_LSB.
 #
 # At ff_hot the Vcm gate of a slice held at vrefp leaks about 2.1 uA into
 # vcm, which the quiet window cannot remove because it flows only after the

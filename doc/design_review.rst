@@ -114,13 +114,17 @@ Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
        slice returns from vrefp, and a slow return shifts the held sample by
        more than 0.5 LSB, which redundancy cannot correct.
      - high
-     - The sampling phase lasts two step clocks (20 ns). The Vcm gates of every
-       slice, group 1 included, are the ones of row 1. One extracted slice at
-       ss_cold leaves 0.0014 LSB after 20 ns and 3.3 LSB after 10 ns, so one
-       clock of sampling would not do.
-     - Row ``vcm_return`` (bench ``vcm_return``) at every corner. Conversions
-       back to back at 20 ns of sampling, alternating codes near 0 and 1023,
-       belong in the codes bench, which does not exist yet (pending).
+     - The sampling phase lasts two step clocks (20 ns). A bench of one slice
+       read 0.021 LSB at ss_cold, but the codes bench found group 1 still
+       above vcm at the end of sampling on the extracted cdac, because its
+       driver loads eight switches and turned the Vcm PMOS on late. The Vcm
+       gate now has five nfet_01v8_lvt fingers, and ``cdac_driver`` pulls
+       ``tg_pg`` down through two 7 um fingers and ``tg_ng`` up through doubled
+       stacks. The whole extracted cdac at ss_cold read 0.90 LSB before this
+       change and 0.074 LSB after it. A second pfet_01v8_lvt finger returned
+       as fast but leaked into vcm at ff_hot, where bbm_charge read 2.7.
+     - Row ``vcm_return`` (bench ``vcm_return``, on the extracted ``cdac``) at
+       every corner, and the codes bench.
    * - 10
      - The bandgap has no target voltage, so a core stuck at 0.2 V would pass
        ``sub_1v`` and ``started``.

@@ -14,6 +14,6 @@ XGN1 out tg_ng vcm vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15
 XGN2 out tg_ng vcm vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15
 XGN3 out tg_ng vcm vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15
 XGN4 out tg_ng vcm vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15
+XGN5 out tg_ng vcm vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15
 XGP1 out tg_pg vcm vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
-XGP2 out tg_pg vcm vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 .ends cdac_switch

@@ -7,8 +7,8 @@ draw::cell cdac_switch
 # DEVICES: name type source gate drain w l fingers
 set devices {
     XSN nfet     vrefn ng    out 2.9 0.15 1
-    XGN nfet_lvt vcm   tg_ng out 7   0.15 4
-    XGP pfet_lvt vcm   tg_pg out 7   0.35 2
+    XGN nfet_lvt vcm   tg_ng out 7   0.15 5
+    XGP pfet_lvt vcm   tg_pg out 7   0.35 1
     XSP pfet     vrefp pg    out 7   0.15 2
 }
 set buses {vcm vrefn out vrefp pg ng tg_ng tg_pg vss vdd}

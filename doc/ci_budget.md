@@ -125,6 +125,8 @@ We scale as before, now at 7.6 s of setup plus 0.74 s per simulated ns:
 
 With the logic moved into one `cdac_driver` a group, `cdac` holds 480 transistors (24 switches of 8 and 12 drivers of 24), against 1,008 before. Its RC extraction holds 1,156 MiM units, 12,799 resistors and 8,898 capacitors.
 
+The faster return to vcm raised this to 540 (24 switches of 9 and 12 drivers of 27), against a ceiling of 560. The measurements below were made at 480.
+
 | Item | Measured | Target | Command |
 |---|---|---|---|
 | RC extraction of `cdac` | 30.9 s, 237 MB | | `taskset -c 0 signoff extract signoff/cdac_sky130.toml cdac` |
