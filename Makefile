@@ -1,5 +1,6 @@
 SHELL    := /bin/bash
 KIT      ?= sky130A
+KITS     := $(patsubst cells/%/,%,$(wildcard cells/*/))
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
@@ -7,9 +8,14 @@ TECHFILE := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).tech
 BUILD    := build/$(KIT)
 CELLS    := cdac_unit cdac_switch cdac_driver cdac_array cdac
 NETLISTS := cdac_array cdac
-LIB      := $(wildcard lib/*.tcl) lib/kits/$(KIT).tcl
 
-.PHONY: all layouts netlists signoff test lef clean layout-check pdk
+# what the cell scripts read besides the library
+PLAN     := cells/cdac_plan.tcl weights/sets/g10m12.tcl weights/pkgIndex.tcl weights/sets.tcl weights/loop.tcl weights/ramp.tcl
+CORE     := scripts/magic_cell.tcl lib/laccell.tcl lib/kit.tcl lib/draw.tcl lib/kits/$(KIT).tcl
+ROW      := lib/row.tcl lib/mos.tcl lib/tap.tcl lib/route.tcl
+ARRAY    := lib/caparray.tcl lib/unitcap.tcl lib/guardring.tcl lib/wire.tcl
+
+.PHONY: all layouts netlists kits signoff test lef clean layout-check pdk
 
 all: layouts
 
@@ -22,7 +28,7 @@ pdk:
 layouts: $(CELLS:%=$(BUILD)/%.gds) netlists
 
 # A cell is built only when the driver printed its last line.
-$(BUILD)/%.gds: cells/$(KIT)/%.tcl cells/cdac_plan.tcl weights/sets/g10m12.tcl $(LIB) scripts/magic_cell.tcl | pdk
+$(BUILD)/%.gds: cells/$(KIT)/%.tcl $(CORE) | pdk
 	@mkdir -p $(BUILD)
 	KIT=$(KIT) CELL=$* OUT=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) scripts/magic_cell.tcl > $(BUILD)/$*.magic.log 2>&1; \
 	  status=$$?; \
@@ -32,17 +38,21 @@ $(BUILD)/%.gds: cells/$(KIT)/%.tcl cells/cdac_plan.tcl weights/sets/g10m12.tcl $
 	    rm -f $@; exit 1; \
 	  fi
 
-# the top cell places the built sub-cells
-$(BUILD)/cdac.gds: $(BUILD)/cdac_switch.gds $(BUILD)/cdac_driver.gds $(BUILD)/cdac_array.gds
+# each cell's own inputs; the top cell places the built sub-cells
+$(BUILD)/cdac_unit.gds: lib/unitcap.tcl $(PLAN)
+$(BUILD)/cdac_switch.gds: $(ROW) $(PLAN)
+$(BUILD)/cdac_driver.gds: $(ROW) $(PLAN)
+$(BUILD)/cdac_array.gds: $(ARRAY) $(PLAN)
+$(BUILD)/cdac.gds: lib/wire.tcl $(PLAN) $(BUILD)/cdac_switch.gds $(BUILD)/cdac_driver.gds $(BUILD)/cdac_array.gds
 
 # generated schematics, compared with the committed ones by sign-off
 netlists: $(NETLISTS:%=$(BUILD)/%.spice)
 
-$(BUILD)/cdac_array.spice: cells/$(KIT)/cdac_array_spice.tcl cells/cdac_plan.tcl weights/sets/g10m12.tcl lib/caparray.tcl
+$(BUILD)/cdac_array.spice: cells/$(KIT)/cdac_array_spice.tcl lib/kit.tcl lib/kits/$(KIT).tcl lib/caparray.tcl $(PLAN)
 	@mkdir -p $(BUILD)
 	tclsh cells/$(KIT)/cdac_array_spice.tcl $@
 
-$(BUILD)/cdac.spice: cells/$(KIT)/cdac_spice.tcl cells/cdac_plan.tcl weights/sets/g10m12.tcl lib/caparray.tcl \
+$(BUILD)/cdac.spice: cells/$(KIT)/cdac_spice.tcl lib/caparray.tcl $(PLAN) \
   cells/$(KIT)/cdac_switch.spice cells/$(KIT)/cdac_driver.spice cells/$(KIT)/cdac_array.spice
 	@mkdir -p $(BUILD)
 	tclsh cells/$(KIT)/cdac_spice.tcl $@
@@ -52,10 +62,14 @@ lef: layouts
 	@mkdir -p lef/$(KIT)
 	cp $(CELLS:%=$(BUILD)/%.lef) lef/$(KIT)/
 
+# every kit that has cells, each in a make of its own
+kits:
+	@for kit in $(KITS); do $(MAKE) --no-print-directory KIT=$$kit layouts || exit 1; done
+
 # every configuration, each run whole; the target fails when one fails
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: pdk layouts
+signoff: kits
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -68,7 +82,7 @@ clean:
 
 # The array check on the drawn cdac_array. The target fails unless the check
 # printed a verdict for the cell.
-layout-check: $(BUILD)/cdac_array.gds | pdk
+layout-check: $(BUILD)/cdac_array.gds scripts/layout_check.tcl lib/check.tcl $(PLAN) | pdk
 	@KIT=$(KIT) CELL=cdac_array LAYOUT=$(BUILD)/cdac_array.mag PLAN=cells/cdac_plan.tcl \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) scripts/layout_check.tcl > $(BUILD)/layout_check.log 2>&1; \
 	  status=$$?; \

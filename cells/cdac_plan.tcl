@@ -5,6 +5,7 @@ namespace eval ::cdac {
     variable rows 32
     variable cols 32
     variable slice 64
+    variable unit 4.0             ;# side of a MiM unit in um
     variable cell_height 20.21    ;# cdac_switch and cdac_driver, stacked in columns
 }
 

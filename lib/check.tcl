@@ -14,7 +14,7 @@ proc ::check::mim_devices {path} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    set model [kit get extract.mim_device]
+    set model [kit get device.mim.model]
     set scale ""
     set devices {}
     foreach line [split $text \n] {

@@ -4,7 +4,7 @@ kit load $kit_name
 source [file join $laccell_lib .. cells cdac_plan.tcl]
 draw::cell cdac_array
 
-set array [caparray::draw [cdac::nets] $cdac::rows $cdac::cols 0 0 4.0 4.0]
+set array [caparray::draw [cdac::nets] $cdac::rows $cdac::cols 0 0 $cdac::unit $cdac::unit]
 
 # PORTS in the schematic's order
 set pins [dict get $array pins]

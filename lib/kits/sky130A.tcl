@@ -209,6 +209,3 @@ values style.caparray {
     track        0.40
     trunk        1.00
 }
-values extract {
-    mim_device   sky130_fd_pr__cap_mim_m3_1
-}
