@@ -1,6 +1,10 @@
 # Placement is plain data (caparray::place) so that it can be tested without
 # Magic. Drawing (caparray::draw) paints the units, the dummy ring, the
-# bottom-plate buses and the guard ring from that data.
+# bottom-plate buses and the guard ring from that data. Every level is
+# counted from the MiM's plates in the kit's stack: the landings and the
+# shield one metal below the bottom plate, the bus tracks below them, the
+# jumpers below the tracks, the trunks on the bottom plate metal and the row
+# strap one metal above the top plate.
 
 namespace eval ::caparray {}
 
@@ -166,23 +170,77 @@ proc ::caparray::on_ring {row col grid_rows grid_cols} {
     return [expr {$row == 0 || $col == 0 || $row == $grid_rows - 1 || $col == $grid_cols - 1}]
 }
 
-# Draws the array with its lower left dummy at (x, y). nets maps each active
-# cell {row col} to its bottom-plate net. Each net gets a met3 trunk left of
-# the guard ring; a met1 track in each row band reaches its units there.
-# Returns a dict with the pins (net -> met3 trunk, top -> met5, vss -> met1),
-# the array box and the guard ring.
-proc ::caparray::draw {nets rows cols x y w l} {
-    set pitch [kit get style.unitcap.pitch]
-    set track [kit get style.caparray.track]
-    set trunk [kit get style.caparray.trunk]
-    set m3_space [kit get rule.m3.space]
-    set via1 [kit get rule.via1.size]
-    set via1_end [kit get rule.via1.enc_end]
-    set via2 [kit get rule.via2.size]
-    set via2_m2 [kit get rule.via2.m2_enc_end]
+# A cut on each level from metal 'from' up to the one below metal 'to',
+# centred in box, with a pad of each level's minimum area under it
+proc ::caparray::tower {from to box} {
+    lassign $box x0 y0 x1 y1
+    set levels {}
+    for {set level [kit level $from]} {$level < [kit level $to]} {incr level} {
+        lappend levels [kit metal $level]
+    }
+    set cuts [lmap metal $levels {kit via $metal}]
+    set size 0
+    set inset 0
+    foreach cut $cuts {
+        set size [expr {max($size, [kit get rule.$cut.size])}]
+        set inset [expr {max($inset, [wire::inset $cut])}]
+    }
+    set stack [expr {$size + 2 * $inset}]
+    foreach metal $levels {
+        set side [expr {max($stack, sqrt([kit get rule.$metal.area]) + [kit get grid])}]
+        draw::rect $metal [expr {($x0 + $x1 - $side) / 2.0}] [expr {($y0 + $y1 - $side) / 2.0}] \
+            [expr {($x0 + $x1 + $side) / 2.0}] [expr {($y0 + $y1 + $side) / 2.0}]
+    }
+    foreach cut $cuts {
+        set size [kit get rule.$cut.size]
+        set vx [expr {($x0 + $x1 - $size) / 2.0}]
+        set vy [expr {($y0 + $y1 - $size) / 2.0}]
+        draw::rect $cut $vx $vy [expr {$vx + $size}] [expr {$vy + $size}]
+    }
+    return $stack
+}
+
+# Draws the array of cells {row col} in nets, each the unit's bottom-plate
+# net. Options: x and y of the lower left dummy (0 0), w and l of the plates
+# (the kit's minimum). Each net gets a trunk on the bottom plate metal left
+# of the guard ring, which a track in each row band reaches. Returns a dict
+# with the pins (net -> trunk, top -> row strap, vss -> guard ring side),
+# each {layer x0 y0 x1 y1}, the array box and the guard ring.
+proc ::caparray::draw {nets rows cols {options {}}} {
+    set minimum [kit get device.mim.wmin]
+    set options [draw::options caparray [dict create x 0 y 0 w $minimum l $minimum] $options]
+    dict with options {}
     if {![whole $rows] || ![whole $cols] || $rows < 1 || $cols < 1} {
         error "caparray: the grid must have a whole number of rows and columns, not $rows x $cols"
     }
+
+    # LEVELS from the MiM plates
+    set bottom [kit get device.mim.bottom]
+    set top [kit get device.mim.top]
+    set shield [kit above $bottom -1]
+    set track_level [kit above $shield -1]
+    if {[kit level $track_level] > 1} {
+        set jumper [kit above $track_level -1]
+        set jumper_cut [kit via $jumper]
+    } else {
+        lassign [kit get stack.local] jumper jumper_cut
+        if {$jumper eq ""} {
+            error "caparray: kit [kit name] has no level below $track_level for the bus jumpers"
+        }
+    }
+    set hop [kit via $track_level]
+    set landing_cut [kit via $shield]
+    set join [kit above $top]
+    set join_cut [kit via $top]
+
+    set pitch [kit get style.unitcap.pitch]
+    set track [kit get style.caparray.track]
+    set trunk [kit get style.caparray.trunk]
+    set trunk_space [kit get rule.$bottom.space]
+    set hop_size [kit get rule.$hop.size]
+    set hop_end [kit get rule.$hop.below_enc_end]
+    set cut [kit get rule.$landing_cut.size]
+    set cut_end [kit get rule.$landing_cut.below_enc_end]
     set grid_rows [expr {$rows + 2}]
     set grid_cols [expr {$cols + 2}]
 
@@ -219,8 +277,8 @@ proc ::caparray::draw {nets rows cols x y w l} {
                     lappend arms $arm
                 }
             }
-            set unit [unitcap::draw [expr {$x + $col * $pitch}] [expr {$y + $row * $pitch}] $w $l \
-                [dict create arms $arms tie $dummy]]
+            set unit [unitcap::draw [expr {$x + $col * $pitch}] [expr {$y + $row * $pitch}] \
+                [dict create w $w l $l arms $arms tie $dummy]]
             if {!$dummy} {
                 dict set units [list [expr {$row - 1}] [expr {$col - 1}]] $unit
             }
@@ -229,31 +287,32 @@ proc ::caparray::draw {nets rows cols x y w l} {
     set array_box [list $x $y [expr {$x + $grid_cols * $pitch}] [expr {$y + $grid_rows * $pitch}]]
 
     # GUARD RING
-    set ring [guardring::draw ptap $array_box [kit get style.guardring.gap]]
+    set ring [guardring::draw ptap $array_box]
     set ring_x0 [lindex [dict get $ring box] 0]
 
     # TRUNKS left of the guard ring, one a net
     set names [lsort -dictionary -unique [dict values $nets]]
     set trunk_x [dict create]
-    set tx1 [expr {$ring_x0 - $m3_space}]
+    set tx1 [expr {$ring_x0 - $trunk_space}]
     foreach net [lreverse $names] {
         dict set trunk_x $net [list [expr {$tx1 - $trunk}] $tx1]
-        set tx1 [expr {$tx1 - $trunk - $m3_space}]
+        set tx1 [expr {$tx1 - $trunk - $trunk_space}]
     }
 
     # TRACKS
-    # Each row's buses run on met1 in the band between its landings and the
-    # next row's, under a met2 plane tied to vss. The plane keeps the top
-    # plate off the buses, so that every unit sees the same coupling whatever
-    # its bus length. Landings drop to the tracks through li jumpers.
-    set m1_space [kit get rule.m1.space]
-    set m2_wide [kit get rule.m2.wide_space]
+    # Each row's buses run in the band between its landings and the next
+    # row's, under a shield tied to vss on the landing metal. The shield keeps
+    # the top plate off the buses, so that every unit sees the same coupling
+    # whatever its bus length. Landings drop to the tracks through jumpers on
+    # the level below the tracks.
+    set track_space [kit get rule.$track_level.space]
+    set shield_wide [kit get rule.$shield.wide_space]
     set grid [kit get grid]
-    set mcon [kit get rule.mcon.size]
-    set mcon_end [kit get rule.m1.mcon_enc_end]
+    set jumper_size [kit get rule.$jumper_cut.size]
+    set jumper_end [kit get rule.$jumper_cut.above_enc_end]
     set shield_x0 [expr {$ring_x0 + [dict get $ring width] + [kit get style.guardring.gap] / 2.0}]
-    set hop_x1 [expr {$shield_x0 - $m2_wide}]
-    set hop_x0 [expr {$hop_x1 - $via1 - 2 * $via1_end}]
+    set hop_x1 [expr {$shield_x0 - $shield_wide}]
+    set hop_x0 [expr {$hop_x1 - $hop_size - 2 * $hop_end}]
     lassign [dict get $ring sides right] rx0 ry0 rx1 ry1
     set spans [dict create]
     for {set row 0} {$row < $rows} {incr row} {
@@ -263,17 +322,17 @@ proc ::caparray::draw {nets rows cols x y w l} {
             dict lappend here $net $col
         }
         lassign [dict get $units [list $row 0] landing] lx0 ly0 lx1 ly1
-        set shield_y0 [expr {$ly1 + $m2_wide}]
-        set shield_y1 [expr {$ly0 + $pitch - $via1_end - max($m1_space, $m2_wide)}]
+        set shield_y0 [expr {$ly1 + $shield_wide}]
+        set shield_y1 [expr {$ly0 + $pitch - $hop_end - max($track_space, $shield_wide)}]
 
         # Slots are counted in grid steps, so that a band that its tracks
         # fill exactly keeps its last track. Summed in um, rounding lost it in
         # some rows.
-        set room [expr {round(($shield_y1 - $shield_y0 + $m1_space) / $grid)}]
-        set step [expr {round(($track + $m1_space) / $grid)}]
+        set room [expr {round(($shield_y1 - $shield_y0 + $track_space) / $grid)}]
+        set step [expr {round(($track + $track_space) / $grid)}]
         set slots {}
         for {set slot 0} {$slot < $room / $step} {incr slot} {
-            lappend slots [expr {$shield_y0 + $slot * ($track + $m1_space)}]
+            lappend slots [expr {$shield_y0 + $slot * ($track + $track_space)}]
         }
         if {[dict size $here] > [llength $slots]} {
             error "caparray: row $row needs [dict size $here] tracks, its band holds [llength $slots]"
@@ -288,23 +347,23 @@ proc ::caparray::draw {nets rows cols x y w l} {
             set reach $hop_x1
             foreach col [dict get $here $net] {
                 lassign [dict get $units [list $row $col] landing] px0 py0 px1 py1
-                draw::rect m1 $px0 [expr {$py0 - $via1_end}] $px1 [expr {$py1 + $via1_end}]
-                draw::rect via1 [expr {$px0 + $via1_end}] $py0 [expr {$px0 + $via1_end + $via1}] [expr {$py0 + $via1}]
-                set mx1 [expr {$px1 - $mcon_end}]
-                set mx0 [expr {$mx1 - $mcon}]
-                set my0 [expr {($py0 + $py1 - $mcon) / 2.0}]
-                draw::rect mcon $mx0 $my0 $mx1 [expr {$my0 + $mcon}]
-                draw::rect li $mx0 $my0 $mx1 [expr {$tmid + $mcon / 2.0}]
-                draw::rect mcon $mx0 [expr {$tmid - $mcon / 2.0}] $mx1 [expr {$tmid + $mcon / 2.0}]
+                draw::rect $track_level $px0 [expr {$py0 - $hop_end}] $px1 [expr {$py1 + $hop_end}]
+                draw::rect $hop [expr {$px0 + $hop_end}] $py0 [expr {$px0 + $hop_end + $hop_size}] [expr {$py0 + $hop_size}]
+                set mx1 [expr {$px1 - $jumper_end}]
+                set mx0 [expr {$mx1 - $jumper_size}]
+                set my0 [expr {($py0 + $py1 - $jumper_size) / 2.0}]
+                draw::rect $jumper_cut $mx0 $my0 $mx1 [expr {$my0 + $jumper_size}]
+                draw::rect $jumper $mx0 $my0 $mx1 [expr {$tmid + $jumper_size / 2.0}]
+                draw::rect $jumper_cut $mx0 [expr {$tmid - $jumper_size / 2.0}] $mx1 [expr {$tmid + $jumper_size / 2.0}]
                 set reach [expr {max($reach, $px1)}]
             }
-            draw::rect m1 $hop_x0 $ty0 $reach $ty1
-            draw::rect via1 [expr {$hop_x0 + $via1_end}] [expr {$tmid - $via1 / 2.0}] [expr {$hop_x1 - $via1_end}] [expr {$tmid + $via1 / 2.0}]
+            draw::rect $track_level $hop_x0 $ty0 $reach $ty1
+            draw::rect $hop [expr {$hop_x0 + $hop_end}] [expr {$tmid - $hop_size / 2.0}] [expr {$hop_x1 - $hop_end}] [expr {$tmid + $hop_size / 2.0}]
 
             lassign [dict get $trunk_x $net] trunk_x0 trunk_x1
-            draw::rect m2 [expr {$trunk_x0 - $via2_m2}] $ty0 $hop_x1 $ty1
-            set vx0 [expr {($trunk_x0 + $trunk_x1 - $via2) / 2.0}]
-            draw::rect via2 $vx0 [expr {$tmid - $via2 / 2.0}] [expr {$vx0 + $via2}] [expr {$tmid + $via2 / 2.0}]
+            draw::rect $shield [expr {$trunk_x0 - $cut_end}] $ty0 $hop_x1 $ty1
+            set vx0 [expr {($trunk_x0 + $trunk_x1 - $cut) / 2.0}]
+            draw::rect $landing_cut $vx0 [expr {$tmid - $cut / 2.0}] [expr {$vx0 + $cut}] [expr {$tmid + $cut / 2.0}]
             if {[dict exists $spans $net]} {
                 lassign [dict get $spans $net] low high
                 dict set spans $net [list [expr {min($low, $ty0)}] [expr {max($high, $ty1)}]]
@@ -314,54 +373,38 @@ proc ::caparray::draw {nets rows cols x y w l} {
         }
 
         # the shield, tied to the right side of the guard ring
-        draw::rect m2 $shield_x0 $shield_y0 $rx1 $shield_y1
-        set vy [expr {($shield_y0 + $shield_y1 - $via1) / 2.0}]
-        set vx [expr {($rx0 + $rx1 - $via1) / 2.0}]
-        draw::rect via1 $vx $vy [expr {$vx + $via1}] [expr {$vy + $via1}]
+        draw::rect $shield $shield_x0 $shield_y0 $rx1 $shield_y1
+        tower [kit metal 1] $shield [list $rx0 $shield_y0 $rx1 $shield_y1]
     }
 
-    # ROWS JOINED by a met5 strap over the last column boundary
-    set via4 [kit get rule.via4.size]
-    set strap [expr {max([kit get rule.m5.width], $via4 + 2 * [kit get rule.via4.m5_enc])}]
+    # ROWS JOINED by a strap over the last column boundary
+    set join_size [kit get rule.$join_cut.size]
+    set strap [expr {max([kit get rule.$join.width], $join_size + 2 * [kit get rule.$join_cut.above_enc])}]
     set join_x [expr {$x + $cols * $pitch}]
     for {set row 0} {$row < $rows} {incr row} {
         lassign [dict get $units [list $row 0] mesh_x] hx0 hy0 hx1 hy1
         set cy [expr {($hy0 + $hy1) / 2.0}]
-        draw::rect via4 [expr {$join_x - $via4 / 2.0}] [expr {$cy - $via4 / 2.0}] [expr {$join_x + $via4 / 2.0}] [expr {$cy + $via4 / 2.0}]
+        draw::rect $join_cut [expr {$join_x - $join_size / 2.0}] [expr {$cy - $join_size / 2.0}] [expr {$join_x + $join_size / 2.0}] [expr {$cy + $join_size / 2.0}]
         if {$row == 0} {set strap_y0 [expr {$cy - $strap / 2.0}]}
         set strap_y1 [expr {$cy + $strap / 2.0}]
     }
-    set top_pin [draw::rect m5 [expr {$join_x - $strap / 2.0}] $strap_y0 [expr {$join_x + $strap / 2.0}] $strap_y1]
+    set top_pin [draw::rect $join [expr {$join_x - $strap / 2.0}] $strap_y0 [expr {$join_x + $strap / 2.0}] $strap_y1]
 
     set pins [dict create]
     dict for {net span} $spans {
         lassign $span low high
         lassign [dict get $trunk_x $net] trunk_x0 trunk_x1
-        dict set pins $net [draw::rect m3 $trunk_x0 $low $trunk_x1 $high]
+        dict set pins $net [list $bottom {*}[draw::rect $bottom $trunk_x0 $low $trunk_x1 $high]]
     }
 
-    # DUMMIES TO THE GUARD RING through a via stack under the corner dummy
-    set stack [expr {max($via1, $via2, [kit get rule.via3.size]) + 2 * [kit get rule.via2.m2_enc_end]}]
+    # DUMMIES TO THE GUARD RING through a tower under the corner dummy
     lassign [dict get $ring sides bottom] - by0 - by1
-    set sx0 [expr {$x + ($pitch - $stack) / 2.0}]
-    set sy0 [expr {($by0 + $by1 - $stack) / 2.0}]
-    set stack_box [list $sx0 $sy0 [expr {$sx0 + $stack}] [expr {$sy0 + $stack}]]
-    foreach layer {m1 m2 m3} {
-        # grown about its centre to the layer's minimum area
-        set side [expr {max($stack, sqrt([kit get rule.$layer.area]) + [kit get grid])}]
-        set grow [expr {($side - $stack) / 2.0}]
-        lassign $stack_box px0 py0 px1 py1
-        draw::rect $layer [expr {$px0 - $grow}] [expr {$py0 - $grow}] [expr {$px1 + $grow}] [expr {$py1 + $grow}]
-    }
-    foreach {via size} [list via1 $via1 via2 $via2 via3 [kit get rule.via3.size]] {
-        set vx [expr {$sx0 + ($stack - $size) / 2.0}]
-        set vy [expr {$sy0 + ($stack - $size) / 2.0}]
-        draw::rect $via $vx $vy [expr {$vx + $size}] [expr {$vy + $size}]
-    }
+    set centre [expr {$x + $pitch / 2.0}]
+    set stack [tower [kit metal 1] $top [list $centre $by0 $centre $by1]]
     set mesh [kit get style.unitcap.mesh]
-    draw::rect m4 [expr {$x + ($pitch - $mesh) / 2.0}] $sy0 [expr {$x + ($pitch + $mesh) / 2.0}] [expr {$y + $pitch / 2.0}]
+    draw::rect $top [expr {$x + ($pitch - $mesh) / 2.0}] [expr {($by0 + $by1 - $stack) / 2.0}] [expr {$x + ($pitch + $mesh) / 2.0}] [expr {$y + $pitch / 2.0}]
 
-    dict set pins top $top_pin
-    dict set pins vss [dict get $ring sides bottom]
+    dict set pins top [list $join {*}$top_pin]
+    dict set pins vss [list [kit metal 1] {*}[dict get $ring sides bottom]]
     return [dict create pins $pins box $array_box ring $ring nets $names]
 }

@@ -242,7 +242,8 @@ proc ::check::encloses {outer inner} {
 
 # Checks the four sides of the tap ring round the given box. Returns {failures report}.
 proc ::check::guard_ring {kind inner} {
-    set layers [join [list [kit get layer.$kind] [kit get layer.${kind}c]] ,]
+    set device [kit get device.$kind]
+    set layers [join [list [kit get layer.[dict get $device diff]] [kit get layer.[dict get $device contact]]] ,]
     set width [guardring::width]
     set step [kit get rule.diff.space]
 

@@ -23,10 +23,18 @@ proc ::draw::rect {layer x0 y0 x1 y1} {
     return [list $x0 $y0 $x1 $y1]
 }
 
-# Paints a Magic type by its own name, for device types such as nfetlvt
-proc ::draw::paint {type x0 y0 x1 y1} {
-    box $x0 $y0 $x1 $y1
-    magic::paint $type
+# Options of a call merged over the primitive's defaults. Only keys that
+# have a default are taken.
+proc ::draw::options {who defaults options} {
+    if {[catch {dict size $options}]} {
+        error "$who: options come in pairs of key and value, not '$options'"
+    }
+    dict for {key value} $options {
+        if {![dict exists $defaults $key]} {
+            error "$who: unknown option '$key' ([join [dict keys $defaults] {, }])"
+        }
+    }
+    return [dict merge $defaults $options]
 }
 
 # A port label on routing metal, numbered in the order given

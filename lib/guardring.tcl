@@ -2,15 +2,20 @@ namespace eval ::guardring {}
 
 # Width of a side: a contact with the tap's end enclosure on both sides
 proc ::guardring::width {} {
-    set contact [kit get rule.licon.size]
-    return [expr {max([kit get rule.tap.width], $contact + 2 * [kit get rule.tap.contact_end])}]
+    set contact [kit get rule.contact.size]
+    return [expr {max([kit get rule.tap.width], $contact + 2 * [kit get rule.contact.tap_enc_end])}]
 }
 
-# kind is ptap or ntap. The ring's inner edge lies gap um outside the box.
-# Returns the outer box and the four sides, each {x0 y0 x1 y1}.
-proc ::guardring::draw {kind box gap} {
+# kind is a tap device of the kit, ptap or ntap. Options: gap (the kit's),
+# from the box to the ring's inner edge. Returns the outer box and the four
+# sides, each {x0 y0 x1 y1}.
+proc ::guardring::draw {kind box {options {}}} {
+    set options [draw::options guardring [dict create gap [kit get style.guardring.gap]] $options]
+    set gap [dict get $options gap]
+    set device [kit get device.$kind]
+    lassign [kit get stack.local] local local_cut
     lassign $box bx0 by0 bx1 by1
-    set contact [kit get rule.licon.size]
+    set contact [kit get rule.contact.size]
     set width [width]
     set x0 [expr {$bx0 - $gap - $width}]
     set y0 [expr {$by0 - $gap - $width}]
@@ -26,12 +31,16 @@ proc ::guardring::draw {kind box gap} {
     set inset [expr {($width - $contact) / 2.0}]
     dict for {name side} $sides {
         lassign $side sx0 sy0 sx1 sy1
-        draw::rect $kind $sx0 $sy0 $sx1 $sy1
-        draw::rect li $sx0 $sy0 $sx1 $sy1
-        draw::rect m1 $sx0 $sy0 $sx1 $sy1
+        draw::rect [dict get $device diff] $sx0 $sy0 $sx1 $sy1
+        if {$local ne ""} {
+            draw::rect $local $sx0 $sy0 $sx1 $sy1
+        }
+        draw::rect [kit metal 1] $sx0 $sy0 $sx1 $sy1
         set cut [list [expr {$sx0 + $inset}] [expr {$sy0 + $inset}] [expr {$sx1 - $inset}] [expr {$sy1 - $inset}]]
-        draw::rect ${kind}c {*}$cut
-        draw::rect mcon {*}$cut
+        draw::rect [dict get $device contact] {*}$cut
+        if {$local ne ""} {
+            draw::rect $local_cut {*}$cut
+        }
     }
     return [dict create box [list $x0 $y0 $x1 $y1] sides $sides width $width]
 }

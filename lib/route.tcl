@@ -4,11 +4,12 @@
 
 namespace eval ::route {}
 
-# Left edge packing of the signal nets. pins: list of {net x0 x1 y}, one met1
-# stub each. Returns the spans of the signal nets and each one's track index.
+# Left edge packing of the signal nets. pins: list of {net x0 x1 y}, one
+# first-metal stub each. Returns the spans of the signal nets and each one's
+# track index.
 proc ::route::pack {pins buses} {
-    set space [kit get rule.m2.space]
-    set end [kit get rule.via1.enc_end]
+    set space [kit get rule.[kit metal 2].space]
+    set end [kit get rule.[kit via [kit metal 1]].above_enc_end]
 
     # spans of the signal nets
     set spans [dict create]
@@ -52,14 +53,23 @@ proc ::route::tracks {pins buses} {
     lindex [pack $pins $buses] 2
 }
 
-# Returns a dict net -> {x0 y0 x1 y1} of its track.
-proc ::route::channel {pins bottom left right buses {bus_width {}}} {
-    set track [kit get style.route.track]
-    if {$bus_width eq ""} {
-        set bus_width [kit get style.route.supply]
+# Tracks on the second metal above bottom, each bus from left to right.
+# Options: bottom (0), left (0), right (the rightmost pin's edge), track and
+# bus_width (the kit's). Returns a dict net -> {x0 y0 x1 y1} of its track.
+proc ::route::channel {pins buses {options {}}} {
+    set right 0
+    foreach pin $pins {
+        set right [expr {max($right, [lindex $pin 2])}]
     }
-    set space [kit get rule.m2.space]
-    set end [kit get rule.via1.enc_end]
+    set defaults [dict create bottom 0 left 0 right $right \
+        track [kit get style.route.track] bus_width [kit get style.route.supply]]
+    set options [draw::options route $defaults $options]
+    dict with options {}
+    set m1 [kit metal 1]
+    set m2 [kit metal 2]
+    set via [kit via $m1]
+    set space [kit get rule.$m2.space]
+    set end [kit get rule.$via.below_enc_end]
     lassign [pack $pins $buses] spans assigned rows
 
     # tracks
@@ -69,13 +79,13 @@ proc ::route::channel {pins bottom left right buses {bus_width {}}} {
         dict for {net index} $assigned {
             if {$index == $t} {
                 lassign [dict get $spans $net] x0 x1
-                dict set tracks $net [draw::rect m2 $x0 $y $x1 [expr {$y + $track}]]
+                dict set tracks $net [draw::rect $m2 $x0 $y $x1 [expr {$y + $track}]]
             }
         }
         set y [expr {$y + $track + $space}]
     }
     foreach net $buses {
-        dict set tracks $net [draw::rect m2 $left $y $right [expr {$y + $bus_width}]]
+        dict set tracks $net [draw::rect $m2 $left $y $right [expr {$y + $bus_width}]]
         set y [expr {$y + $bus_width + $space}]
     }
 
@@ -86,8 +96,8 @@ proc ::route::channel {pins bottom left right buses {bus_width {}}} {
             error "route: net $net has a pin but no track"
         }
         lassign [dict get $tracks $net] tx0 ty0 tx1 ty1
-        draw::rect m1 $x0 $y0 $x1 [expr {$ty1 + $end}]
-        draw::rect via1 $x0 $ty0 $x1 $ty1
+        draw::rect $m1 $x0 $y0 $x1 [expr {$ty1 + $end}]
+        draw::rect $via $x0 $ty0 $x1 $ty1
     }
     return $tracks
 }

@@ -1,21 +1,23 @@
-# The NMOS devices sit in one row on a ptap strip and the PMOS devices in a
-# second row to its right, in an nwell on an ntap strip. Every terminal rises
-# as a met1 stub into one met2 channel above both rows. Each bus net gets a
-# track across the whole cell, at the top of the channel in the order given,
-# and every other net a track over its own span below them.
+# The NMOS devices sit in one row on a substrate tap strip and the PMOS
+# devices in a second row to its right, in their well on a well tap strip.
+# Every terminal rises as a first-metal stub into one second-metal channel
+# above both rows. Each bus net gets a track across the whole cell, at the
+# top of the channel in the order given, and every other net a track over
+# its own span below them.
 
 namespace eval ::row {}
 
 # Device table, one device a line: name type source gate drain w l fingers.
 # Blank lines and lines starting with # are skipped. Returns one dict a device.
 proc ::row::parse {table} {
+    set fields {name type source gate drain w l fingers}
     set devices {}
     set names {}
     foreach line [split $table \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[catch {llength $line} count] || $count != 8} {
-            error "row: device line '$line' needs 8 fields: name type source gate drain w l fingers"
+        if {[catch {llength $line} count] || $count != [llength $fields]} {
+            error "row: device line '$line' needs [llength $fields] fields: $fields"
         }
         lassign $line name type source gate drain w l fingers
         if {$name in $names} {
@@ -35,7 +37,7 @@ proc ::row::parse {table} {
         }
         set well [dict get [kit get device.$type] well]
         lappend devices [dict create name $name type $type source $source gate $gate drain $drain \
-            w $w l $l fingers $fingers kind [expr {$well eq "" ? "n" : "p"}]]
+            w $w l $l fingers $fingers kind [expr {$well eq "" ? "n" : "p"}] tap [dict get [kit get device.$type] tap]]
     }
     if {[llength $devices] == 0} {
         error "row: the device table holds no device"
@@ -73,21 +75,24 @@ proc ::row::check {devices buses ports ptap ntap} {
 
 # Places devices left to right from x at height y. Returns the right edge,
 # the stubs as {net x0 x1 y} and the top of the devices and diffusion.
+# Neighbours of different threshold implants keep the implant's spaces.
 proc ::row::place {devices x y} {
     set space [kit get rule.diff.space]
-    set lvt_space [expr {$space + [kit get rule.lvt.sd_space] + [kit get rule.lvt.fet_space]}]
     set pins {}
     set top $y
     set diff_top $y
-    set previous ""
+    set last ""
+    set count 0
     foreach device $devices {
         dict with device {}
-        set lvt [dict get [kit get device.$type] lvt]
-        if {$previous ne "" && $lvt != $previous} {
-            set x [expr {$x + $lvt_space - $space}]
+        set implant [dict get [kit get device.$type] implant]
+        if {[incr count] > 1 && $implant ne $last} {
+            set role [expr {$implant ne "" ? $implant : $last}]
+            set implant_space [expr {$space + [kit get rule.$role.sd_space] + [kit get rule.$role.fet_space]}]
+            set x [expr {$x + $implant_space - $space}]
         }
-        set previous $lvt
-        set placed [mos::draw $type $x $y $w $l $fingers]
+        set last $implant
+        set placed [mos::draw $type $x $y [dict create w $w l $l fingers $fingers]]
         foreach {terminal net} [list s $source g $gate d $drain] {
             lappend pins [list $net {*}[dict get $placed stubs $terminal]]
         }
@@ -99,37 +104,37 @@ proc ::row::place {devices x y} {
     return [list [expr {$x - $space}] $pins $top $diff_top]
 }
 
-# Draws the rows, taps, channel and port labels. Options: -ptap and -ntap
-# name the tap nets (vss and vdd), -height fixes the cell height, with the
+# Draws the rows, taps, channel and port labels. Options: ptap and ntap
+# name the tap nets (vss and vdd), height fixes the cell height, with the
 # spare height between the rows and the channel. Returns the cell box, the
 # natural height and each net's track as {x0 y0 x1 y1}.
-proc ::row::draw {table buses ports args} {
-    set options [dict create -ptap vss -ntap vdd -height {}]
-    if {[llength $args] % 2} {
-        error "row: options come in pairs, not '$args'"
-    }
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            error "row: unknown option '$key' ([join [dict keys $options] {, }])"
-        }
-        dict set options $key $value
-    }
-    set height [dict get $options -height]
+proc ::row::draw {table buses ports {options {}}} {
+    set options [draw::options row [dict create ptap vss ntap vdd height {}] $options]
+    dict with options {}
     if {$height ne "" && (![mos::decimal $height] || $height <= 0)} {
-        error "row: -height '$height' is not a positive number"
+        error "row: height '$height' is not a positive number"
     }
-    set ptap [dict get $options -ptap]
-    set ntap [dict get $options -ntap]
     set devices [parse $table]
     check $devices $buses $ports $ptap $ntap
     set nmos [lmap device $devices {expr {[dict get $device kind] eq "n" ? $device : [continue]}}]
     set pmos [lmap device $devices {expr {[dict get $device kind] eq "p" ? $device : [continue]}}]
 
+    # taps and well of each row, from its first device
+    set m1 [kit metal 1]
+    set m2 [kit metal 2]
+    if {[llength $nmos]} {
+        set substrate_tap [dict get [lindex $nmos 0] tap]
+    }
+    if {[llength $pmos]} {
+        set well_tap [dict get [lindex $pmos 0] tap]
+        set well [dict get [kit get device.[dict get [lindex $pmos 0] type]] well]
+    }
+
     set space [kit get rule.diff.space]
     set stub [kit get style.mos.stub]
     set well_enc [kit get rule.nwell.ntap_enc]
     set margin [draw::snap [expr {[kit get rule.nwell.space] / 2.0}]]
-    set row_y [expr {[kit get style.tap.rail] + [kit get rule.m1.space] + [mos::depth]}]
+    set row_y [expr {[kit get style.tap.rail] + [kit get rule.$m1.space] + [mos::depth]}]
     set pins {}
     set top $row_y
     set diff_top $row_y
@@ -160,24 +165,24 @@ proc ::row::draw {table buses ports args} {
     # TAP STRIPS and their ties
     set bottom [expr {-$well_enc}]
     if {[llength $nmos]} {
-        set strip [tap::strip ptap 0 0 [expr {$well_left - [kit get rule.nwell.ptap_space]}]]
+        set strip [tap::strip $substrate_tap 0 0 [expr {$well_left - [kit get rule.nwell.ptap_space]}]]
         set rail_top [lindex [dict get $strip rail] 3]
         lappend pins [list $ptap $ptap_tie [expr {$ptap_tie + $stub}] $rail_top]
     }
     if {[llength $pmos]} {
-        set strip [tap::strip ntap [expr {$well_left + $well_enc}] 0 [expr {$well_right - $well_left - 2 * $well_enc}]]
+        set strip [tap::strip $well_tap [expr {$well_left + $well_enc}] 0 [expr {$well_right - $well_left - 2 * $well_enc}]]
         set rail_top [lindex [dict get $strip rail] 3]
         lappend pins [list $ntap $ntap_tie [expr {$ntap_tie + $stub}] $rail_top]
-        draw::rect nwell $well_left [expr {[lindex [dict get $strip diff] 1] - $well_enc}] $well_right [expr {$diff_top + [kit get rule.nwell.pdiff_enc]}]
+        draw::rect $well $well_left [expr {[lindex [dict get $strip diff] 1] - $well_enc}] $well_right [expr {$diff_top + [kit get rule.nwell.pdiff_enc]}]
     }
 
     # CHANNEL, moved up to fill a fixed height
-    set m2_space [kit get rule.m2.space]
+    set m2_space [kit get rule.$m2.space]
     set track [kit get style.route.track]
     set bus_width [kit get style.route.supply]
     set signals [route::tracks $pins $buses]
     set channel [expr {$m2_space + $signals * ($track + $m2_space) + [llength $buses] * ($bus_width + $m2_space) - $m2_space / 2.0}]
-    set natural [expr {$top + [kit get rule.m1.space] + $channel - $bottom}]
+    set natural [expr {$top + [kit get rule.$m1.space] + $channel - $bottom}]
     set lift 0
     if {$height ne ""} {
         if {$natural > $height + [kit get grid] / 2.0} {
@@ -185,14 +190,15 @@ proc ::row::draw {table buses ports args} {
         }
         set lift [draw::snap [expr {$height - $natural}]]
     }
-    set tracks [route::channel $pins [expr {$top + [kit get rule.m1.space] + $lift}] 0 $right $buses]
+    set tracks [route::channel $pins $buses [dict create bottom [expr {$top + [kit get rule.$m1.space] + $lift}] \
+        left 0 right $right track $track bus_width $bus_width]]
 
     # PORTS
     set index 0
     foreach net $ports {
-        draw::pin $net m2 {*}[dict get $tracks $net] [incr index]
+        draw::pin $net $m2 {*}[dict get $tracks $net] [incr index]
     }
-    set cell_top [expr {$top + [kit get rule.m1.space] + $lift + $channel}]
+    set cell_top [expr {$top + [kit get rule.$m1.space] + $lift + $channel}]
     return [dict create box [list 0 $bottom $right $cell_top] height [expr {$cell_top - $bottom}] \
         natural $natural tracks $tracks]
 }

@@ -1,6 +1,7 @@
-# The bottom plate lands on met2 through via2 in a met3 tab below the capm
-# footprint. The top plate contact covers the plate, and a met4 cross joins
-# it to the cell edges, so that abutted units share one top-plate mesh.
+# The bottom plate lands on the metal below it through a cut in a tab under
+# the MiM footprint. The top plate contact covers the plate, and a cross on
+# the top plate metal joins it to the cell edges, so that abutted units share
+# one top-plate mesh. Every layer comes from the kit's MiM entry and stack.
 
 namespace eval ::unitcap {}
 
@@ -10,48 +11,57 @@ proc ::unitcap::decimal {value} {
     expr {[regexp {^[-+]?(?:(?!0\d)\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?$} $value] && abs($value) < Inf}
 }
 
-# Options: pitch (default the kit's), arms (the mesh arms drawn, of left
-# right down up) and tie (1 joins the bottom plate to the top plate through
-# via3 in the tab instead of landing it on met2, for dummies).
-# Returns a dict with the cell box, the capm box, the met3 tab, the met2
-# landing and the two mesh bars.
-proc ::unitcap::draw {x y w l {options {}}} {
-    set pitch [kit get style.unitcap.pitch]
-    set arms {left right down up}
-    set tie 0
-    dict for {key value} $options {
-        switch -- $key {
-            pitch - arms - tie {set $key $value}
-            default {error "unitcap: unknown option '$key'"}
-        }
-    }
+# Height of the tab below the plate: room for the landing cut, or for the
+# cut that ties the bottom plate to the top plate metal
+proc ::unitcap::tab {} {
+    set bottom [kit get device.mim.bottom]
+    set landing [kit via [kit above $bottom -1]]
+    set tie [kit via $bottom]
+    return [expr {max([kit get rule.mim.landing_cut_space] + [kit get rule.$landing.size] + 2 * [kit get rule.$landing.above_enc],
+        [kit get rule.mim.tie_cut_space] + [kit get rule.$tie.size] + [kit get rule.$tie.below_enc_end])}]
+}
+
+# Options: w and l of the plate (the kit's minimum), pitch (the kit's),
+# arms (the mesh arms drawn, of left right down up) and tie (1 joins the
+# bottom plate to the top plate through a cut in the tab instead of landing
+# it on the metal below, for dummies). Returns a dict with the cell box, the
+# MiM box, the tab, the landing, the two mesh bars and the layer of each.
+proc ::unitcap::draw {x y {options {}}} {
+    set minimum [kit get device.mim.wmin]
+    set defaults [dict create w $minimum l $minimum pitch [kit get style.unitcap.pitch] arms {left right down up} tie 0]
+    set options [draw::options unitcap $defaults $options]
+    dict with options {}
     foreach {name value} [list w $w l $l pitch $pitch] {
         if {![decimal $value]} {
             error "unitcap: $name = '$value' is not a number"
         }
     }
-    set minimum [kit get device.mim.wmin]
     if {$w < $minimum || $l < $minimum} {
-        error "unitcap: $w x $l um is below the minimum capm width $minimum"
+        error "unitcap: $w x $l um is below the minimum MiM width $minimum"
     }
-    set m3_enc [kit get rule.capm.m3_enc]
-    set contact_enc [kit get rule.capm.contact_enc]
-    set via2_space [kit get rule.capm.via2_space]
-    set via2 [kit get rule.via2.size]
-    set via2_m3 [kit get rule.via2.m3_enc]
-    set via2_m2 [kit get rule.via2.m2_enc_end]
+    set mim [kit get device.mim]
+    set bottom [dict get $mim bottom]
+    set top [dict get $mim top]
+    set below [kit above $bottom -1]
+    set landing_cut [kit via $below]
+    set tie_cut [kit via $bottom]
+    set bottom_enc [kit get rule.mim.bottom_enc]
+    set contact_enc [kit get rule.mim.contact_enc]
+    set cut [kit get rule.$landing_cut.size]
+    set cut_enc [kit get rule.$landing_cut.above_enc]
+    set cut_end [kit get rule.$landing_cut.below_enc_end]
     set landing [kit get style.unitcap.landing]
     set mesh [kit get style.unitcap.mesh]
-    set m3_other [kit get rule.capm.m3_other]
+    set other_space [kit get rule.mim.bottom_other_space]
 
-    # The tab and the plate must fit with the unrelated-metal3 space to the
-    # next cell. The spare room is counted in grid steps, so that rounding in
-    # the sums never refuses a unit that fits exactly.
-    set tab [expr {$via2_space + $via2 + 2 * $via2_m3}]
-    set span_y [expr {$l + $m3_enc + $tab}]
+    # The tab and the plate must keep the space to unrelated bottom-plate
+    # metal from the next cell. The spare room is counted in grid steps, so
+    # that rounding in the sums never refuses a unit that fits exactly.
+    set tab [tab]
+    set span_y [expr {$l + $bottom_enc + $tab}]
     set grid [kit get grid]
-    set spare_x [expr {round(($pitch - $w - 2 * $m3_enc - $m3_other) / $grid)}]
-    set spare_y [expr {round(($pitch - $span_y - $m3_enc - $m3_other) / $grid)}]
+    set spare_x [expr {round(($pitch - $w - 2 * $bottom_enc - $other_space) / $grid)}]
+    set spare_y [expr {round(($pitch - $span_y - $bottom_enc - $other_space) / $grid)}]
     if {$spare_x < 0 || $spare_y < 0} {
         error "unitcap: a $w x $l um unit does not fit a $pitch um pitch"
     }
@@ -62,27 +72,27 @@ proc ::unitcap::draw {x y w l {options {}}} {
     set cap_y1 [expr {$cap_y0 + $l}]
 
     # BOTTOM PLATE AND LANDING
-    draw::rect m3 [expr {$cap_x0 - $m3_enc}] [expr {$cap_y0 - $m3_enc}] [expr {$cap_x1 + $m3_enc}] [expr {$cap_y1 + $m3_enc}]
+    draw::rect $bottom [expr {$cap_x0 - $bottom_enc}] [expr {$cap_y0 - $bottom_enc}] [expr {$cap_x1 + $bottom_enc}] [expr {$cap_y1 + $bottom_enc}]
     set tab_y0 [expr {$cap_y0 - $tab}]
     set half [expr {$landing / 2.0}]
-    draw::rect m3 [expr {$cx - $half}] $tab_y0 [expr {$cx + $half}] $cap_y0
-    set vy0 [expr {$tab_y0 + $via2_m3}]
-    set vy1 [expr {$vy0 + $via2}]
+    draw::rect $bottom [expr {$cx - $half}] $tab_y0 [expr {$cx + $half}] $cap_y0
+    set vy0 [expr {$tab_y0 + $cut_enc}]
+    set vy1 [expr {$vy0 + $cut}]
     if {$tie} {
-        set via3 [kit get rule.via3.size]
-        set ty0 [expr {$tab_y0 + [kit get rule.via3.m3_enc_end]}]
-        draw::rect via3 [expr {$cx - $via3 / 2.0}] $ty0 [expr {$cx + $via3 / 2.0}] [expr {$ty0 + $via3}]
-        draw::rect m4 [expr {$cx - $mesh / 2.0}] $tab_y0 [expr {$cx + $mesh / 2.0}] $cap_y0
+        set tie_size [kit get rule.$tie_cut.size]
+        set ty0 [expr {$tab_y0 + [kit get rule.$tie_cut.below_enc_end]}]
+        draw::rect $tie_cut [expr {$cx - $tie_size / 2.0}] $ty0 [expr {$cx + $tie_size / 2.0}] [expr {$ty0 + $tie_size}]
+        draw::rect $top [expr {$cx - $mesh / 2.0}] $tab_y0 [expr {$cx + $mesh / 2.0}] $cap_y0
         set pad {}
     } else {
-        draw::rect via2 [expr {$cx - $half + $via2_m3}] $vy0 [expr {$cx + $half - $via2_m3}] $vy1
-        set pad [draw::rect m2 [expr {$cx - $half - $via2_m2}] $vy0 [expr {$cx + $half + $via2_m2}] $vy1]
+        draw::rect $landing_cut [expr {$cx - $half + $cut_enc}] $vy0 [expr {$cx + $half - $cut_enc}] $vy1
+        set pad [draw::rect $below [expr {$cx - $half - $cut_end}] $vy0 [expr {$cx + $half + $cut_end}] $vy1]
     }
 
     # CAPACITOR AND TOP PLATE CONTACT
-    draw::rect capm $cap_x0 $cap_y0 $cap_x1 $cap_y1
-    draw::rect capmc [expr {$cap_x0 + $contact_enc}] [expr {$cap_y0 + $contact_enc}] [expr {$cap_x1 - $contact_enc}] [expr {$cap_y1 - $contact_enc}]
-    draw::rect m4 $cap_x0 $cap_y0 $cap_x1 $cap_y1
+    draw::rect [dict get $mim cap] $cap_x0 $cap_y0 $cap_x1 $cap_y1
+    draw::rect [dict get $mim contact] [expr {$cap_x0 + $contact_enc}] [expr {$cap_y0 + $contact_enc}] [expr {$cap_x1 - $contact_enc}] [expr {$cap_y1 - $contact_enc}]
+    draw::rect $top $cap_x0 $cap_y0 $cap_x1 $cap_y1
 
     # TOP PLATE MESH through the plate centre
     set cy [expr {($cap_y0 + $cap_y1) / 2.0}]
@@ -94,16 +104,17 @@ proc ::unitcap::draw {x y w l {options {}}} {
     set v [list $vx0 $cap_y0 $vx1 $cap_y1]
     foreach arm $arms {
         switch -- $arm {
-            left  {set h [draw::rect m4 $x $hy0 $cap_x1 $hy1]}
-            right {set h [draw::rect m4 [lindex $h 0] $hy0 [expr {$x + $pitch}] $hy1]}
-            down  {set v [draw::rect m4 $vx0 $y $vx1 $cap_y1]}
-            up    {set v [draw::rect m4 $vx0 [lindex $v 1] $vx1 [expr {$y + $pitch}]]}
+            left  {set h [draw::rect $top $x $hy0 $cap_x1 $hy1]}
+            right {set h [draw::rect $top [lindex $h 0] $hy0 [expr {$x + $pitch}] $hy1]}
+            down  {set v [draw::rect $top $vx0 $y $vx1 $cap_y1]}
+            up    {set v [draw::rect $top $vx0 [lindex $v 1] $vx1 [expr {$y + $pitch}]]}
             default {error "unitcap: unknown arm '$arm'"}
         }
     }
 
     return [dict create box [list $x $y [expr {$x + $pitch}] [expr {$y + $pitch}]] \
-        capm [list $cap_x0 $cap_y0 $cap_x1 $cap_y1] \
+        mim [list $cap_x0 $cap_y0 $cap_x1 $cap_y1] \
         tab [list [expr {$cx - $half}] $tab_y0 [expr {$cx + $half}] $cap_y0] \
-        landing $pad mesh_x $h mesh_y $v]
+        landing $pad mesh_x $h mesh_y $v \
+        layers [dict create tab $bottom landing $below mesh $top]]
 }

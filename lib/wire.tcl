@@ -1,16 +1,7 @@
 # Wiring between placed cells: sub-cell pins read back from Magic, via
 # stacks sized by the kit's enclosures, and horizontal track assignment.
 
-namespace eval ::wire {
-    # metal below and above each via, and the kit keys of its enclosures
-    variable vias {
-        via1 {m1 m2 {rule.via1.enc_end}}
-        via2 {m2 m3 {rule.via2.m2_enc_end rule.via2.m3_enc}}
-        via3 {m3 m4 {rule.via3.m3_enc_end rule.via3.m4_enc}}
-        via4 {m4 m5 {rule.via4.m5_enc}}
-    }
-    variable metals {m1 m2 m3 m4 m5}
-}
+namespace eval ::wire {}
 
 proc ::wire::um {value} {
     return [expr {$value * [kit get grid]}]
@@ -20,7 +11,6 @@ proc ::wire::um {value} {
 # {x0 y0 x1 y1}, ports (in port order) and pins (net -> list of
 # {layer x0 y0 x1 y1}, layer as a kit role).
 proc ::wire::cell {name} {
-    variable metals
     magic::load $name
     magic::select top cell
     set bbox [lmap v [magic::box values] {um $v}]
@@ -28,7 +18,7 @@ proc ::wire::cell {name} {
         error "wire: cell $name is empty or was not found"
     }
     set roles [dict create]
-    foreach role $metals {
+    foreach role [kit get stack.metals] {
         dict set roles [kit get pin.$role] $role
     }
     set ports {}
@@ -110,10 +100,9 @@ proc ::wire::overlap {a b} {
 
 # How far a via's cut area stays inside both of its metals
 proc ::wire::inset {via} {
-    variable vias
     set inset 0
-    foreach key [lindex [dict get $vias $via] 2] {
-        set inset [expr {max($inset, [kit get $key])}]
+    foreach key {below_enc below_enc_end above_enc above_enc_end} {
+        set inset [expr {max($inset, [kit get rule.$via.$key])}]
     }
     return $inset
 }
@@ -136,21 +125,17 @@ proc ::wire::via {via x0 y0 x1 y1} {
 
 # Metal and vias on box from metal 'from' up to metal 'to'
 proc ::wire::stack {from to x0 y0 x1 y1} {
-    variable vias
-    variable metals
-    set low [lsearch $metals $from]
-    set high [lsearch $metals $to]
+    set metals [kit get stack.metals]
+    set low [lsearch -exact $metals $from]
+    set high [lsearch -exact $metals $to]
     if {$low < 0 || $high < 0 || $high < $low} {
         error "wire: no stack from $from to $to"
     }
     for {set level $low} {$level <= $high} {incr level} {
         draw::rect [lindex $metals $level] $x0 $y0 $x1 $y1
     }
-    dict for {via layers} $vias {
-        set index [lsearch $metals [lindex $layers 0]]
-        if {$index >= $low && $index < $high} {
-            via $via $x0 $y0 $x1 $y1
-        }
+    for {set level $low} {$level < $high} {incr level} {
+        via [kit via [lindex $metals $level]] $x0 $y0 $x1 $y1
     }
 }
 

@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {kit draw unitcap guardring caparray} {
+foreach part {kit draw wire unitcap guardring caparray} {
     source [file join $root lib $part.tcl]
 }
 source [file join $root cells cdac_plan.tcl]
@@ -240,23 +240,26 @@ proc band_nets {cols distinct} {
     return $nets
 }
 
-# Band of a row: the pitch less the via2 landing, the wide met2 space below
-# the shield and the via1 end and wider of the met1 and wide met2 spaces
-# above it. Each track takes its width and one met1 space.
+# Band of a row: the pitch less the landing, the shield's wide space below
+# the shield and the hop's end and the wider of the track and shield spaces
+# above it. Each track takes its width and one track space. The shield lies
+# on the metal below the bottom plate and the tracks one metal lower.
 set pitch [kit get style.unitcap.pitch]
-set m1_space [kit get rule.m1.space]
-set m2_wide [kit get rule.m2.wide_space]
-set band [expr {$pitch - [kit get rule.via2.size] - $m2_wide - [kit get rule.via1.enc_end] - max($m1_space, $m2_wide)}]
+set shield [kit above [kit get device.mim.bottom] -1]
+set track_level [kit above $shield -1]
+set m1_space [kit get rule.$track_level.space]
+set m2_wide [kit get rule.$shield.wide_space]
+set band [expr {$pitch - [kit get rule.[kit via $shield].size] - $m2_wide - [kit get rule.[kit via $track_level].below_enc_end] - max($m1_space, $m2_wide)}]
 set tracks [expr {int(($band + $m1_space) / ([kit get style.caparray.track] + $m1_space))}]
 
 # TRACKS
 test caparray-6.0 {a row of as many nets as its band holds tracks is drawn} -body {
-    set array [caparray::draw [band_nets [expr {$tracks + 1}] $tracks] 2 [expr {$tracks + 1}] 0 0 4.0 4.0]
+    set array [caparray::draw [band_nets [expr {$tracks + 1}] $tracks] 2 [expr {$tracks + 1}] {w 4.0 l 4.0}]
     llength [dict get $array nets]
 } -result [expr {$tracks + 1}]
 
 test caparray-6.1 {a row of one net more than its band holds fails} -body {
-    caparray::draw [band_nets [expr {$tracks + 1}] [expr {$tracks + 1}]] 2 [expr {$tracks + 1}] 0 0 4.0 4.0
+    caparray::draw [band_nets [expr {$tracks + 1}] [expr {$tracks + 1}]] 2 [expr {$tracks + 1}] {w 4.0 l 4.0}
 } -returnCodes error -result "caparray: row 1 needs [expr {$tracks + 1}] tracks, its band holds $tracks"
 
 test caparray-6.2 {the table gives a band of more than one track} -body {
@@ -269,7 +272,7 @@ set exact [format %.6g [expr {round(($band - $m1_space) / 2.0 / [kit get grid]) 
 test caparray-6.3 {two tracks that fill the band exactly are drawn} -setup {
     kit::define::set_value style.caparray.track $exact
 } -body {
-    lindex [painted {caparray::draw [band_nets 3 2] 2 3 0 0 4.0 4.0}] 0
+    lindex [painted {caparray::draw [band_nets 3 2] 2 3 {w 4.0 l 4.0}}] 0
 } -cleanup {
     kit load sky130A
 } -result 0
@@ -277,7 +280,7 @@ test caparray-6.3 {two tracks that fill the band exactly are drawn} -setup {
 test caparray-6.4 {three tracks of that width fail} -setup {
     kit::define::set_value style.caparray.track $exact
 } -body {
-    caparray::draw [band_nets 3 3] 2 3 0 0 4.0 4.0
+    caparray::draw [band_nets 3 3] 2 3 {w 4.0 l 4.0}
 } -cleanup {
     kit load sky130A
 } -returnCodes error -result "caparray: row 1 needs 3 tracks, its band holds 2"
@@ -285,47 +288,47 @@ test caparray-6.4 {three tracks of that width fail} -setup {
 test caparray-6.5 {two tracks one grid step wider than that fail} -setup {
     kit::define::set_value style.caparray.track [expr {$exact + [kit get grid]}]
 } -body {
-    caparray::draw [band_nets 3 2] 2 3 0 0 4.0 4.0
+    caparray::draw [band_nets 3 2] 2 3 {w 4.0 l 4.0}
 } -cleanup {
     kit load sky130A
 } -returnCodes error -result "caparray: row 1 needs 2 tracks, its band holds 1"
 
 # NETS AND SIZES
 test caparray-7.0 {a unit without a net fails before anything is painted} -body {
-    painted {caparray::draw [dict remove [band_nets 4 2] {1 3}] 2 4 0 0 4.0 4.0}
+    painted {caparray::draw [dict remove [band_nets 4 2] {1 3}] 2 4 {w 4.0 l 4.0}}
 } -result {1 {caparray: no net for unit 1 3} 0}
 
 test caparray-7.1 {a net for a unit outside the grid fails before anything is painted} -body {
-    painted {caparray::draw [dict replace [band_nets 4 2] {2 0} a] 2 4 0 0 4.0 4.0}
+    painted {caparray::draw [dict replace [band_nets 4 2] {2 0} a] 2 4 {w 4.0 l 4.0}}
 } -result {1 {caparray: a net is given for unit 2 0, outside the 2 x 4 grid} 0}
 
 test caparray-7.2 {a grid of no columns fails} -body {
-    painted {caparray::draw {} 2 0 0 0 4.0 4.0}
+    painted {caparray::draw {} 2 0 {w 4.0 l 4.0}}
 } -result {1 {caparray: the grid must have a whole number of rows and columns, not 2 x 0} 0}
 
 test caparray-7.3 {a word for the rows fails} -body {
-    painted {caparray::draw [band_nets 4 2] two 4 0 0 4.0 4.0}
+    painted {caparray::draw [band_nets 4 2] two 4 {w 4.0 l 4.0}}
 } -result {1 {caparray: the grid must have a whole number of rows and columns, not two x 4} 0}
 
 test caparray-7.4 {a word for the unit width fails before anything is painted} -body {
-    painted {caparray::draw [band_nets 4 2] 2 4 0 0 abc 4.0}
+    painted {caparray::draw [band_nets 4 2] 2 4 {w abc l 4.0}}
 } -result {1 {unitcap: w = 'abc' is not a number} 0}
 
-test caparray-7.5 {a unit length below the capm minimum fails} -body {
+test caparray-7.5 {a unit length below the MiM minimum fails} -body {
     set below [format %.6g [expr {[kit get device.mim.wmin] - [kit get grid]}]]
-    lrange [painted {caparray::draw [band_nets 4 2] 2 4 0 0 4.0 $below}] 0 0
+    lrange [painted {caparray::draw [band_nets 4 2] 2 4 [dict create w 4.0 l $below]}] 0 0
 } -result 1
 
 test caparray-7.6 {a single row and column is drawn} -body {
-    lindex [painted {caparray::draw {{0 0} a} 1 1 0 0 4.0 4.0}] 0
+    lindex [painted {caparray::draw {{0 0} a} 1 1 {w 4.0 l 4.0}}] 0
 } -result 0
 
 test caparray-7.7 {rows with a leading zero fail} -body {
-    painted {caparray::draw [band_nets 4 2] 02 4 0 0 4.0 4.0}
+    painted {caparray::draw [band_nets 4 2] 02 4 {w 4.0 l 4.0}}
 } -result {1 {caparray: the grid must have a whole number of rows and columns, not 02 x 4} 0}
 
 test caparray-7.8 {a grid of no rows fails} -body {
-    painted {caparray::draw {} 0 4 0 0 4.0 4.0}
+    painted {caparray::draw {} 0 4 {w 4.0 l 4.0}}
 } -result {1 {caparray: the grid must have a whole number of rows and columns, not 0 x 4} 0}
 
 if {$own_magic} {

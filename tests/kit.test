@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib kit.tcl]
+source [file join $root lib draw.tcl]
 source [file join $root lib mos.tcl]
 source [file join $root lib unitcap.tcl]
 
@@ -106,49 +107,49 @@ test kit-2.2 {the number scan catches a rule value written into a primitive} -bo
 
 # TRANSISTOR LIMITS
 test mos-1.0 {the shortest nfet_01v8_lvt is accepted} -setup {kit load sky130A} -body {
-    dict get [mos::geometry nfet_lvt 0.42 0.15 1] length
+    dict get [mos::geometry nfet_lvt {w 0.42 l 0.15 fingers 1}] length
 } -match glob -result *
 
 test mos-1.1 {a gate one grid step shorter than the minimum fails} -setup {kit load sky130A} -body {
-    mos::geometry pfet_lvt 1.0 0.345 1
+    mos::geometry pfet_lvt {w 1.0 l 0.345 fingers 1}
 } -returnCodes error -result "mos: l = 0.345 is below the minimum 0.35 of pfet_lvt"
 
 test mos-1.2 {a finger one grid step narrower than the minimum fails} -setup {kit load sky130A} -body {
-    mos::geometry nfet 0.415 0.15 1
+    mos::geometry nfet {w 0.415 l 0.15 fingers 1}
 } -returnCodes error -result "mos: w = 0.415 is below the minimum 0.42 of nfet"
 
 test mos-1.3 {zero fingers fail} -setup {kit load sky130A} -body {
-    mos::geometry nfet 1.0 0.15 0
+    mos::geometry nfet {w 1.0 l 0.15 fingers 0}
 } -returnCodes error -result "mos: fingers must be a whole number of 1 or more, not '0'"
 
 test mos-1.4 {a fractional finger count fails} -setup {kit load sky130A} -body {
-    mos::geometry nfet 1.0 0.15 2.5
+    mos::geometry nfet {w 1.0 l 0.15 fingers 2.5}
 } -returnCodes error -result "mos: fingers must be a whole number of 1 or more, not '2.5'"
 
 test mos-1.5 {an unknown device type fails} -setup {kit load sky130A} -body {
-    mos::geometry nfet_hv 1.0 0.15 1
+    mos::geometry nfet_hv {w 1.0 l 0.15 fingers 1}
 } -returnCodes error -result "kit sky130A: no value for 'device.nfet_hv'"
 
 test mos-1.6 {diffusion length of a two-finger nfet from the rules} -setup {kit load sky130A} -body {
     # ends: 0.04 + 0.17 + 0.055 = 0.265 each; two gates of 0.15; one inner
     # source or drain of 0.17 + 2 x 0.055 = 0.28; 0.53 + 0.30 + 0.28 = 1.11
-    format %.3f [dict get [mos::geometry nfet 1.0 0.15 2] length]
+    format %.3f [dict get [mos::geometry nfet {w 1.0 l 0.15 fingers 2}] length]
 } -result 1.110
 
 # UNIT CAPACITOR LIMITS
-test unitcap-1.0 {a plate one grid step under the capm minimum width fails} -setup {kit load sky130A} -body {
-    unitcap::draw 0 0 0.995 4.0
-} -returnCodes error -result "unitcap: 0.995 x 4.0 um is below the minimum capm width 1.0"
+test unitcap-1.0 {a plate one grid step under the MiM minimum width fails} -setup {kit load sky130A} -body {
+    unitcap::draw 0 0 {w 0.995 l 4.0}
+} -returnCodes error -result "unitcap: 0.995 x 4.0 um is below the minimum MiM width 1.0"
 
 test unitcap-1.1 {a unit too large for the pitch fails} -setup {kit load sky130A} -body {
-    unitcap::draw 0 0 7.4 4.0
+    unitcap::draw 0 0 {w 7.4 l 4.0}
 } -returnCodes error -result "unitcap: a 7.4 x 4.0 um unit does not fit a 9.0 um pitch"
 
-test unitcap-1.2 {the largest unit that leaves the unrelated-metal3 space fits, one grid step more does not} -setup {kit load sky130A} -body {
+test unitcap-1.2 {the largest unit that leaves the space to unrelated bottom plate metal fits, one grid step more does not} -setup {kit load sky130A} -body {
     # 9.0 - 2 x 0.14 - 1.34 = 7.38 um across
-    catch {unitcap::draw 0 0 7.385 4.0} past
+    catch {unitcap::draw 0 0 {w 7.385 l 4.0}} past
     # without Magic the fitting unit gets as far as its first paint call
-    catch {unitcap::draw 0 0 7.38 4.0} fits
+    catch {unitcap::draw 0 0 {w 7.38 l 4.0}} fits
     list [string match "*does not fit*" $past] [string match "*does not fit*" $fits]
 } -result {1 0}
 

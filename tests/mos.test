@@ -27,7 +27,7 @@ proc refusal {script} {
 test mos-2.0 {every transistor type is accepted at its own lmin and wmin} -body {
     lmap type $transistors {
         set device [kit get device.$type]
-        lindex [refusal {mos::geometry $type [dict get $device wmin] [dict get $device lmin] 1}] 0
+        lindex [refusal {mos::geometry $type [dict create w [dict get $device wmin] l [dict get $device lmin] fingers 1]}] 0
     }
 } -result [lrepeat [llength $transistors] 0]
 
@@ -37,7 +37,7 @@ test mos-2.1 {every transistor type refuses l one grid step below its lmin} -bod
         set device [kit get device.$type]
         set short [step_below [dict get $device lmin]]
         set expected "mos: l = $short is below the minimum [dict get $device lmin] of $type"
-        set got [refusal {mos::geometry $type [dict get $device wmin] $short 1}]
+        set got [refusal {mos::geometry $type [dict create w [dict get $device wmin] l $short fingers 1]}]
         if {$got ne [list 1 $expected]} {
             lappend wrong $type $got
         }
@@ -51,8 +51,8 @@ test mos-2.3 {every transistor type takes a 7 um finger and refuses one grid ste
     set wide [format %.6g [expr {$widest + $grid}]]
     foreach type $transistors {
         set device [kit get device.$type]
-        set at [refusal {mos::geometry $type $widest [dict get $device lmin] 1}]
-        set past [refusal {mos::geometry $type $wide [dict get $device lmin] 1}]
+        set at [refusal {mos::geometry $type [dict create w $widest l [dict get $device lmin] fingers 1]}]
+        set past [refusal {mos::geometry $type [dict create w $wide l [dict get $device lmin] fingers 1]}]
         if {[lindex $at 0] != 0 || $past ne [list 1 "mos: w = $wide is above the widest finger $widest fed from one end"]} {
             lappend wrong $type $at $past
         }
@@ -66,7 +66,7 @@ test mos-2.2 {every transistor type refuses w one grid step below its wmin} -bod
         set device [kit get device.$type]
         set narrow [step_below [dict get $device wmin]]
         set expected "mos: w = $narrow is below the minimum [dict get $device wmin] of $type"
-        set got [refusal {mos::geometry $type $narrow [dict get $device lmin] 1}]
+        set got [refusal {mos::geometry $type [dict create w $narrow l [dict get $device lmin] fingers 1]}]
         if {$got ne [list 1 $expected]} {
             lappend wrong $type $got
         }
@@ -80,71 +80,71 @@ test mos-2.3 {the table holds at least one transistor type} -body {
 
 # SIZES THAT ARE NOT NUMBERS
 test mos-3.0 {a word for w fails instead of comparing as text} -body {
-    mos::geometry nfet abc [dict get [kit get device.nfet] lmin] 1
+    mos::geometry nfet [dict create w abc l [dict get [kit get device.nfet] lmin] fingers 1]
 } -returnCodes error -result "mos: w = 'abc' is not a number"
 
 test mos-3.1 {a word for l fails instead of comparing as text} -body {
-    mos::geometry nfet 1.0 zz 1
+    mos::geometry nfet {w 1.0 l zz fingers 1}
 } -returnCodes error -result "mos: l = 'zz' is not a number"
 
 test mos-3.2 {an empty w fails} -body {
-    mos::geometry nfet {} 0.5 1
+    mos::geometry nfet [dict create w {} l 0.5 fingers 1]
 } -returnCodes error -result "mos: w = '' is not a number"
 
 test mos-3.3 {an empty l fails} -body {
-    mos::geometry nfet 1.0 {} 1
+    mos::geometry nfet [dict create w 1.0 l {} fingers 1]
 } -returnCodes error -result "mos: l = '' is not a number"
 
 test mos-3.4 {a w written in hex fails} -body {
-    mos::geometry nfet 0x10 0.5 1
+    mos::geometry nfet {w 0x10 l 0.5 fingers 1}
 } -returnCodes error -result "mos: w = '0x10' is not a number"
 
 test mos-3.5 {an l with a leading zero, which Tcl would read as octal, fails} -body {
-    mos::geometry nfet 1.0 010 1
+    mos::geometry nfet {w 1.0 l 010 fingers 1}
 } -returnCodes error -result "mos: l = '010' is not a number"
 
 test mos-3.6 {an infinite w fails} -body {
-    mos::geometry nfet 1e400 0.5 1
+    mos::geometry nfet {w 1e400 l 0.5 fingers 1}
 } -returnCodes error -result "mos: w = '1e400' is not a number"
 
 test mos-3.7 {nan for l fails} -body {
-    mos::geometry nfet 1.0 nan 1
+    mos::geometry nfet {w 1.0 l nan fingers 1}
 } -returnCodes error -result "mos: l = 'nan' is not a number"
 
 test mos-3.8 {a number with trailing text fails} -body {
-    mos::geometry nfet 1.0um 0.5 1
+    mos::geometry nfet {w 1.0um l 0.5 fingers 1}
 } -returnCodes error -result "mos: w = '1.0um' is not a number"
 
 test mos-3.9 {a negative w is a number below the minimum} -body {
-    mos::geometry nfet -1.0 0.5 1
+    mos::geometry nfet {w -1.0 l 0.5 fingers 1}
 } -returnCodes error -result "mos: w = -1.0 is below the minimum [dict get [kit get device.nfet] wmin] of nfet"
 
 test mos-3.10 {plain decimal forms are accepted} -body {
     lmap {w l} {1 1 2.5 .5 5e0 5e-1 6 0.50 +1.0 1.} {
-        lindex [refusal {mos::geometry nfet $w $l 1}] 0
+        lindex [refusal {mos::geometry nfet [dict create w $w l $l fingers 1]}] 0
     }
 } -result {0 0 0 0 0}
 
 # FINGERS
 test mos-4.0 {one finger is accepted} -body {
-    lindex [refusal {mos::geometry nfet 1.0 0.5 1}] 0
+    lindex [refusal {mos::geometry nfet {w 1.0 l 0.5 fingers 1}}] 0
 } -result 0
 
 test mos-4.1 {finger counts that are no whole number of 1 or more fail} -body {
     lmap fingers {0 -1 {} two 2.0 010 0x2 { 2}} {
-        lindex [refusal {mos::geometry nfet 1.0 0.5 $fingers}] 1
+        lindex [refusal {mos::geometry nfet [dict create w 1.0 l 0.5 fingers $fingers]}] 1
     }
 } -result [lmap fingers {0 -1 {} two 2.0 010 0x2 { 2}} {
     string cat "mos: fingers must be a whole number of 1 or more, not '$fingers'"
 }]
 
 test mos-4.2 {ten fingers are accepted and longer than one} -body {
-    expr {[dict get [mos::geometry nfet 1.0 0.5 10] length] > [dict get [mos::geometry nfet 1.0 0.5 1] length]}
+    expr {[dict get [mos::geometry nfet {w 1.0 l 0.5 fingers 10}] length] > [dict get [mos::geometry nfet {w 1.0 l 0.5 fingers 1}] length]}
 } -result 1
 
 # CONTACT COLUMNS
-set cut [kit get rule.licon.size]
-set cut_space [kit get rule.licon.space]
+set cut [kit get rule.contact.size]
+set cut_space [kit get rule.contact.space]
 set cut_pitch [expr {$cut + $cut_space}]
 
 # Cuts in a span, as Magic lays them out

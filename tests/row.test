@@ -118,7 +118,7 @@ test row-2.6 {a bus given twice fails} -body {
 } -result {1 {row: a bus is given twice in 'a y vss vdd a'} 0}
 
 test row-2.7 {other tap nets are taken from the options} -body {
-    painted {row::draw $table {a y gnd vpwr} {a y} -ptap gnd -ntap vdd}
+    painted {row::draw $table {a y gnd vpwr} {a y} {ptap gnd ntap vdd}}
 } -result {1 {row: tap net vdd is not among the buses 'a y gnd vpwr'} 0}
 
 test row-2.8 {an internal net gets a track of its own span} -body {
@@ -155,33 +155,33 @@ test row-3.2 {the taller row sets the height, in both orders} -body {
 set natural [dict get [row::draw $table $buses $ports] natural]
 
 test row-3.3 {a fixed height equal to the natural one is drawn} -body {
-    set cell [row::draw $table $buses $ports -height $natural]
+    set cell [row::draw $table $buses $ports [dict create height $natural]]
     format %.3f [dict get $cell height]
 } -result [format %.3f $natural]
 
 test row-3.4 {a fixed height one grid step below the natural one fails} -body {
     set low [format %.6g [expr {$natural - $grid}]]
-    lrange [painted {row::draw $table $buses $ports -height $low}] 0 1
+    lrange [painted {row::draw $table $buses $ports [dict create height $low]}] 0 1
 } -result [list 1 "row: the cell needs [format %.3f $natural] um of height, more than the [format %.6g [expr {$natural - $grid}]] um given"]
 
 test row-3.5 {a taller fixed height lifts the channel to the top of the cell} -body {
     set low [row::draw $table $buses $ports]
-    set high [row::draw $table $buses $ports -height [expr {$natural + 2.0}]]
+    set high [row::draw $table $buses $ports [dict create height [expr {$natural + 2.0}]]]
     list [format %.3f [expr {[lindex [dict get $high tracks vdd] 1] - [lindex [dict get $low tracks vdd] 1]}]] \
         [format %.3f [expr {[lindex [dict get $high box] 3] - [lindex [dict get $high tracks vdd] 3]}]]
 } -result [list 2.000 [format %.3f [expr {[kit get rule.m2.space] / 2.0}]]]
 
 test row-3.6 {a word for the height fails} -body {
-    painted {row::draw $table $buses $ports -height tall}
-} -result {1 {row: -height 'tall' is not a positive number} 0}
+    painted {row::draw $table $buses $ports {height tall}}
+} -result {1 {row: height 'tall' is not a positive number} 0}
 
 test row-3.7 {an unknown option fails} -body {
-    painted {row::draw $table $buses $ports -width 3}
-} -result {1 {row: unknown option '-width' (-ptap, -ntap, -height)} 0}
+    painted {row::draw $table $buses $ports {width 3}}
+} -result {1 {row: unknown option 'width' (ptap, ntap, height)} 0}
 
 test row-3.8 {an option without a value fails} -body {
-    painted {row::draw $table $buses $ports -height}
-} -result {1 {row: options come in pairs, not '-height'} 0}
+    painted {row::draw $table $buses $ports {height}}
+} -result {1 {row: options come in pairs of key and value, not 'height'} 0}
 
 if {$own_magic} {
     namespace delete ::magic

@@ -31,107 +31,108 @@ proc painted {script} {
 set grid [kit get grid]
 set pitch [kit get style.unitcap.pitch]
 set minimum [kit get device.mim.wmin]
-set m3_enc [kit get rule.capm.m3_enc]
-set m3_other [kit get rule.capm.m3_other]
-set tab [expr {[kit get rule.capm.via2_space] + [kit get rule.via2.size] + 2 * [kit get rule.via2.m3_enc]}]
+set bottom_enc [kit get rule.mim.bottom_enc]
+set other_space [kit get rule.mim.bottom_other_space]
+set tab [unitcap::tab]
 
 proc on_grid {value} {
     format %.6g [expr {round($value / $::grid) * $::grid}]
 }
 
-# Widest plate: the met3 enclosure on both sides and the unrelated-metal3
-# space to the next cell. Longest plate: the same, plus the via2 tab below.
-set widest [on_grid [expr {$pitch - 2 * $m3_enc - $m3_other}]]
-set longest [on_grid [expr {$pitch - 2 * $m3_enc - $tab - $m3_other}]]
+# Widest plate: the bottom plate metal's enclosure on both sides and the
+# space to unrelated bottom plate metal in the next cell. Longest plate: the
+# same, plus the tab below.
+set widest [on_grid [expr {$pitch - 2 * $bottom_enc - $other_space}]]
+set longest [on_grid [expr {$pitch - 2 * $bottom_enc - $tab - $other_space}]]
 set below [on_grid [expr {$minimum - $grid}]]
 set middle [on_grid [expr {($minimum + $longest) / 2.0}]]
 
 # MINIMUM WIDTH AND LENGTH
 test unitcap-2.0 {a plate of the minimum width and length is drawn} -body {
-    lrange [painted {unitcap::draw 0 0 $minimum $minimum}] 0 0
+    lrange [painted {unitcap::draw 0 0 [dict create w $minimum l $minimum]}] 0 0
 } -result 0
 
 test unitcap-2.1 {w one grid step below the minimum fails, l fine} -body {
-    painted {unitcap::draw 0 0 $below $middle}
-} -result [list 1 "unitcap: $below x $middle um is below the minimum capm width $minimum" 0]
+    painted {unitcap::draw 0 0 [dict create w $below l $middle]}
+} -result [list 1 "unitcap: $below x $middle um is below the minimum MiM width $minimum" 0]
 
 test unitcap-2.2 {l one grid step below the minimum fails, w fine} -body {
-    painted {unitcap::draw 0 0 $middle $below}
-} -result [list 1 "unitcap: $middle x $below um is below the minimum capm width $minimum" 0]
+    painted {unitcap::draw 0 0 [dict create w $middle l $below]}
+} -result [list 1 "unitcap: $middle x $below um is below the minimum MiM width $minimum" 0]
 
 # FIT TO THE PITCH
 test unitcap-3.0 {the widest plate fits the pitch} -body {
-    lindex [painted {unitcap::draw 0 0 $widest $middle}] 0
+    lindex [painted {unitcap::draw 0 0 [dict create w $widest l $middle]}] 0
 } -result 0
 
 test unitcap-3.1 {one grid step wider than the widest plate fails} -body {
     set past [on_grid [expr {$widest + $grid}]]
-    painted {unitcap::draw 0 0 $past $middle}
+    painted {unitcap::draw 0 0 [dict create w $past l $middle]}
 } -result [list 1 "unitcap: a [on_grid [expr {$widest + $grid}]] x $middle um unit does not fit a $pitch um pitch" 0]
 
 test unitcap-3.2 {the longest plate fits the pitch} -body {
-    lindex [painted {unitcap::draw 0 0 $middle $longest}] 0
+    lindex [painted {unitcap::draw 0 0 [dict create w $middle l $longest]}] 0
 } -result 0
 
 test unitcap-3.3 {one grid step longer than the longest plate fails} -body {
     set past [on_grid [expr {$longest + $grid}]]
-    painted {unitcap::draw 0 0 $middle $past}
+    painted {unitcap::draw 0 0 [dict create w $middle l $past]}
 } -result [list 1 "unitcap: a $middle x [on_grid [expr {$longest + $grid}]] um unit does not fit a $pitch um pitch" 0]
 
 test unitcap-3.4 {the widest and longest plate together fit} -body {
-    lindex [painted {unitcap::draw 0 0 $widest $longest}] 0
+    lindex [painted {unitcap::draw 0 0 [dict create w $widest l $longest]}] 0
 } -result 0
 
 test unitcap-3.5 {a pitch one grid step larger takes a plate one step wider and longer} -body {
     set larger [on_grid [expr {$pitch + $grid}]]
-    set unit [unitcap::draw 0 0 [on_grid [expr {$widest + $grid}]] [on_grid [expr {$longest + $grid}]] \
-        [dict create pitch $larger]]
+    set unit [unitcap::draw 0 0 [dict create w [on_grid [expr {$widest + $grid}]] l [on_grid [expr {$longest + $grid}]] \
+        pitch $larger]]
     expr {[dict get $unit box] eq [list 0 0 [expr {0 + $larger}] [expr {0 + $larger}]]}
 } -result 1
 
 test unitcap-3.6 {the widest plate computed in floating point is not refused by rounding} -body {
-    lindex [painted {unitcap::draw 0 0 [expr {$pitch - 2 * $m3_enc - $m3_other}] $middle}] 0
+    lindex [painted {unitcap::draw 0 0 [dict create w [expr {$pitch - 2 * $bottom_enc - $other_space}] l $middle]}] 0
 } -result 0
 
 test unitcap-3.7 {a plate the size of the pitch fails} -body {
-    lindex [painted {unitcap::draw 0 0 $pitch $pitch}] 0
+    lindex [painted {unitcap::draw 0 0 [dict create w $pitch l $pitch]}] 0
 } -result 1
 
 # SIZES THAT ARE NOT NUMBERS
 test unitcap-4.0 {a word for w fails and paints nothing} -body {
-    painted {unitcap::draw 0 0 abc $middle}
+    painted {unitcap::draw 0 0 [dict create w abc l $middle]}
 } -result {1 {unitcap: w = 'abc' is not a number} 0}
 
 test unitcap-4.1 {a word for l fails and paints nothing} -body {
-    painted {unitcap::draw 0 0 $middle abc}
+    painted {unitcap::draw 0 0 [dict create w $middle l abc]}
 } -result {1 {unitcap: l = 'abc' is not a number} 0}
 
 test unitcap-4.2 {an empty l fails} -body {
-    painted {unitcap::draw 0 0 $middle {}}
+    painted {unitcap::draw 0 0 [dict create w $middle l {}]}
 } -result {1 {unitcap: l = '' is not a number} 0}
 
 test unitcap-4.3 {a word for the pitch fails} -body {
-    painted {unitcap::draw 0 0 $middle $middle {pitch nine}}
+    painted {unitcap::draw 0 0 [dict create w $middle l $middle pitch nine]}
 } -result {1 {unitcap: pitch = 'nine' is not a number} 0}
 
 test unitcap-4.4 {a w with a leading zero, which Tcl would read as octal, fails} -body {
-    painted {unitcap::draw 0 0 04 $middle}
+    painted {unitcap::draw 0 0 [dict create w 04 l $middle]}
 } -result {1 {unitcap: w = '04' is not a number} 0}
 
 test unitcap-4.5 {an infinite l fails} -body {
-    painted {unitcap::draw 0 0 $middle 1e999}
+    painted {unitcap::draw 0 0 [dict create w $middle l 1e999]}
 } -result {1 {unitcap: l = '1e999' is not a number} 0}
 
 test unitcap-4.6 {nan for w fails} -body {
-    painted {unitcap::draw 0 0 NaN $middle}
+    painted {unitcap::draw 0 0 [dict create w NaN l $middle]}
 } -result {1 {unitcap: w = 'NaN' is not a number} 0}
 
 test unitcap-4.7 {a misspelt option fails} -body {
-    painted {unitcap::draw 0 0 $middle $middle {pich 9}}
-} -result {1 {unitcap: unknown option 'pich'} 0}
+    painted {unitcap::draw 0 0 [dict create w $middle l $middle pich 9]}
+} -result {1 {unitcap: unknown option 'pich' (w, l, pitch, arms, tie)} 0}
 
 test unitcap-4.8 {an option without a value fails} -body {
-    lindex [painted {unitcap::draw 0 0 $middle $middle {pitch}}] 0
+    lindex [painted {unitcap::draw 0 0 [list w $middle l $middle pitch]}] 0
 } -result 1
 
 if {$own_magic} {

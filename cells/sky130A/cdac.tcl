@@ -9,12 +9,14 @@ set column_gap 3.0
 set trunk_gap 3.0         ;# from the last column to the array's trunks
 set edge 2.0              ;# from the outermost column to the cell edge
 set narrow 0.8            ;# gate rails and pin stubs
-set out_width 2.0         ;# slice wires on met4 and their met3 stubs
-set control_width 0.5     ;# en and sel wires on met4
+set out_width 2.0         ;# slice wires across the rails and their stubs
+set control_width 0.5     ;# en and sel wires across the rails
+set reference_width 6.0   ;# vrefp, vcm and vrefn rails
+set supply_width 2.0      ;# vdd and vss rails
 set strap 6.0             ;# supply straps below and above the columns
 set drop 3.0              ;# vss strap up to the guard ring
-set m3_space [kit get rule.m3.wide_space]
-set m4_space [kit get rule.m4.wide_space]
+set pin_length 1.0        ;# en and sel pins at the left edge
+set most_columns 6
 
 # SUB-CELLS as built
 # Read from inside the folder, so that cdac.mag names them without a path
@@ -27,6 +29,14 @@ try {
 } finally {
     cd $root
 }
+
+# Rails run on the metal of the array's trunks, and the wires and straps
+# across them on the metal above it.
+set rail [lindex [dict get $array pins bt] 0 0]
+set cross [kit above $rail]
+set rail_cut [kit via $rail]
+set rail_space [kit get rule.$rail.wide_space]
+set cross_space [kit get rule.$cross.wide_space]
 set supplies {vss vdd vrefn vcm vrefp}
 set gates [lmap net [dict get $driver ports] {expr {$net in {en sel vdd vss} ? [continue] : $net}}]
 foreach net [concat out $supplies $gates] {
@@ -72,7 +82,7 @@ foreach group $groups {
     lassign $group k mine
     dict set block_height $k [expr {[height $driver] + [llength $mine] * ([height $switch] + $cell_gap)}]
 }
-for {set count 1} {$count <= 6} {incr count} {
+for {set count 1} {$count <= $most_columns} {incr count} {
     set columns [lrepeat $count {}]
     set heights [lrepeat $count 0.0]
     foreach group $groups {
@@ -92,9 +102,10 @@ set column_width [expr {max([width $switch], [width $driver])}]
 
 # RAIL TRACKS over a column, left to right, as offsets from its left edge
 # The slice and reference rails come first, over the switches, because a
-# switch pin that misses its rail is drawn out to it on met2, which has
-# nearly three times the sheet resistance of met3.
-set widths [dict create out $out_width vrefp 6.0 vcm 6.0 vrefn 6.0 vdd 2.0 vss 2.0]
+# switch pin that misses its rail is drawn out to it on the switch's pin
+# metal, which has nearly three times the sheet resistance of the rail metal.
+set widths [dict create out $out_width vrefp $reference_width vcm $reference_width vrefn $reference_width \
+    vdd $supply_width vss $supply_width]
 foreach net [concat $gates en sel] {
     dict set widths $net $narrow
 }
@@ -103,9 +114,9 @@ set x 0.0
 foreach net [concat out vrefp vcm vrefn $gates en sel vdd vss] {
     set w [dict get $widths $net]
     dict set tracks $net [list $x [expr {$x + $w}]]
-    set x [expr {$x + $w + $m3_space}]
+    set x [expr {$x + $w + $rail_space}]
 }
-set column_width [expr {max($column_width, $x - $m3_space)}]
+set column_width [expr {max($column_width, $x - $rail_space)}]
 
 # PLACEMENT from the trunks leftwards; column 0 is next to the array
 draw::cell cdac
@@ -144,6 +155,7 @@ proc track {column net} {
 # A rail lands on its pin through a via stack where the two cross. A pin
 # that ends at the cell's side and misses the rail is first drawn out to it.
 proc land {instance net column} {
+    global rail
     lassign [wire::pin $instance $net] layer px0 py0 px1 py1
     lassign [track $column $net] tx0 tx1
     lassign [dict get $instance bbox] bx0 by0 bx1 by1
@@ -158,26 +170,26 @@ proc land {instance net column} {
         }
         set box [list $tx0 $py0 $tx1 $py1]
     }
-    if {$layer ne "m3"} {
-        wire::stack $layer m3 {*}$box
+    if {$layer ne $rail} {
+        wire::stack $layer $rail {*}$box
     }
     return [list $py0 $py1]
 }
 
 # SUPPLY RAILS AND STRAPS
-# Each supply has a met4 strap under the columns and one over them, and
-# every column's rail reaches both.
+# Each supply has a strap under the columns and one over them, and every
+# column's rail reaches both.
 set bottom_straps [dict create]
 set top_straps [dict create]
 set y [expr {$ay0 - $cell_gap}]
 foreach net $supplies {
     dict set bottom_straps $net [list [expr {$y - $strap}] $y]
-    set y [expr {$y - $strap - $m4_space}]
+    set y [expr {$y - $strap - $cross_space}]
 }
 set y [expr {$column_top + $cell_gap}]
 foreach net $supplies {
     dict set top_straps $net [list $y [expr {$y + $strap}]]
-    set y [expr {$y + $strap + $m4_space}]
+    set y [expr {$y + $strap + $cross_space}]
 }
 set strap_x1 [expr {$ax0 - $trunk_gap}]
 set rail_y0 [lindex [dict get $bottom_straps [lindex $supplies end]] 0]
@@ -186,13 +198,13 @@ foreach net $supplies {
     lassign [dict get $bottom_straps $net] by0 by1
     lassign [dict get $top_straps $net] ty0 ty1
     set sx1 $strap_x1
-    draw::rect m4 $left $by0 $sx1 $by1
-    draw::rect m4 $left $ty0 $sx1 $ty1
+    draw::rect $cross $left $by0 $sx1 $by1
+    draw::rect $cross $left $ty0 $sx1 $ty1
     for {set c 0} {$c < [llength $columns]} {incr c} {
         lassign [track $c $net] tx0 tx1
-        draw::rect m3 $tx0 [expr {min($by0, $rail_y0)}] $tx1 [expr {max($ty1, $rail_y1)}]
-        wire::via via3 $tx0 $by0 $tx1 $by1
-        wire::via via3 $tx0 $ty0 $tx1 $ty1
+        draw::rect $rail $tx0 [expr {min($by0, $rail_y0)}] $tx1 [expr {max($ty1, $rail_y1)}]
+        wire::via $rail_cut $tx0 $by0 $tx1 $by1
+        wire::via $rail_cut $tx0 $ty0 $tx1 $ty1
     }
 }
 foreach item $instances {
@@ -224,13 +236,13 @@ foreach column $columns {
                 set high [expr {max($high, $py1)}]
             }
             lassign [track $c $net] tx0 tx1
-            draw::rect m3 $tx0 $low $tx1 $high
-            wire::label $net$k m3 $tx0 $low $tx1 $high
+            draw::rect $rail $tx0 $low $tx1 $high
+            wire::label $net$k $rail $tx0 $low $tx1 $high
         }
     }
 }
 
-# MET4 WIRES: slice outputs to their trunks, en and sel to the left edge
+# WIRES ACROSS THE RAILS: slice outputs to their trunks, en and sel to the left edge
 set wires {}
 set ends [dict create]
 foreach item $instances {
@@ -264,13 +276,13 @@ lassign [track 0 vcm] vx0 vx1
 lassign [lindex [dict get $trunks bt] 0] - kx0 ky0 kx1 ky1
 set half [expr {$out_width / 2.0}]
 lappend wires [list bt $vx0 $kx1 [expr {$ay0 + $half}] [expr {$column_top - $half}] $out_width [expr {($ky0 + $ky1) / 2.0}]]
-set centres [wire::assign $wires $m4_space]
+set centres [wire::assign $wires $cross_space]
 
 proc extend_trunk {net y0 y1} {
-    global trunks
-    lassign [lindex [dict get $trunks $net] 0] - kx0 ky0 kx1 ky1
-    draw::rect m3 $kx0 [expr {min($ky0, $y0)}] $kx1 [expr {max($ky1, $y1)}]
-    wire::via via3 $kx0 $y0 $kx1 $y1
+    global trunks rail_cut
+    lassign [lindex [dict get $trunks $net] 0] layer kx0 ky0 kx1 ky1
+    draw::rect $layer $kx0 [expr {min($ky0, $y0)}] $kx1 [expr {max($ky1, $y1)}]
+    wire::via $rail_cut $kx0 $y0 $kx1 $y1
 }
 
 foreach wire $wires {
@@ -278,42 +290,42 @@ foreach wire $wires {
     set centre [dict get $centres $name]
     set wy0 [expr {$centre - $width / 2.0}]
     set wy1 [expr {$centre + $width / 2.0}]
-    draw::rect m4 $x0 $wy0 $x1 $wy1
+    draw::rect $cross $x0 $wy0 $x1 $wy1
     if {$name eq "bt"} {
-        wire::via via3 $vx0 $wy0 $vx1 $wy1
+        wire::via $rail_cut $vx0 $wy0 $vx1 $wy1
         extend_trunk bt $wy0 $wy1
         continue
     }
     lassign [dict get $ends $name] instance net c
     lassign [land $instance $net $c] py0 py1
     lassign [track $c $net] tx0 tx1
-    draw::rect m3 $tx0 [expr {min($py0, $wy0)}] $tx1 [expr {max($py1, $wy1)}]
-    wire::via via3 $tx0 $wy0 $tx1 $wy1
+    draw::rect $rail $tx0 [expr {min($py0, $wy0)}] $tx1 [expr {max($py1, $wy1)}]
+    wire::via $rail_cut $tx0 $wy0 $tx1 $wy1
     if {$net eq "out"} {
         extend_trunk $name $wy0 $wy1
-        wire::label $name m4 $x0 $wy0 $x1 $wy1
+        wire::label $name $cross $x0 $wy0 $x1 $wy1
     }
 }
 
 # VSS TO THE GUARD RING below the array
-lassign [lindex [dict get $trunks vss] 0] - gx0 gy0 gx1 gy1
+lassign [lindex [dict get $trunks vss] 0] ring gx0 gy0 gx1 gy1
 lassign [dict get $bottom_straps vss] by0 by1
 set drop_x0 $gx0
 set drop_x1 [expr {$gx0 + $drop}]
-draw::rect m4 $strap_x1 $by0 $drop_x1 $by1
-draw::rect m1 $drop_x0 $by0 $drop_x1 $gy1
-wire::stack m1 m4 $drop_x0 $by0 $drop_x1 $by1
+draw::rect $cross $strap_x1 $by0 $drop_x1 $by1
+draw::rect $ring $drop_x0 $by0 $drop_x1 $gy1
+wire::stack $ring $cross $drop_x0 $by0 $drop_x1 $by1
 
 # PORTS in the schematic's order
 set index 0
-lassign [lindex [dict get $trunks top] 0] - tx0 ty0 tx1 ty1
-draw::rect m5 $tx0 $ty0 $tx1 $ty1
-draw::pin top m5 $tx0 $ty0 $tx1 $ty1 [incr index]
+lassign [lindex [dict get $trunks top] 0] layer tx0 ty0 tx1 ty1
+draw::rect $layer $tx0 $ty0 $tx1 $ty1
+draw::pin top $layer $tx0 $ty0 $tx1 $ty1 [incr index]
 # Supply pins sit at the straps' right ends, under the column of group 1
 proc strap_pin {net index} {
-    global bottom_straps strap_x1 strap
+    global bottom_straps strap_x1 strap cross
     lassign [dict get $bottom_straps $net] y0 y1
-    draw::pin $net m4 [expr {$strap_x1 - $strap}] $y0 $strap_x1 $y1 $index
+    draw::pin $net $cross [expr {$strap_x1 - $strap}] $y0 $strap_x1 $y1 $index
 }
 foreach net {vrefp vrefn vcm} {
     strap_pin $net [incr index]
@@ -322,7 +334,7 @@ foreach net {en sel} {
     foreach group $groups {
         set k [lindex $group 0]
         set centre [dict get $centres $net$k]
-        draw::pin $net$k m4 $left [expr {$centre - $control_width / 2.0}] [expr {$left + 1.0}] \
+        draw::pin $net$k $cross $left [expr {$centre - $control_width / 2.0}] [expr {$left + $pin_length}] \
             [expr {$centre + $control_width / 2.0}] [incr index]
     }
 }

@@ -15,16 +15,16 @@ if {[catch {
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $pitch}]
         for {set column 0} {$column < $columns} {incr column} {
-            set unit [unitcap::draw [expr {$column * $pitch}] $y 4.0 4.0]
+            set unit [unitcap::draw [expr {$column * $pitch}] $y {w 4.0 l 4.0}]
         }
         lassign [dict get $unit landing] x0 y0 x1 y1
-        set line($row) [draw::rect m2 0 $y0 $width $y1]
+        set line($row) [draw::rect [dict get $unit layers landing] 0 $y0 $width $y1]
     }
 
     # PORTS
-    draw::pin top m4 {*}[dict get $unit mesh_x] 1
+    draw::pin top [dict get $unit layers mesh] {*}[dict get $unit mesh_x] 1
     for {set row 0} {$row < $rows} {incr row} {
-        draw::pin bot[expr {$row + 1}] m2 {*}$line($row) [expr {$row + 2}]
+        draw::pin bot[expr {$row + 1}] [dict get $unit layers landing] {*}$line($row) [expr {$row + 2}]
     }
 
     draw::write $name [file join $root build budget] \

@@ -1,4 +1,6 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root lib kit.tcl]
+kit load sky130A
 set rows 34
 set columns 34
 set path [file join $root build budget budget_array.spice]
@@ -15,7 +17,7 @@ puts $out ""
 puts $out ".subckt budget_array $ports"
 for {set row 1} {$row <= $rows} {incr row} {
     for {set column 1} {$column <= $columns} {incr column} {
-        puts $out "XC${row}_$column top bot$row sky130_fd_pr__cap_mim_m3_1 w=4 l=4"
+        puts $out "XC${row}_$column top bot$row [kit get device.mim.model] w=4 l=4"
     }
 }
 puts $out ".ends budget_array"

@@ -4,13 +4,11 @@
 
 proc draw_small {name nets} {
     draw::cell $name
-    set array [caparray::draw $nets 6 6 0 0 4.0 4.0]
+    set array [caparray::draw $nets 6 6 {w 4.0 l 4.0}]
     set index 0
-    draw::pin top m5 {*}[dict get $array pins top] [incr index]
-    foreach net [dict get $array nets] {
-        draw::pin $net m3 {*}[dict get $array pins $net] [incr index]
+    foreach net [concat top [dict get $array nets] vss] {
+        draw::pin $net {*}[dict get $array pins $net] [incr index]
     }
-    draw::pin vss m1 {*}[dict get $array pins vss] [incr index]
     return $array
 }
 
@@ -55,8 +53,8 @@ if {[catch {
                 set cut [list $x0 [draw::snap [expr {$ym - 0.5}]] $x1 [draw::snap [expr {$ym + 0.5}]]]
             }
             draw::box {*}$cut
-            magic::erase [kit get layer.ptap]
-            magic::erase [kit get layer.ptapc]
+            magic::erase [kit get layer.[kit get device.ptap.diff]]
+            magic::erase [kit get layer.[kit get device.ptap.contact]]
             draw::write small_${name}_$side $::env(OUT)
         }
     }

@@ -31,33 +31,43 @@ Every layer name, rule value and device name lives in the kit's table in
 ## Library calls
 
 Lengths are in um. `source lib/laccell.tcl` loads every primitive, and
-`kit load` must come first.
+`kit load` must come first. A drawing call takes what it draws and where,
+then an optional dictionary of options that is merged over the primitive's
+defaults. An unknown option fails and lists the known ones. No primitive
+names a layer of its own. Each layer comes from a device's entry in the kit
+table (`device.nfet`, `device.ptap`, `device.mim`) or from the kit's stack,
+where metals are counted from the first metal.
 
-| call | arguments | draws or returns |
-|---|---|---|
-| `kit load` | kit name | loads `lib/kits/<kit>.tcl`; an unknown kit fails with the list of known ones |
-| `kit get` | key, such as `rule.m1.space` | the table's value; a missing key fails |
-| `draw::cell` | cell name | opens the cell in Magic and erases it |
-| `draw::rect` | layer role, x0 y0 x1 y1 | paints the kit's layer for that role, returns the box |
-| `draw::pin` | net, layer role, box, index | a port label on routing metal |
-| `draw::write` | cell, folder, optional fixed box | writes .mag, .gds and .lef; a cell that holds nothing fails |
-| `mos::draw` | device, x y, w l fingers | one transistor with contacts; returns its box, diffusion and the met1 stubs of s, g and d |
-| `tap::strip` | ptap or ntap, x y length | a tap strip with its met1 rail |
-| `route::channel` | pins, bottom, left, right, bus nets | a met2 channel above a row; returns each net's track |
-| `row::draw` | device table (name type source gate drain w l fingers, one a line), bus nets, ports, options `-ptap`, `-ntap`, `-height` | the NMOS row on a ptap strip, the PMOS row in its nwell, the met2 channel with a full-width track for each bus and the ports on their tracks; returns the cell box and each net's track |
-| `wire::cell` | cell name | loads a built cell into Magic; returns its box, its ports in order and each port's pin boxes and layer |
-| `wire::place` | cell, instance name, x y | the cell as an instance with its box's lower left corner at x y; returns its pins moved there |
-| `wire::via` | via role, box | the via filling the box inside both metals' enclosures; a box too small fails |
-| `wire::stack` | lower and upper metal, box | every metal and via between the two on the box |
-| `wire::assign` | wires as {name x0 x1 low high width preferred}, space | each wire's centre line, nearest its preferred one inside its window and clear of every wire placed before it over the same span |
-| `wire::label` | net, layer role, box | a net name that is not a port |
-| `unitcap::draw` | x y, w l, options (pitch, arms, tie) | one MiM unit with its bottom-plate landing and top-plate mesh arms |
-| `guardring::draw` | ptap or ntap, box, gap | a closed tap ring round the box; returns its sides |
-| `caparray::place` | groups as {name count}, rows, cols | the common-centroid placement, cell {row col} to group |
-| `caparray::slices` | placement, slice size | cell to slice net, each group cut into slices of at most that size |
-| `caparray::centroids` | placement, rows, cols | each group's centroid offset from the centre, in pitches |
-| `caparray::draw` | cell to net, rows, cols, x y, w l | the array with its dummy ring, buses and guard ring; returns the pins |
-| `check::array` | cell, folder, plan | the layout check on the loaded cell; returns failures and report lines |
+| call | arguments | options (default) | draws or returns |
+|---|---|---|---|
+| `kit load` | kit name | | loads `lib/kits/<kit>.tcl`; an unknown kit fails with the list of known ones |
+| `kit get` | key, such as `rule.contact.size` | | the table's value; a missing key fails |
+| `kit rulename` | rule key | | the kit's own name of the rule, such as `licon.1` |
+| `kit metal` | number | | the role of that metal, 1 for the first |
+| `kit above` | metal role, steps (1) | | the metal that many levels up, or down for a negative count |
+| `kit via` | metal role | | the cut from that metal to the one above |
+| `kit first_cut` | | | the cut that lands on the first metal, `local_cut` or `contact` |
+| `draw::cell` | cell name | | opens the cell in Magic and erases it |
+| `draw::rect` | layer role, x0 y0 x1 y1 | | paints the kit's layer for that role, returns the box |
+| `draw::pin` | net, layer role, box, index | | a port label on routing metal |
+| `draw::write` | cell, folder, optional fixed box | | writes .mag, .gds and .lef; a cell that holds nothing fails |
+| `mos::draw` | device, x y | `w` `l` (the device's minimum), `fingers` (1) | one transistor with contacts; returns its box, diffusion and the first-metal stubs of s, g and d |
+| `tap::strip` | tap device (`ptap` or `ntap`), x y, length | `rail` (the kit's) | a tap strip with its first-metal rail |
+| `route::channel` | pins, bus nets | `bottom` `left` (0), `right` (the last pin), `track` `bus_width` (the kit's) | a second-metal channel above a row; returns each net's track |
+| `row::draw` | device table (name type source gate drain w l fingers, one a line), bus nets, ports | `ptap` (vss), `ntap` (vdd), `height` (none) | the NMOS row on its tap strip, the PMOS row in its well, the channel with a full-width track for each bus and the ports on their tracks; returns the cell box and each net's track |
+| `wire::cell` | cell name | | loads a built cell into Magic; returns its box, its ports in order and each port's pin boxes and layer |
+| `wire::place` | cell, instance name, x y | | the cell as an instance with its box's lower left corner at x y; returns its pins moved there |
+| `wire::via` | via role, box | | the via filling the box inside both metals' enclosures; a box too small fails |
+| `wire::stack` | lower and upper metal, box | | every metal and via between the two on the box |
+| `wire::assign` | wires as {name x0 x1 low high width preferred}, space | | each wire's centre line, nearest its preferred one inside its window and clear of every wire placed before it over the same span |
+| `wire::label` | net, layer role, box | | a net name that is not a port |
+| `unitcap::draw` | x y | `w` `l` (the MiM minimum), `pitch` (the kit's), `arms` (all four), `tie` (0) | one MiM unit with its bottom-plate landing and top-plate mesh arms; returns the boxes and their layers |
+| `guardring::draw` | tap device, box | `gap` (the kit's) | a closed tap ring round the box; returns its sides |
+| `caparray::place` | groups as {name count}, rows, cols | | the common-centroid placement, cell {row col} to group |
+| `caparray::slices` | placement, slice size | | cell to slice net, each group cut into slices of at most that size |
+| `caparray::centroids` | placement, rows, cols | | each group's centroid offset from the centre, in pitches |
+| `caparray::draw` | cell to net, rows, cols | `x` `y` (0), `w` `l` (the MiM minimum) | the array with its dummy ring, buses and guard ring; returns each pin as {layer x0 y0 x1 y1} |
+| `check::array` | cell, folder, plan | | the layout check on the loaded cell; returns failures and report lines |
 
 An array from a weight list, here a 4-bit binary array of 16 units with a
 termination unit:
@@ -69,13 +79,11 @@ set groups {{b1 8} {b2 4} {b3 2} {b4 1} {bt 1}}
 set nets [caparray::slices [caparray::place $groups 4 4] 64]
 
 draw::cell binary4
-set array [caparray::draw $nets 4 4 0 0 4.0 4.0]
+set array [caparray::draw $nets 4 4 {w 4.0 l 4.0}]
 set index 0
-draw::pin top m5 {*}[dict get $array pins top] [incr index]
-foreach net [dict get $array nets] {
-    draw::pin $net m3 {*}[dict get $array pins $net] [incr index]
+foreach net [concat top [dict get $array nets] vss] {
+    draw::pin $net {*}[dict get $array pins $net] [incr index]
 }
-draw::pin vss m1 {*}[dict get $array pins vss] [incr index]
 draw::write binary4 build/example
 ```
 
