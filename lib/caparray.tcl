@@ -310,6 +310,7 @@ proc ::caparray::draw {nets rows cols {options {}}} {
     set grid [kit get grid]
     set jumper_size [kit get rule.$jumper_cut.size]
     set jumper_end [kit get rule.$jumper_cut.above_enc_end]
+    set jumper_enc [kit get rule.$jumper_cut.below_enc_end]
     set shield_x0 [expr {$ring_x0 + [dict get $ring width] + [kit get style.guardring.gap] / 2.0}]
     set hop_x1 [expr {$shield_x0 - $shield_wide}]
     set hop_x0 [expr {$hop_x1 - $hop_size - 2 * $hop_end}]
@@ -353,7 +354,7 @@ proc ::caparray::draw {nets rows cols {options {}}} {
                 set mx0 [expr {$mx1 - $jumper_size}]
                 set my0 [expr {($py0 + $py1 - $jumper_size) / 2.0}]
                 draw::rect $jumper_cut $mx0 $my0 $mx1 [expr {$my0 + $jumper_size}]
-                draw::rect $jumper $mx0 $my0 $mx1 [expr {$tmid + $jumper_size / 2.0}]
+                draw::rect $jumper $mx0 [expr {$my0 - $jumper_enc}] $mx1 [expr {$tmid + $jumper_size / 2.0 + $jumper_enc}]
                 draw::rect $jumper_cut $mx0 [expr {$tmid - $jumper_size / 2.0}] $mx1 [expr {$tmid + $jumper_size / 2.0}]
                 set reach [expr {max($reach, $px1)}]
             }

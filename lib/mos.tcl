@@ -38,6 +38,10 @@ proc ::mos::geometry {type {options {}}} {
         error "mos: fingers must be a whole number of 1 or more, not '$fingers'"
     }
     set contact [kit get rule.contact.size]
+    set contacted [expr {$contact + 2 * [kit get rule.contact.diff_enc_end]}]
+    if {$w < $contacted - [kit get grid] / 2.0} {
+        error "mos: w = $w is too narrow for a contact across it, which needs [format %g $contacted]"
+    }
     set gate_space [kit get rule.contact.gate_space]
     set end [expr {max([kit get rule.contact.diff_enc] + $contact + $gate_space, [kit get rule.diff.gate_ext])}]
     set pitch [expr {$l + $contact + 2 * $gate_space}]

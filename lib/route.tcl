@@ -70,6 +70,7 @@ proc ::route::channel {pins buses {options {}}} {
     set via [kit via $m1]
     set space [kit get rule.$m2.space]
     set end [kit get rule.$via.below_enc_end]
+    set inset [expr {max([kit get rule.$via.below_enc], [kit get rule.$via.above_enc])}]
     lassign [pack $pins $buses] spans assigned rows
 
     # tracks
@@ -97,7 +98,7 @@ proc ::route::channel {pins buses {options {}}} {
         }
         lassign [dict get $tracks $net] tx0 ty0 tx1 ty1
         draw::rect $m1 $x0 $y0 $x1 [expr {$ty1 + $end}]
-        draw::rect $via $x0 $ty0 $x1 $ty1
+        draw::rect $via [expr {$x0 + $inset}] $ty0 [expr {$x1 - $inset}] $ty1
     }
     return $tracks
 }

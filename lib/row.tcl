@@ -116,18 +116,18 @@ proc ::row::draw {table buses ports {options {}}} {
     }
     set devices [parse $table]
     check $devices $buses $ports $ptap $ntap
-    set nmos [lmap device $devices {expr {[dict get $device kind] eq "n" ? $device : [continue]}}]
-    set pmos [lmap device $devices {expr {[dict get $device kind] eq "p" ? $device : [continue]}}]
+    set n_row [lmap device $devices {expr {[dict get $device kind] eq "n" ? $device : [continue]}}]
+    set p_row [lmap device $devices {expr {[dict get $device kind] eq "p" ? $device : [continue]}}]
 
     # taps and well of each row, from its first device
     set m1 [kit metal 1]
     set m2 [kit metal 2]
-    if {[llength $nmos]} {
-        set substrate_tap [dict get [lindex $nmos 0] tap]
+    if {[llength $n_row]} {
+        set substrate_tap [dict get [lindex $n_row 0] tap]
     }
-    if {[llength $pmos]} {
-        set well_tap [dict get [lindex $pmos 0] tap]
-        set well [dict get [kit get device.[dict get [lindex $pmos 0] type]] well]
+    if {[llength $p_row]} {
+        set well_tap [dict get [lindex $p_row 0] tap]
+        set well [dict get [kit get device.[dict get [lindex $p_row 0] type]] well]
     }
 
     set space [kit get rule.diff.space]
@@ -140,9 +140,9 @@ proc ::row::draw {table buses ports {options {}}} {
     set diff_top $row_y
 
     # NMOS ROW after the ptap tie
-    if {[llength $nmos]} {
+    if {[llength $n_row]} {
         set ptap_tie $space
-        lassign [place $nmos [expr {$ptap_tie + $stub + $space}] $row_y] nmos_right stubs row_top
+        lassign [place $n_row [expr {$ptap_tie + $stub + $space}] $row_y] nmos_right stubs row_top
         lappend pins {*}$stubs
         set top [expr {max($top, $row_top)}]
         set well_left [expr {$nmos_right + [kit get rule.nwell.ndiff_space]}]
@@ -151,8 +151,8 @@ proc ::row::draw {table buses ports {options {}}} {
     }
 
     # PMOS ROW in the well, then the ntap tie
-    if {[llength $pmos]} {
-        lassign [place $pmos [expr {$well_left + [kit get rule.nwell.pdiff_enc] + $space}] $row_y] pmos_right stubs row_top diff_top
+    if {[llength $p_row]} {
+        lassign [place $p_row [expr {$well_left + [kit get rule.nwell.pdiff_enc] + $space}] $row_y] pmos_right stubs row_top diff_top
         lappend pins {*}$stubs
         set top [expr {max($top, $row_top)}]
         set ntap_tie [expr {$pmos_right + $space}]
@@ -164,12 +164,12 @@ proc ::row::draw {table buses ports {options {}}} {
 
     # TAP STRIPS and their ties
     set bottom [expr {-$well_enc}]
-    if {[llength $nmos]} {
+    if {[llength $n_row]} {
         set strip [tap::strip $substrate_tap 0 0 [expr {$well_left - [kit get rule.nwell.ptap_space]}]]
         set rail_top [lindex [dict get $strip rail] 3]
         lappend pins [list $ptap $ptap_tie [expr {$ptap_tie + $stub}] $rail_top]
     }
-    if {[llength $pmos]} {
+    if {[llength $p_row]} {
         set strip [tap::strip $well_tap [expr {$well_left + $well_enc}] 0 [expr {$well_right - $well_left - 2 * $well_enc}]]
         set rail_top [lindex [dict get $strip rail] 3]
         lappend pins [list $ntap $ntap_tie [expr {$ntap_tie + $stub}] $rail_top]

@@ -17,8 +17,9 @@ proc ::unitcap::tab {} {
     set bottom [kit get device.mim.bottom]
     set landing [kit via [kit above $bottom -1]]
     set tie [kit via $bottom]
-    return [expr {max([kit get rule.mim.landing_cut_space] + [kit get rule.$landing.size] + 2 * [kit get rule.$landing.above_enc],
-        [kit get rule.mim.tie_cut_space] + [kit get rule.$tie.size] + [kit get rule.$tie.below_enc_end])}]
+    set tie_enc [expr {max([kit get rule.$tie.below_enc_end], [kit get rule.$tie.above_enc])}]
+    return [expr {max([kit get rule.mim.landing_cut_space] + [kit get rule.$landing.size] + 2 * [kit get rule.$landing.above_enc_end],
+        [kit get rule.mim.tie_cut_space] + [kit get rule.$tie.size] + $tie_enc)}]
 }
 
 # Options: w and l of the plate (the kit's minimum), pitch (the kit's),
@@ -49,6 +50,7 @@ proc ::unitcap::draw {x y {options {}}} {
     set contact_enc [kit get rule.mim.contact_enc]
     set cut [kit get rule.$landing_cut.size]
     set cut_enc [kit get rule.$landing_cut.above_enc]
+    set cut_enc_end [kit get rule.$landing_cut.above_enc_end]
     set cut_end [kit get rule.$landing_cut.below_enc_end]
     set landing [kit get style.unitcap.landing]
     set mesh [kit get style.unitcap.mesh]
@@ -76,11 +78,11 @@ proc ::unitcap::draw {x y {options {}}} {
     set tab_y0 [expr {$cap_y0 - $tab}]
     set half [expr {$landing / 2.0}]
     draw::rect $bottom [expr {$cx - $half}] $tab_y0 [expr {$cx + $half}] $cap_y0
-    set vy0 [expr {$tab_y0 + $cut_enc}]
+    set vy0 [expr {$tab_y0 + $cut_enc_end}]
     set vy1 [expr {$vy0 + $cut}]
     if {$tie} {
         set tie_size [kit get rule.$tie_cut.size]
-        set ty0 [expr {$tab_y0 + [kit get rule.$tie_cut.below_enc_end]}]
+        set ty0 [expr {$tab_y0 + max([kit get rule.$tie_cut.below_enc_end], [kit get rule.$tie_cut.above_enc])}]
         draw::rect $tie_cut [expr {$cx - $tie_size / 2.0}] $ty0 [expr {$cx + $tie_size / 2.0}] [expr {$ty0 + $tie_size}]
         draw::rect $top [expr {$cx - $mesh / 2.0}] $tab_y0 [expr {$cx + $mesh / 2.0}] $cap_y0
         set pad {}

@@ -78,6 +78,24 @@ test mos-2.3 {the table holds at least one transistor type} -body {
     expr {[llength $transistors] > 0}
 } -result 1
 
+# CONTACT ACROSS THE FINGER
+# ihp-sg13g2 takes fingers narrower than a contact with its enclosures, so
+# the contacted width is the limit there.
+test mos-2.4 {a finger just wide enough for a contact is drawn, one grid step narrower fails} -setup {
+    kit load ihp-sg13g2
+} -body {
+    set contacted [expr {[kit get rule.contact.size] + 2 * [kit get rule.contact.diff_enc_end]}]
+    set narrow [format %.6g [expr {$contacted - $grid}]]
+    list [lindex [refusal {mos::geometry nfet [dict create w $contacted]}] 0] \
+        [refusal {mos::geometry nfet [dict create w $narrow]}]
+} -cleanup {
+    kit load sky130A
+} -result [list 0 [list 1 "mos: w = 0.295 is too narrow for a contact across it, which needs 0.3"]]
+
+test mos-2.5 {an option that mos does not take fails} -body {
+    refusal {mos::geometry nfet {width 1.0}}
+} -result {1 {mos: unknown option 'width' (w, l, fingers)}}
+
 # SIZES THAT ARE NOT NUMBERS
 test mos-3.0 {a word for w fails instead of comparing as text} -body {
     mos::geometry nfet [dict create w abc l [dict get [kit get device.nfet] lmin] fingers 1]

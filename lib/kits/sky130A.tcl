@@ -1,7 +1,8 @@
 # Lengths in um. Contact and via sizes are Magic's drawn size, cut plus
 # enclosure, so an enclosure here is what a layer adds beyond that. Each
 # rule line ends with the kit's name for the rule, as Magic's DRC deck
-# (sky130A.tech) gives it.
+# (sky130A.tech) gives it, or the kit's rule manual where the deck names
+# none (ct.4).
 
 set_value kit sky130A
 set_value grid 0.005
@@ -79,6 +80,7 @@ rule contact.gate_space   0.055  licon.11
 rule contact.poly_enc     0.05   licon.8
 rule contact.poly_enc_end 0.08   licon.8a
 rule contact.poly_diff_space 0.19 licon.14
+rule contact.above_enc    0      li.5
 rule contact.above_enc_end 0.08  li.5
 
 # LOCAL INTERCONNECT and its cut to the first metal
@@ -87,6 +89,8 @@ rule local.space          0.17   li.3
 rule local.area           0.0561 li.6
 rule local_cut.size       0.17   mcon.1
 rule local_cut.space      0.19   mcon.2
+rule local_cut.below_enc  0      ct.4
+rule local_cut.below_enc_end 0   ct.4
 rule local_cut.above_enc  0.03   met1.4
 rule local_cut.above_enc_end 0.06 met1.5
 

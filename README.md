@@ -25,8 +25,26 @@ sub-1 V bandgap.
 ## Kits
 
 Every layer name, rule value and device name lives in the kit's table in
-`lib/kits/`. Today only sky130A has a table and built cells (`cdac_unit`,
-`cdac_switch`, `cdac_driver`, `cdac_array` and the top cell `cdac`). ihp-sg13g2 is planned and not built yet.
+`lib/kits/`, and the primitives and cell scripts read them from there. The
+table holds:
+
+- the Magic type of each layer role (`layer`) and the label layer of each metal (`pin`),
+- the contact stack (`stack`), which lists the local interconnect and its cut where the kit has one, the metals from the first up and the via above each,
+- each device with its model and the layer role of each part (`device.nfet`, `device.ptap`, `device.mim` with its plate metals),
+- the rules, keyed by role and the same on every kit (`rule.contact.size`, `rule.m2.wide_space`, `rule.mim.bottom_enc`), each line ending with the kit's own name for the rule,
+- drawing choices that are not rules (`style`).
+
+Only the local interconnect's rules and threshold implants are particular
+to a kit. `tests/kit.test` loads every table, draws every primitive on each
+with Magic stood in for, and checks that no primitive or cell script names
+a layer or holds a rule value.
+
+sky130A has built cells (`cdac_unit`, `cdac_switch`, `cdac_driver`,
+`cdac_array` and the top cell `cdac`) in `cells/sky130A/`. ihp-sg13g2 has a
+table, with values read from the kit's Magic DRC deck and KLayout rule
+table, and no cells yet. No layout has been drawn on it, so its values have
+not been through the kit's DRC. `make signoff` builds the layouts of every
+kit that has a folder in `cells/`.
 
 ## Library calls
 
