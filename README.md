@@ -115,7 +115,7 @@ ff_hot. The decks and commands are in `benches/`.
 | bench | cell | what it measures | rows |
 |---|---|---|---|
 | `switch_ron` | `cdac_switch` | on-resistance of each path at static gates, and the step-1 loop of eight group-1 paths and the Vcm gates of the other 512 units | step1_loop |
-| `vcm_return` | see `signoff/cdac_sky130.toml` | held-sample error after a 20 ns sampling phase that follows code 0 | vcm_return |
+| `vcm_return` | `cdac` | held-sample error after a 20 ns sampling phase that follows code 0, every group returning from vrefp | vcm_return |
 | `linearity` | `cdac` | 13 `.ac` states at 1 MHz give W(k) and g, then the weights package's loop on a 4096-point ramp; a second method sums the netlist's capacitance on `top` | dnl, dnl_exact, inl, top_parasitic, dnl_yield (40 samples), method_gap, top_switching |
 | `bbm_charge` | `cdac` | charge that a move draws from the source it leaves, a switch, in units of one unit's charge | bbm_charge |
 | `codes` | `cdac` | 20 closed-loop conversions in one transient under the Verilog sequencer `benches/sar_sequencer.v` (d_cosim with Icarus), against the design-weight loop | codes, settle_step1 to settle_step12 |

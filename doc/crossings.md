@@ -60,3 +60,8 @@ simulates 1.9 % above the netlist's capacitance sum. This is the circuit's own
 behaviour at that corner, not a misreading of the netlist, and the DNL rows,
 which use the simulated weights, are met there. The codes bench was not run at
 the crossings yet.
+
+These crossings were run before the return to vcm was made faster (five lvt
+NMOS fingers in the Vcm gate of `cdac_switch`, a stronger `tg_ng` and `tg_pg`
+stage in `cdac_driver`) and before `vcm_return` ran on the whole `cdac`. They
+have not been rerun on the present design.
