@@ -2,10 +2,12 @@
 # the top plate at each slot end against its settled value.
 # Run by signoff as a command bench: tclsh benches/codes.tcl
 #
-# The bench makes two ngspice runs. The first holds the 13 .ac states of the
-# linearity bench for W(k) and two settled transient moves for the gain g.
-# The inputs sit at code centres of the design-weight loop with that g, so
-# the second run, the 20 conversions, is written once the first has ended.
+# The first ngspice run holds the 13 .ac states of the linearity bench for
+# W(k) and two settled transient moves for the gain g. The inputs sit at
+# code centres of the design-weight loop with that g, so the conversions are
+# written once that run has ended. They run four to a transient, each run
+# starting from rest with an extreme code, and the bench stops after a run
+# that holds a code off the model (see ::codes::conversions).
 #
 # The sequencer (benches/sar_sequencer.v) runs under d_cosim in Icarus. It
 # holds no delays of its own, because Icarus cannot step back in time: with
@@ -28,12 +30,14 @@
 #
 # The bench reads 0.023 LSB at tt, the same 0.012 to 0.023 LSB in every
 # conversion and unchanged through the later slots, so the tt figure is a
-# held offset and not the settling of step 1. At ss_cold the same sum
-# (97.1 ohm, 12.34 pF, 1.20 ns) gives 0.21 LSB, and the first conversion,
-# which starts from rest, reads 5.39 LSB: the loop settles there as if it
-# had 2.05 ns, the vcm gates being weak at mid-rail when cold. The bench's
-# arithmetic is held to one time constant within 10 % by the stand-in test
-# with a 181 ohm loop (tests/codes.test).
+# held offset and not the settling of step 1. At ss_cold the same sum gave
+# 97.1 ohm, 12.34 pF, 1.20 ns and 0.21 LSB before the vcm gate of 05078ce,
+# and was not redone since. The bench on the extraction of 24b9a00 reads
+# 1.4 to 2.0 LSB at step 1 in every conversion at ss_cold with trtol 1,
+# and 1.6 to 2.2 LSB with trtol 7 (the comparison at ::codes::deck): the
+# vcm gates are weak at mid-rail when cold, and the figure stays far under
+# its limit of 10 LSB. The bench's arithmetic is held to one time constant
+# within 10 % by the stand-in test with a 181 ohm loop (tests/codes.test).
 
 source [file join [file dirname [file normalize [info script]]] cdac_bench.tcl]
 source [file join $::cdacbench::root benches linearity.tcl]
@@ -48,6 +52,8 @@ namespace eval ::codes {
     # carries (511, 512, 757, 758) and at the references of steps 2 and 3
     variable codes {0 511 1023 512 1 757 1022 758 2 266 1021 265 3 379 1020 645 7 871 1016 153}
     variable sequencer sar_sequencer
+    # conversions a transient; each run starts with an extreme code
+    variable chunk 4
 }
 
 proc ::codes::conversion {} {
@@ -143,8 +149,26 @@ proc ::codes::pwl {points} {
 # DECK
 
 # inputs in volts, one a conversion. Each input changes 0.5 ns before its
-# conversion starts, while the sampling switch is open.
-proc ::codes::deck {header netlist vdd inputs} {
+# conversion starts, while the sampling switch is open. first is the number
+# of the first conversion, which names the readings; the times count from
+# the start of this run.
+#
+# The clock crosses 0.5 on its 50 ps rising edge at each slot end and falls
+# 0.1 ns later, together with the sequencer's outputs, so that its edges
+# add few time points of their own. With trtol 7, a clock with 10 ps edges
+# and a falling edge mid-slot took 2,639 time points for three conversions
+# at tt, and this one 2,210.
+#
+# XSPICE cuts trtol from its default of 7 to 1 once a deck holds an A
+# device, which takes the analog part to 3,921 time points for those three
+# conversions. The deck sets it back to 7, the value of every bench
+# without A devices. The whole bench, run at tt and ss_cold with either
+# value on the extraction of 24b9a00, gave the same 20 codes. With 7 the
+# step figures moved by at most 0.025 LSB (step 3, ss_cold), 0.0044 LSB
+# at steps 10 to 12, and 0.16 LSB at step 1 (2.01 to 2.18 LSB against its
+# limit of 10), and a corner took 15 minutes in place of 24. The stand-in
+# test reads 0.031 LSB at step 2 with 7 (tests/codes.test).
+proc ::codes::deck {header netlist vdd inputs {first 1}} {
     variable steps
     variable period
     variable delay
@@ -172,8 +196,7 @@ proc ::codes::deck {header netlist vdd inputs} {
         "Ssample top in sample 0 sampling" \
         ".model sampling sw vt=0.5 vh=0.1 ron=10 roff=1e12" "" \
         "* CLOCK, rising at every slot end" \
-        [format "Vclock clock 0 PULSE(0 1 %.6g 10p 10p %.6g %.6g)" [expr {$period - 5e-12}] \
-            [expr {$period / 2 - 10e-12}] $period] \
+        [format "Vclock clock 0 PULSE(0 1 %.6g 50p 50p 50p %.6g)" [expr {$period - 25e-12}] $period] \
         "Aclock \[clock\] \[d_clock\] threshold" \
         ".model threshold adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12" "" \
         "* COMPARATOR" \
@@ -193,15 +216,16 @@ proc ::codes::deck {header netlist vdd inputs} {
         "* the operating point of every extracted node would fill the log" \
         ".options noinit" \
         ".tran 1n [format %.6g $stop]" "" \
-        ".control" "save top [join $decisions]" "run"]
+        ".control" "set xtrtol=7" "save top [join $decisions]" "run"]
     for {set i 1} {$i <= $count} {incr i} {
+        set n [expr {$first + $i - 1}]
         for {set k 1} {$k <= $steps} {incr k} {
-            lappend lines [format "meas tran top_%d_%d find v(top) at=%.6g" $i $k [slot_end $i $k]]
+            lappend lines [format "meas tran top_%d_%d find v(top) at=%.6g" $n $k [slot_end $i $k]]
         }
         # decisions hold through the next sampling phase
         set read [format %.6g [expr {$i * $length + 5e-9}]]
         for {set k 1} {$k <= $steps} {incr k} {
-            lappend lines "meas tran decision_${i}_$k find v(decision$k) at=$read"
+            lappend lines "meas tran decision_${n}_$k find v(decision$k) at=$read"
         }
     }
     lappend lines ".endc" ".end"
@@ -216,10 +240,10 @@ proc ::codes::range {count} {
     return $result
 }
 
-proc ::codes::names {count} {
+proc ::codes::names {count {first 1}} {
     variable steps
     set names {}
-    for {set i 1} {$i <= $count} {incr i} {
+    for {set i $first} {$i < $first + $count} {incr i} {
         for {set k 1} {$k <= $steps} {incr k} {
             lappend names top_${i}_$k decision_${i}_$k
         }
@@ -346,9 +370,8 @@ proc ::codes::main {} {
     }
 
     # CONVERSIONS
-    set text [::cdacbench::simulate $folder codes [deck $header $netlist $vdd $inputs]]
-    set values [::cdacbench::printed $text [names [llength $inputs]]]
-    set result [figures $values $inputs $expected $W $gain $vdd $p]
+    set run [list ::codes::transient $folder $header $netlist $vdd]
+    lassign [conversions $run $inputs $expected $W $gain $vdd $p] result done
 
     puts [format "gain = %.10g" $gain]
     puts [format "gain_ac = %.10g" [dict get $weights gain]]
@@ -357,22 +380,54 @@ proc ::codes::main {} {
     foreach weight $W k [range [llength $W]] {
         puts [format "w%d_lsb = %.10g" $k $weight]
     }
-    foreach code [dict get $result codes] model $expected measured $loop i [range [llength $codes]] {
+    set made [lrange $loop 0 $done-1]
+    foreach code [dict get $result codes] model [lrange $expected 0 $done-1] measured $made i [range $done] {
         puts [format "code%d = %d" $i $code]
         puts [format "code%d_model = %d" $i $model]
         puts [format "code%d_measured_weights = %d" $i $measured]
     }
     set agree 0
-    foreach code [dict get $result codes] measured $loop {
+    foreach code [dict get $result codes] measured $made {
         incr agree [expr {$code == $measured}]
     }
     puts "matched_measured_weights = $agree"
     puts "matched = [dict get $result matched]"
+    if {$done < [llength $inputs]} {
+        puts stderr "codes: stopped after conversion $done of [llength $inputs], whose run held a code off the model; no step figures"
+        return
+    }
     foreach pair [dict get $result worst] k [range [llength $W]] {
         lassign $pair error i
         puts [format "step%d_lsb = %.6g" $k $error]
         puts stderr "codes: step $k worst in conversion $i (code [lindex $codes $i-1])"
     }
+}
+
+# One transient of the conversions given, first numbering the first of them.
+# Returns the readings.
+proc ::codes::transient {folder header netlist vdd inputs first} {
+    set text [::cdacbench::simulate $folder codes$first [deck $header $netlist $vdd $inputs $first]]
+    ::cdacbench::printed $text [names [llength $inputs] $first]
+}
+
+# The conversions in runs of chunk, each run a call of the command prefix
+# run with the inputs and the number of the first. A run that holds a code
+# off the model is the last: the row has failed, and the runs left would
+# take most of the bench's time. Returns the figures of the conversions made
+# and their count.
+proc ::codes::conversions {run inputs expected W gain vdd p} {
+    variable chunk
+    set values [dict create]
+    set count [llength $inputs]
+    for {set first 1} {$first <= $count} {incr first $chunk} {
+        set last [expr {min($first + $chunk - 1, $count)}]
+        set values [dict merge $values [{*}$run [lrange $inputs $first-1 $last-1] $first]]
+        set result [figures $values [lrange $inputs 0 $last-1] [lrange $expected 0 $last-1] $W $gain $vdd $p]
+        if {[dict get $result matched] < $last} {
+            break
+        }
+    }
+    list $result $last
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
