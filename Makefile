@@ -6,8 +6,10 @@ export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 TECHFILE := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).tech
 BUILD    := build/$(KIT)
-CELLS    := cdac_unit cdac_switch cdac_driver cdac_array cdac
-NETLISTS := cdac_array cdac
+
+# the kit's own cells, and the schematics that a script types out
+CELLS    := $(filter-out %_spice,$(patsubst cells/$(KIT)/%.tcl,%,$(wildcard cells/$(KIT)/*.tcl)))
+NETLISTS := $(patsubst cells/$(KIT)/%_spice.tcl,%,$(wildcard cells/$(KIT)/*_spice.tcl))
 
 # what the cell scripts read besides the library
 PLAN     := cells/cdac_plan.tcl weights/sets/g10m12.tcl weights/pkgIndex.tcl weights/sets.tcl weights/loop.tcl weights/ramp.tcl
@@ -26,6 +28,7 @@ pdk:
 	  echo "make: no $(KIT) PDK under PDK_ROOT=$(PDK_ROOT): $(TECHFILE) or $(MAGICRC) is missing"; exit 1; }
 
 layouts: $(CELLS:%=$(BUILD)/%.gds) netlists
+	@test -n "$(CELLS)" || { echo "make: no cell scripts under cells/$(KIT)"; exit 1; }
 
 # A cell is built only when the driver printed its last line.
 $(BUILD)/%.gds: cells/$(KIT)/%.tcl $(CORE) | pdk

@@ -170,6 +170,14 @@ proc ::caparray::on_ring {row col grid_rows grid_cols} {
     return [expr {$row == 0 || $col == 0 || $row == $grid_rows - 1 || $col == $grid_cols - 1}]
 }
 
+# Space that a wire of the given width keeps from unrelated metal on its level
+proc ::caparray::space {metal width} {
+    if {$width > [kit get rule.$metal.wide]} {
+        return [kit get rule.$metal.wide_space]
+    }
+    return [kit get rule.$metal.space]
+}
+
 # A cut on each level from metal 'from' up to the one below metal 'to',
 # centred in box, with a pad of each level's minimum area under it
 proc ::caparray::tower {from to box} {
@@ -191,10 +199,12 @@ proc ::caparray::tower {from to box} {
         draw::rect $metal [expr {($x0 + $x1 - $side) / 2.0}] [expr {($y0 + $y1 - $side) / 2.0}] \
             [expr {($x0 + $x1 + $side) / 2.0}] [expr {($y0 + $y1 + $side) / 2.0}]
     }
+    # A centre half a grid step off would round the two edges of a cut
+    # apart and leave it a step narrow, so the corner is put on the grid.
     foreach cut $cuts {
         set size [kit get rule.$cut.size]
-        set vx [expr {($x0 + $x1 - $size) / 2.0}]
-        set vy [expr {($y0 + $y1 - $size) / 2.0}]
+        set vx [draw::snap [expr {($x0 + $x1 - $size) / 2.0}]]
+        set vy [draw::snap [expr {($y0 + $y1 - $size) / 2.0}]]
         draw::rect $cut $vx $vy [expr {$vx + $size}] [expr {$vy + $size}]
     }
     return $stack
@@ -236,7 +246,7 @@ proc ::caparray::draw {nets rows cols {options {}}} {
     set pitch [kit get style.unitcap.pitch]
     set track [kit get style.caparray.track]
     set trunk [kit get style.caparray.trunk]
-    set trunk_space [kit get rule.$bottom.space]
+    set trunk_space [space $bottom $trunk]
     set hop_size [kit get rule.$hop.size]
     set hop_end [kit get rule.$hop.below_enc_end]
     set cut [kit get rule.$landing_cut.size]
@@ -304,8 +314,9 @@ proc ::caparray::draw {nets rows cols {options {}}} {
     # row's, under a shield tied to vss on the landing metal. The shield keeps
     # the top plate off the buses, so that every unit sees the same coupling
     # whatever its bus length. Landings drop to the tracks through jumpers on
-    # the level below the tracks.
-    set track_space [kit get rule.$track_level.space]
+    # the level below the tracks. The tracks run out to the trunks on the
+    # shield level, so they keep the space of both levels.
+    set track_space [expr {max([space $track_level $track], [space $shield $track])}]
     set shield_wide [kit get rule.$shield.wide_space]
     set grid [kit get grid]
     set jumper_size [kit get rule.$jumper_cut.size]

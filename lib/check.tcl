@@ -6,7 +6,10 @@
 
 namespace eval ::check {}
 
-# MiM devices of a .ext file: list of {x y top bottom}, x and y in um
+# MiM devices of a .ext file: list of {x y top bottom}, x and y in um.
+# Positions are taken in Magic's internal units, which the kit grid equals.
+# The length figure of the file's scale line is not used, because sky130A's
+# extract style multiplies it by its SPICE scale of 1e6 and IHP's does not.
 proc ::check::mim_devices {path} {
     if {![file isfile $path]} {
         error "check: no extraction file $path"
@@ -15,19 +18,12 @@ proc ::check::mim_devices {path} {
     set text [read $handle]
     close $handle
     set model [kit get device.mim.model]
-    set scale ""
+    set scale [kit get grid]
     set devices {}
     foreach line [split $text \n] {
-        if {[regexp {^scale\s+\S+\s+\S+\s+(\S+)} $line -> lambda]} {
-            # the third scale figure is the length unit in units of 1e-8 um
-            set scale [expr {$lambda * 1e-8}]
-        }
         if {![string match "device *" $line]} continue
         set fields [regexp -all -inline {"[^"]*"|\S+} $line]
         if {[lindex $fields 2] ne $model} continue
-        if {$scale eq ""} {
-            error "check: $path has a device before its scale line"
-        }
         set names [lmap field [lrange $fields 7 end] {
             expr {[string index $field 0] eq "\"" ? [string trim $field \"] : [continue]}
         }]
@@ -40,9 +36,6 @@ proc ::check::mim_devices {path} {
             error "check: cannot read the position of: $line"
         }
         lappend devices [list [expr {$x * $scale}] [expr {$y * $scale}] [lindex $names 1] [lindex $names 2]]
-    }
-    if {$scale eq ""} {
-        error "check: $path has no scale line"
     }
     return $devices
 }

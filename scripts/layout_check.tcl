@@ -30,6 +30,7 @@ if {[catch {
         error "layout check: $layout holds no cell $::env(CELL)"
     }
     magic::snap internal
+    magic::units internal
     lassign [check::array $::env(CELL) [file join [file dirname $layout] check_$::env(CELL)] $plan] failures report
     foreach line $report {
         puts "layout check: $line"

@@ -266,8 +266,11 @@ test caparray-6.2 {the table gives a band of more than one track} -body {
     expr {$tracks > 1}
 } -result 1
 
-# Track width that fills the band with exactly two tracks
+# Track width that fills the band with exactly two tracks. A track that
+# wide is past the wide width, so it keeps the wide space.
 set exact [format %.6g [expr {round(($band - $m1_space) / 2.0 / [kit get grid]) * [kit get grid]}]]
+set wide_space [caparray::space $track_level $exact]
+set exact [format %.6g [expr {round(($band - $wide_space) / 2.0 / [kit get grid]) * [kit get grid]}]]
 
 test caparray-6.3 {two tracks that fill the band exactly are drawn} -setup {
     kit::define::set_value style.caparray.track $exact
@@ -292,6 +295,65 @@ test caparray-6.5 {two tracks one grid step wider than that fail} -setup {
 } -cleanup {
     kit load sky130A
 } -returnCodes error -result "caparray: row 1 needs 2 tracks, its band holds 1"
+
+# SPACE BY WIDTH
+test caparray-6.6 {a wire at the wide width keeps the plain space, one a grid step wider the wide space, on every kit} -body {
+    lmap name {sky130A ihp-sg13g2} {
+        kit load $name
+        set metal [kit above [kit get device.mim.bottom] -2]
+        set wide [kit get rule.$metal.wide]
+        list [expr {[caparray::space $metal $wide] == [kit get rule.$metal.space]}] \
+            [expr {[caparray::space $metal [expr {$wide + [kit get grid]}]] == [kit get rule.$metal.wide_space]}]
+    }
+} -cleanup {
+    kit load sky130A
+} -result {{1 1} {1 1}}
+
+test caparray-6.7 {the table's bus tracks and trunks keep the space for their width on ihp-sg13g2} -body {
+    kit load ihp-sg13g2
+    set bottom [kit get device.mim.bottom]
+    list [expr {[kit get style.caparray.track] <= [kit get rule.[kit above $bottom -2].wide]}] \
+        [caparray::space $bottom [kit get style.caparray.trunk]]
+} -cleanup {
+    kit load sky130A
+} -result {1 0.6}
+
+# TOWERS
+# A tower centred half a grid step off the grid still draws every cut at
+# exactly its size.
+test caparray-6.8 {a tower's cuts keep their size when its centre is off the grid} -setup {
+    rename ::magic::box ::magic::box_kept
+    rename ::magic::paint ::magic::paint_kept
+    proc ::magic::box {args} {set ::magic::last [lrange $args 1 end]}
+    proc ::magic::paint {type} {lappend ::magic::shapes [list $type $::magic::last]}
+    set ::magic::shapes {}
+} -body {
+    set result {}
+    foreach name {sky130A ihp-sg13g2} {
+        kit load $name
+        set ::magic::shapes {}
+        set grid [kit get grid]
+        caparray::tower [kit metal 1] [kit get device.mim.top] [list 0 0 [expr {$grid * 61}] [expr {$grid * 61}]]
+        set vias [lmap via [kit get stack.vias] {kit get layer.$via}]
+        foreach shape $::magic::shapes {
+            lassign $shape type box
+            set index [lsearch -exact $vias $type]
+            if {$index < 0} continue
+            lassign $box x0 y0 x1 y1
+            set size [draw::internal [kit get rule.[lindex [kit get stack.vias] $index].size]]
+            if {$x1 - $x0 != $size || $y1 - $y0 != $size} {
+                lappend result "$name $type $box"
+            }
+        }
+    }
+    set result
+} -cleanup {
+    rename ::magic::box {}
+    rename ::magic::paint {}
+    rename ::magic::box_kept ::magic::box
+    rename ::magic::paint_kept ::magic::paint
+    kit load sky130A
+} -result {}
 
 # NETS AND SIZES
 test caparray-7.0 {a unit without a net fails before anything is painted} -body {

@@ -176,15 +176,35 @@ test layout_check-2.0 {a missing extraction file fails} -body {
     check::mim_devices [file join $work no_such.ext]
 } -returnCodes error -match glob -result "check: no extraction file *no_such.ext"
 
-test layout_check-2.1 {an extraction with no scale line fails} -setup {
+test layout_check-2.1 {a position is read alike under the scale lines of sky130A and ihp-sg13g2} -setup {
     file mkdir $work
-    set path [file join $work noscale.ext]
+    set path [file join $work scales.ext]
+} -body {
+    set found {}
+    foreach {kit scale model} {sky130A 500000 sky130_fd_pr__cap_mim_m3_1 ihp-sg13g2 0.5 cap_cmim} {
+        kit load $kit
+        set handle [open $path w]
+        puts $handle "scale 1000 1 $scale"
+        puts $handle "device csubckt $model 59900 651 59901 652 w=800 l=800 \"None\" \"vss\" 2880 0 \"vss\" 0"
+        close $handle
+        lassign [lindex [check::mim_devices $path] 0] x y
+        lappend found [format "%.3f %.3f" $x $y]
+    }
+    set found
+} -cleanup {
+    kit load sky130A
+} -result {{299.500 3.255} {299.500 3.255}}
+
+test layout_check-2.10 {a device of another kit's model is not a unit} -setup {
+    file mkdir $work
+    set path [file join $work other_model.ext]
     set handle [open $path w]
-    puts $handle {device csubckt sky130_fd_pr__cap_mim_m3_1 500 529 501 530 w=800 l=800 "None" "top" 3072 0 "bot" 0}
+    puts $handle "scale 1000 1 0.5"
+    puts $handle {device csubckt cap_cmim 500 529 501 530 w=800 l=800 "None" "top" 3072 0 "bot" 0}
     close $handle
 } -body {
     check::mim_devices $path
-} -returnCodes error -result "check: [file join $work noscale.ext] has a device before its scale line"
+} -result {}
 
 test layout_check-2.2 {a garbled device position fails} -setup {
     file mkdir $work
@@ -352,10 +372,11 @@ test layout_check-3.10 {make layout-check without the PDK names it and fails} -b
     list $status [string trim $output]
 } -match glob -result {1 {make: no sky130A PDK under PDK_ROOT=/nonexistent*missing*}}
 
-test layout_check-3.11 {make signoff without the PDK names it and fails} -body {
+# make kits builds the kits in the order of their folders under cells/
+test layout_check-3.11 {make signoff without the PDK names the first kit and fails} -body {
     set status [catch {exec make -s -C $root signoff PDK_ROOT=/nonexistent 2>@1} output]
     list $status [string trim $output]
-} -match glob -result {1 {make: no sky130A PDK under PDK_ROOT=/nonexistent*missing*}}
+} -match glob -result {1 {make: no ihp-sg13g2 PDK under PDK_ROOT=/nonexistent*missing*}}
 
 # The work folder is kept for a failed run only.
 if {$::tcltest::numTests(Failed) == 0} {

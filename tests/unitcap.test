@@ -135,6 +135,27 @@ test unitcap-4.8 {an option without a value fails} -body {
     lindex [painted {unitcap::draw 0 0 [list w $middle l $middle pitch]}] 0
 } -result 1
 
+# IHP MIM SIZE
+# The least MiM area of ihp-sg13g2 is 1.3 um2 (MIM.f), which a square of the
+# least width 1.14 um (MIM.a) misses.
+test unitcap-5.0 {the least ihp-sg13g2 plate keeps the MiM area, and one a grid step smaller does not} -body {
+    kit load ihp-sg13g2
+    set side [kit get device.mim.wmin]
+    set smaller [expr {$side - [kit get grid]}]
+    list [expr {$side * $side >= 1.3}] [expr {$smaller * $smaller >= 1.3}] [expr {$smaller >= 1.14}]
+} -cleanup {
+    kit load sky130A
+} -result {1 0 1}
+
+test unitcap-5.1 {a unit at the least ihp-sg13g2 size is drawn, and one a grid step smaller fails} -body {
+    kit load ihp-sg13g2
+    set side [kit get device.mim.wmin]
+    set smaller [format %.6g [expr {$side - [kit get grid]}]]
+    list [catch {unitcap::draw 0 0}] [catch {unitcap::draw 0 0 [dict create w $smaller l $side]} message] $message
+} -cleanup {
+    kit load sky130A
+} -result {0 1 {unitcap: 1.14 x 1.145 um is below the minimum MiM width 1.145}}
+
 if {$own_magic} {
     namespace delete ::magic
 }

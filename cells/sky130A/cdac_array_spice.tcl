@@ -17,7 +17,7 @@ dict for {cell net} $nets {
     dict incr counts $net
 }
 set dummies [expr {2 * ($cdac::rows + 2) + 2 * $cdac::cols}]
-set side [format %g $cdac::unit]
+set side [format %g $cdac::unit][kit get spice.length_unit]
 set device "[kit get device.mim.model] w=$side l=$side"
 
 set path [expr {$argc > 0 ? [lindex $argv 0] : [file join $here cdac_array.spice]}]

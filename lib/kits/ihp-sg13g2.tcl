@@ -2,8 +2,10 @@
 # enclosure, so an enclosure here is what a layer adds beyond that. Each
 # rule line ends with the kit's name for the rule, as Magic's DRC deck
 # (ihp-sg13g2-drc.tech) or KLayout's rule table (sg13g2_tech_default.json)
-# gives it. No cell has been drawn or signed off on this kit yet, so none of
-# these values has been through the kit's DRC in a layout of ours.
+# gives it. The values that the MiM unit, the capacitor array, the guard ring
+# and the via stacks read have been through the kit's KLayout decks and
+# Magic's full rules in cdac_unit and cdac_array. The transistor, row and tap
+# values have not yet been through the kit's DRC in a layout of ours.
 
 set_value kit ihp-sg13g2
 set_value grid 0.005
@@ -57,7 +59,12 @@ values device.nfet {model sg13_lv_nmos gate nfet diff ndiff contact ndc poly pol
 values device.pfet {model sg13_lv_pmos gate pfet diff pdiff contact pdc poly poly poly_contact pc well nwell tap ntap lmin 0.13 wmin 0.15 implant ""}
 values device.ptap {diff ptap contact ptapc well ""}
 values device.ntap {diff ntap contact ntapc well nwell}
-values device.mim  {model cap_cmim cap mim contact mim_contact bottom m5 top m6 wmin 1.14}
+# The MiM's least side is that of the smallest square plate on the grid
+# that keeps the least area (MIM.f, 1.3 um2), which is above MIM.a.
+values device.mim  {model cap_cmim cap mim contact mim_contact bottom m5 top m6 wmin 1.145}
+
+# SPICE LENGTHS carry the suffix u, because the kit's models take metres
+set_value spice.length_unit u
 
 # DIFFUSION, TAP AND POLY
 rule diff.width           0.15   Act.a
@@ -85,7 +92,9 @@ rule contact.above_enc_end 0.05  M1.c1
 # METALS
 # There are two wide tiers (0.22 or 0.24 um of space above 0.3 or 0.39 um of
 # width, 0.6 um above 10 um), and the table keeps the wider space from the
-# first tier on. TopMetal1 and TopMetal2 have no area rule.
+# first tier on. TopMetal1 and TopMetal2 have no area rule. KLayout's deck
+# does not flag M2.e to M5.e between two lines that are both wide, where
+# Magic's full rules do.
 rule m1.width             0.16   M1.a
 rule m1.space             0.18   M1.b
 rule m1.area              0.09   M1.d
@@ -170,20 +179,22 @@ rule nwell.ptap_space     0.24   NW.f
 
 # MIM CAPACITOR
 # The landing cut joins the bottom plate to the metal below it, and the tie
-# cut joins it to the top plate metal. The contact enclosure is the inset of
-# Magic's own cap_cmim generator, for which the DRC deck holds no rule. The
-# kit has no rule for unrelated Metal5 near the MiM, so the wide Metal5
-# space stands in for it.
+# cut joins it to the top plate metal. Magic writes the MiM contact's cuts
+# (Vmim) MIM.d inside its drawn edge, so the contact covers the whole plate.
+# An inset contact would leave TopMetal1 over the plate's rim, which Magic's
+# full rules take for unrelated TopMetal1 (MIM.e). The kit has no rule for
+# unrelated Metal5 near the MiM, so the wide Metal5 space stands in for it.
 rule mim.width            1.14   MIM.a
 rule mim.space            0.6    MIM.b
 rule mim.bottom_enc       0.6    MIM.c
-rule mim.contact_enc      0.2    cap_surround
+rule mim.contact_enc      0      MIM.d
 rule mim.landing_cut_space 0.81  MIM.i
 rule mim.tie_cut_space    1.17   {MIM.c + MIM.d + M5.b}
 rule mim.bottom_other_space 0.6  M5.f
 
 # DRAWING CHOICES (not rules)
-# The mesh is as wide as TopMetal1 allows at its narrowest.
+# The mesh is as wide as a TopVia2, so that the row strap's cut on the
+# array's last column boundary leaves no TopMetal1 notch (TM1.b) beside it.
 values style.mos {
     strap        0.30
     stub         0.26
@@ -201,13 +212,15 @@ values style.route {
 }
 values style.unitcap {
     pitch        9.0
-    mesh         1.64
+    mesh         1.9
     landing      0.80
 }
 values style.guardring {
     gap          2.0
 }
+# Bus tracks stay under the wide width of M3.e and M4.e, so that they keep
+# the plain space.
 values style.caparray {
-    track        0.40
+    track        0.38
     trunk        1.00
 }

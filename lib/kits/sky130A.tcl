@@ -60,6 +60,9 @@ values device.ptap     {diff ptap contact ptapc well ""}
 values device.ntap     {diff ntap contact ntapc well nwell}
 values device.mim      {model sky130_fd_pr__cap_mim_m3_1 cap mim contact mim_contact bottom m3 top m4 wmin 1.0}
 
+# SPICE LENGTHS in um, to which the kit's model libraries are scaled
+set_value spice.length_unit ""
+
 # DIFFUSION, TAP AND POLY
 rule diff.width           0.15   difftap.1
 rule diff.space           0.27   difftap.3

@@ -1,0 +1,44 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# The cell and netlist lists that the Makefile takes for a kit
+proc make_lists {kit} {
+    global root
+    set output [exec make -s -C $root --eval {print-lists: ; @echo $(CELLS) / $(NETLISTS)} print-lists KIT=$kit]
+    set parts [split $output /]
+    return [list [lsort [string trim [lindex $parts 0]]] [lsort [string trim [lindex $parts 1]]]]
+}
+
+# CELLS BY KIT
+test make-1.0 {each kit builds the cells whose scripts it has, without the netlist writers} -body {
+    set result {}
+    foreach folder [lsort [glob -type d -directory [file join $root cells] *]] {
+        set kit [file tail $folder]
+        set scripts [lmap path [glob -directory $folder *.tcl] {file rootname [file tail $path]}]
+        set cells [lsort [lmap name $scripts {expr {[string match *_spice $name] ? [continue] : $name}}]]
+        set netlists [lsort [lmap name $scripts {expr {[string match *_spice $name] ? [string range $name 0 end-6] : [continue]}}]]
+        if {[make_lists $kit] ne [list $cells $netlists]} {
+            lappend result "$kit: [make_lists $kit], scripts give $cells / $netlists"
+        }
+    }
+    set result
+} -result {}
+
+test make-1.1 {sky130A builds its five cells and two netlists} -body {
+    make_lists sky130A
+} -result {{cdac cdac_array cdac_driver cdac_switch cdac_unit} {cdac cdac_array}}
+
+test make-1.2 {ihp-sg13g2 builds the unit and the array, whose netlist a script writes} -body {
+    set lists [make_lists ihp-sg13g2]
+    list [expr {"cdac_unit" in [lindex $lists 0] && "cdac_array" in [lindex $lists 0]}] \
+        [expr {"cdac_array_spice" in [lindex $lists 0]}] [lindex $lists 1]
+} -result {1 0 cdac_array}
+
+test make-1.3 {a kit with no cell scripts fails its layouts and says so} -body {
+    set status [catch {exec make -s -C $root layouts KIT=nokit 2>@1} output]
+    list $status [lindex [split [string trim $output] \n] 0]
+} -result {1 {make: no cell scripts under cells/nokit}}
+
+cleanupTests
