@@ -2,6 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib kit.tcl]
 
 # The cell and netlist lists that the Makefile takes for a kit
 proc make_lists {kit} {
@@ -40,5 +41,28 @@ test make-1.3 {a kit with no cell scripts fails its layouts and says so} -body {
     set status [catch {exec make -s -C $root layouts KIT=nokit 2>@1} output]
     list $status [lindex [split [string trim $output] \n] 0]
 } -result {1 {make: no cell scripts under cells/nokit}}
+
+# DRAWN SIZE ON EVERY KIT
+# The IHP rc file sets Magic's units to microns, under which every box would
+# come out 1/grid times too large.
+test make-2.0 {the unit cell is drawn one pitch square on every kit} -body {
+    set result {}
+    foreach kit {sky130A ihp-sg13g2} {
+        set out [file join $root build tests make $kit]
+        file mkdir $out
+        set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+        exec env KIT=$kit CELL=cdac_unit OUT=$out magic -dnull -noconsole \
+            -rcfile [file join $pdk $kit libs.tech magic $kit.magicrc] [file join $root scripts magic_cell.tcl] 2>@1
+        set handle [open [file join $out cdac_unit.mag]]
+        regexp {FIXED_BBOX ([^\n]*)} [read $handle] -> box
+        close $handle
+        kit load $kit
+        set side [expr {round([kit get style.unitcap.pitch] / [kit get grid])}]
+        lappend result [expr {[string trim $box] eq "0 0 $side $side"}]
+    }
+    set result
+} -cleanup {
+    file delete -force [file join $root build tests make]
+} -result {1 1}
 
 cleanupTests

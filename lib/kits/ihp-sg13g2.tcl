@@ -2,10 +2,10 @@
 # enclosure, so an enclosure here is what a layer adds beyond that. Each
 # rule line ends with the kit's name for the rule, as Magic's DRC deck
 # (ihp-sg13g2-drc.tech) or KLayout's rule table (sg13g2_tech_default.json)
-# gives it. The values that the MiM unit, the capacitor array, the guard ring
-# and the via stacks read have been through the kit's KLayout decks and
-# Magic's full rules in cdac_unit and cdac_array. The transistor, row and tap
-# values have not yet been through the kit's DRC in a layout of ours.
+# gives it. The values that the MiM unit, the capacitor array and its guard
+# ring draw with have been through the kit's KLayout decks and Magic's full
+# rules in cdac_unit and cdac_array. The transistor, row and tap values have
+# not yet been through the kit's DRC in a layout of ours.
 
 set_value kit ihp-sg13g2
 set_value grid 0.005

@@ -40,10 +40,13 @@ with Magic stood in for, and checks that no primitive or cell script names
 a layer or holds a rule value.
 
 sky130A has built cells (`cdac_unit`, `cdac_switch`, `cdac_driver`,
-`cdac_array` and the top cell `cdac`) in `cells/sky130A/`. ihp-sg13g2 has a
-table, with values read from the kit's Magic DRC deck and KLayout rule
-table, and no cells yet. No layout has been drawn on it, so its values have
-not been through the kit's DRC. `make signoff` builds the layouts of every
+`cdac_array` and the top cell `cdac`) in `cells/sky130A/`. On ihp-sg13g2 the
+MiM unit and the array (`cdac_unit`, `cdac_array`) are drawn by the same
+scripts in `cells/ihp-sg13g2/` and signed off by `signoff/cdac_sg13g2.toml`.
+The table's values were read from the kit's Magic DRC deck and KLayout rule
+table, and those that the unit, the array and its guard ring draw with have
+been through the kit's DRC in these two cells. A kit builds the cells whose
+scripts are in its folder, and `make signoff` builds the layouts of every
 kit that has a folder in `cells/`.
 
 ## Library calls
