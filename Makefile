@@ -93,3 +93,30 @@ layout-check: $(BUILD)/cdac_array.gds scripts/layout_check.tcl lib/check.tcl $(P
 	    echo "make: the layout check printed no verdict for cdac_array (log $(BUILD)/layout_check.log)"; \
 	  fi; \
 	  exit 1
+
+# KLAYOUT LVS
+# The ihp-sg13g2 kit's own KLayout deck on every cell, against a CDL view of
+# its schematic. run_lvs.py exits 0 on a mismatch too, so the verdict is read
+# from the deck's log by scripts/klayout_lvs.py.
+PYTHON_EXE ?= python3
+KLAYOUT_LVS := $(BUILD)/klayout_lvs
+
+.PHONY: klayout-lvs
+
+$(BUILD)/%.cdl: cells/$(KIT)/%.spice scripts/spice_cdl.tcl $(wildcard cells/$(KIT)/*.spice)
+	@mkdir -p $(BUILD)
+	tclsh scripts/spice_cdl.tcl $< $@
+
+ifeq ($(KIT),ihp-sg13g2)
+klayout-lvs: $(CELLS:%=$(BUILD)/%.gds) $(CELLS:%=$(BUILD)/%.cdl) scripts/klayout_lvs.py
+	@passed=0; failed=0; \
+	for cell in $(CELLS); do \
+	  if $(PYTHON_EXE) scripts/klayout_lvs.py $$cell $(BUILD)/$$cell.gds $(BUILD)/$$cell.cdl $(KLAYOUT_LVS)/$$cell; then \
+	    passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	done; \
+	echo "klayout lvs: $$passed of $$((passed + failed)) cells match on $(KIT)"; \
+	test $$failed -eq 0
+else
+klayout-lvs:
+	@echo "make: klayout-lvs runs the KLayout LVS deck of ihp-sg13g2 only, not of KIT=$(KIT)"; exit 1
+endif
