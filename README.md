@@ -148,6 +148,23 @@ schematic of one kit into `build/<kit>/`. `make layout-check` checks the
 drawn `cdac_array` against its plan (each unit's net, each slice's and
 group's unit count, centroids, dummy ring and guard ring), and fails unless
 it printed a verdict. `make lef` renews the committed LEF views from a
-build. A missing PDK stops every target with a message that names it. CI
+build. A missing PDK stops every target with a message that names it.
+
+`make KIT=ihp-sg13g2 klayout-lvs` runs the kit's own KLayout LVS deck
+(`run_lvs.py` in the kit's `libs.tech/klayout/tech/lvs`) on every cell, as a
+second LVS beside netgen's in sign-off. The deck reads CDL, so
+`scripts/spice_cdl.tcl` writes `build/<kit>/<cell>.cdl` from the cell's
+schematic. Each kit device becomes an M or C line with w and l in um
+(`ng` and `m` kept, and the deck takes w times m as the width), and each
+instance of a cell of ours stays an X line, with that cell read from its own
+schematic. A device the deck does not extract fails the conversion.
+`scripts/klayout_lvs.py` runs the deck in `build/<kit>/klayout_lvs/<cell>/`
+and prints one line a cell. Because `run_lvs.py` exits 0 on a mismatch too,
+a cell passes only when the deck's log says that the netlists match. A
+mismatch lists the pairs of the deck's cross-reference that did not match. A
+crash, a missing log, a log without a verdict or a run over 1800 s fails.
+The target refuses every other kit.
+
+CI
 runs `.ci/run`, which installs what it uses, runs both commands and prints
 `signoff/pending`.
