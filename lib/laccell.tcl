@@ -20,11 +20,6 @@ proc laccell_tech {kit} {
         set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "(PDK_ROOT not set)"}]
         error "technology $kit is not loaded (Magic has '$loaded'; PDK_ROOT $root)"
     }
-
-    # The ihp-sg13g2 rc file sets "units microns", under which Magic reads
-    # box values as um and the library's internal units draw every cell 200
-    # times too large. Every kit is put back on internal units.
-    magic::units internal
 }
 
 # Every view of the cell is in dir and not empty
