@@ -11,6 +11,9 @@ namespace eval ::cdl {
         sg13_hv_pmos {element M terminals {d g s b} parameters {w l ng m}}
         cap_cmim     {element C terminals {plus minus} parameters {w l m}}
     }
+    # The deck extracts no MiM whose plates are on one net, such as a
+    # dummy unit tied to vss, so such a unit is left out of the CDL too.
+    variable shorted_left_out {cap_cmim}
     variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 {} 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
 
@@ -165,7 +168,11 @@ proc ::cdl::instance {words where circuits} {
             error "$where: $model $name has parameter $key, not one of $allowed"
         }
     }
-    set line "[dict get $device element][string range $name 1 end] [join $nets] $model"
+    set prefix ""
+    if {$model in $::cdl::shorted_left_out && [llength [lsort -unique $nets]] == 1} {
+        set prefix "* left out, every terminal on [lindex $nets 0]: "
+    }
+    set line "$prefix[dict get $device element][string range $name 1 end] [join $nets] $model"
     foreach key $allowed {
         if {![dict exists $parameters $key]} {
             if {$key in {w l}} {
@@ -234,7 +241,7 @@ proc ::cdl::convert {path} {
                 lappend pending $cell
             }
         }
-        if {[llength $lines] == 1} {
+        if {[llength [lsearch -all -not -glob [lrange $lines 1 end] {\**}]] == 0} {
             error "$source: subcircuit $name holds no device or instance"
         }
         lappend lines .ENDS

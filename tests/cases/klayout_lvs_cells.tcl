@@ -36,6 +36,15 @@ if {[catch {
     draw::pin b1 [dict get $layers tab] {*}[dict get $left tab] 2
     draw::pin b2 [dict get $layers tab] {*}[dict get $right tab] 3
     draw::write lvs_pair $::env(OUT) [list 0 0 [expr {2 * $pitch}] $pitch]
+
+    # A UNIT AND A DUMMY whose plates are tied to vss, each on its own mesh
+    draw::cell lvs_dummy
+    set unit [unitcap::draw 0 0 {w 4.0 l 4.0 arms {}}]
+    set dummy [unitcap::draw $pitch 0 {w 4.0 l 4.0 tie 1 arms {}}]
+    draw::pin top [dict get $layers mesh] {*}[dict get $unit mesh_x] 1
+    draw::pin bot [dict get $layers tab] {*}[dict get $unit tab] 2
+    draw::pin vss [dict get $layers mesh] {*}[dict get $dummy mesh_x] 3
+    draw::write lvs_dummy $::env(OUT) [list 0 0 [expr {2 * $pitch}] $pitch]
     set status 0
 } message]} {
     puts "lvs cells: $message"

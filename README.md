@@ -157,7 +157,9 @@ second LVS beside netgen's in sign-off. The deck reads CDL, so
 schematic. Each kit device becomes an M or C line with w and l in um
 (`ng` and `m` kept, and the deck takes w times m as the width), and each
 instance of a cell of ours stays an X line, with that cell read from its own
-schematic. A device the deck does not extract fails the conversion.
+schematic. A device the deck does not extract fails the conversion. The
+deck extracts no MiM whose plates are on one net, so a dummy unit tied to
+vss is left out of the CDL as a comment line.
 `scripts/klayout_lvs.py` runs the deck in `build/<kit>/klayout_lvs/<cell>/`
 and prints one line a cell. Because `run_lvs.py` exits 0 on a mismatch too,
 a cell passes only when the deck's log says that the netlists match. A
