@@ -109,7 +109,8 @@ $(BUILD)/%.cdl: cells/$(KIT)/%.spice scripts/spice_cdl.tcl $(wildcard cells/$(KI
 
 ifeq ($(KIT),ihp-sg13g2)
 klayout-lvs: $(CELLS:%=$(BUILD)/%.gds) $(CELLS:%=$(BUILD)/%.cdl) scripts/klayout_lvs.py
-	@passed=0; failed=0; \
+	@test -n "$(strip $(CELLS))" || { echo "make: no $(KIT) cells to check"; exit 1; }; \
+	passed=0; failed=0; \
 	for cell in $(CELLS); do \
 	  if $(PYTHON_EXE) scripts/klayout_lvs.py $$cell $(BUILD)/$$cell.gds $(BUILD)/$$cell.cdl $(KLAYOUT_LVS)/$$cell; then \
 	    passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
