@@ -6,7 +6,18 @@ namespace eval ::cdac {
     variable cols 32
     variable slice 64
     variable unit 4.0             ;# side of a MiM unit in um
-    variable cell_height 20.21    ;# cdac_switch and cdac_driver, stacked in columns
+    # cdac_switch and cdac_driver, stacked in columns, by kit
+    variable cell_heights {sky130A 20.21 ihp-sg13g2 19.14}
+}
+
+# Height of cdac_switch and cdac_driver on the loaded kit
+proc ::cdac::cell_height {} {
+    variable cell_heights
+    set kit [kit name]
+    if {![dict exists $cell_heights $kit]} {
+        error "cdac: no cell height for kit '$kit'"
+    }
+    return [dict get $cell_heights $kit]
 }
 
 # {name count} for groups b1 to b12 and the termination unit bt

@@ -44,11 +44,14 @@ proc ::draw::pin {name layer x0 y0 x1 y1 index} {
     magic::port make $index
 }
 
+# Box values are read in internal units. The IHP rc file sets Magic's units
+# to microns, which would otherwise scale every box by the grid.
 proc ::draw::cell {name} {
     magic::load $name
     magic::select top cell
     magic::erase *
     magic::snap internal
+    magic::units internal
 }
 
 # The bounding box, when given, is kept as the cell's abutment box. Magic

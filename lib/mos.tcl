@@ -121,7 +121,15 @@ proc ::mos::draw {type x y {options {}}} {
     }
 
     # GATE CONTACT
-    set pc_x [expr {$right + [kit get rule.contact.poly_diff_space]}]
+    # The gate stub keeps the first metal's space from the last column of
+    # contacts, which on a one-finger device carries the wider drain stub.
+    set last_column [expr {$x + $end - $gate_space + $fingers * $pitch}]
+    set metal_right [expr {$last_column + $m1_enc}]
+    if {$fingers == 1} {
+        set metal_right [expr {max($metal_right, $last_column - $contact / 2.0 + $half_stub)}]
+    }
+    set pc_x [draw::snap [expr {max($right + [kit get rule.contact.poly_diff_space], \
+        $metal_right + $m1_space + $half_stub - $contact / 2.0)}]]
     set pc_y0 [expr {$bar_bottom + $poly_enc}]
     set pc_y1 [expr {$pc_y0 + $contact}]
     draw::rect $poly [expr {$x + $end}] $bar_bottom [expr {$pc_x + $contact + $poly_enc_end}] $bar_top

@@ -34,5 +34,5 @@ set devices {
 set buses {en sel pg ng tg_ng tg_pg vss vdd}
 set ports {en sel pg ng tg_ng tg_pg vdd vss}
 
-set cell [row::draw $devices $buses $ports [dict create height $cdac::cell_height]]
+set cell [row::draw $devices $buses $ports [dict create height [cdac::cell_height]]]
 draw::write cdac_driver $out_dir [dict get $cell box]

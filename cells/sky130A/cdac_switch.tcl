@@ -14,5 +14,5 @@ set devices {
 set buses {vcm vrefn out vrefp pg ng tg_ng tg_pg vss vdd}
 set ports {out vrefp vrefn vcm pg ng tg_ng tg_pg vdd vss}
 
-set cell [row::draw $devices $buses $ports [dict create height $cdac::cell_height]]
+set cell [row::draw $devices $buses $ports [dict create height [cdac::cell_height]]]
 draw::write cdac_switch $out_dir [dict get $cell box]

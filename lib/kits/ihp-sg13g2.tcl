@@ -55,6 +55,11 @@ values pin {m1 metal1 m2 metal2 m3 metal3 m4 metal4 m5 metal5 m6 metal6 m7 metal
 # DEVICES and the layer of each of their parts
 values device.nfet {model sg13_lv_nmos gate nfet diff ndiff contact ndc poly poly poly_contact pc well "" tap ptap lmin 0.13 wmin 0.15 implant ""}
 values device.pfet {model sg13_lv_pmos gate pfet diff pdiff contact pdc poly poly poly_contact pc well nwell tap ntap lmin 0.13 wmin 0.15 implant ""}
+# A gate finger fed from one end may be 10 um wide (style.mos.finger_max).
+# Gate poly is silicided (rsil, 7 ohm/sq against 48 ohm/sq of sky130A poly)
+# over 2.24 nm of oxide, so such a finger has about half the gate RC of a
+# 7 um sky130A one. A 20 um PMOS finger simulated out of line with narrower
+# ones, so wider fingers are kept out.
 values device.ptap {diff ptap contact ptapc well ""}
 values device.ntap {diff ntap contact ntapc well nwell}
 values device.mim  {model cap_cmim cap mim contact mim_contact bottom m5 top m6 wmin 1.14}
@@ -63,7 +68,7 @@ values device.mim  {model cap_cmim cap mim contact mim_contact bottom m5 top m6 
 rule diff.width           0.15   Act.a
 rule diff.space           0.21   Act.b
 rule diff.gate_ext        0.23   Act.c
-rule tap.width            0.30   pSD.e
+rule tap.width            0.15   Act.a
 rule poly.width           0.13   Gat.a
 rule poly.space           0.18   Gat.b
 rule poly.endcap          0.18   Gat.c
@@ -187,7 +192,7 @@ rule mim.bottom_other_space 0.6  M5.f
 values style.mos {
     strap        0.30
     stub         0.26
-    finger_max   7.0
+    finger_max   10.0
 }
 values style.label {
     size         0.1
@@ -195,9 +200,11 @@ values style.label {
 values style.tap {
     rail         0.40
 }
+# Bus tracks stay under the wide width of M2.e, so that the channel keeps
+# the plain space between them.
 values style.route {
     track        0.26
-    supply       1.00
+    supply       0.38
 }
 values style.unitcap {
     pitch        9.0

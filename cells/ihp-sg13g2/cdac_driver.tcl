@@ -1,0 +1,38 @@
+set kit_name [lindex $argv 0]
+set out_dir [lindex $argv 1]
+kit load $kit_name
+source [file join $laccell_lib .. cells cdac_plan.tcl]
+draw::cell cdac_driver
+
+# DEVICES in row order: name type source gate drain w l fingers
+set devices {
+    XDN1 nfet vss   en    en_b  0.42 0.13 1
+    XDN2 nfet vss   en_b  en_d  0.42 0.8  1
+    XAN1 nfet na    en    ref_b 1    0.13 1
+    XAN2 nfet vss   en_d  na    1    0.13 1
+    XRN1 nfet vss   ref_b ref   1    0.13 1
+    XTN1 nfet vss   en    tg_ng 10   0.13 1
+    XTN2 nfet vss   en_d  tg_ng 1    0.13 1
+    XUN  nfet vss   tg_ng tg_pg 10   0.13 2
+    XPN1 nfet np    ref   pg    10   0.13 1
+    XPN2 nfet vss   sel   np    10   0.13 1
+    XNN1 nfet vss   ref_b ng    4    0.13 1
+    XNN2 nfet vss   sel   ng    1    0.13 1
+    XDP1 pfet vdd   en    en_b  0.84 0.13 1
+    XDP2 pfet vdd   en_b  en_d  0.84 0.13 1
+    XAP1 pfet vdd   en    ref_b 1    0.13 1
+    XAP2 pfet vdd   en_d  ref_b 1    0.13 1
+    XRP1 pfet vdd   ref_b ref   2    0.13 1
+    XTP1 pfet vdd   en    nt    10   0.13 2
+    XTP2 pfet nt    en_d  tg_ng 10   0.13 2
+    XUP1 pfet vdd   tg_ng tg_pg 10   0.13 1
+    XPP1 pfet vdd   ref   pg    10   0.13 1
+    XPP2 pfet vdd   sel   pg    1    0.13 1
+    XNP1 pfet vdd   sel   nn    6    0.13 1
+    XNP2 pfet nn    ref_b ng    6    0.13 1
+}
+set buses {en sel pg ng tg_ng tg_pg vss vdd}
+set ports {en sel pg ng tg_ng tg_pg vdd vss}
+
+set cell [row::draw $devices $buses $ports [dict create height [cdac::cell_height]]]
+draw::write cdac_driver $out_dir [dict get $cell box]

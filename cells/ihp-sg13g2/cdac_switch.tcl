@@ -1,0 +1,20 @@
+set kit_name [lindex $argv 0]
+set out_dir [lindex $argv 1]
+kit load $kit_name
+source [file join $laccell_lib .. cells cdac_plan.tcl]
+draw::cell cdac_switch
+
+# DEVICES: name type source gate drain w l fingers
+# The kit has no low-threshold device, so the Vcm gate is a wide NMOS, which
+# carries the path at mid-rail when slow and cold.
+set devices {
+    XSN nfet vrefn ng    out 6  0.13 1
+    XGN nfet vcm   tg_ng out 10 0.13 5
+    XGP pfet vcm   tg_pg out 10 0.13 1
+    XSP pfet vrefp pg    out 10 0.13 2
+}
+set buses {vcm vrefn out vrefp pg ng tg_ng tg_pg vss vdd}
+set ports {out vrefp vrefn vcm pg ng tg_ng tg_pg vdd vss}
+
+set cell [row::draw $devices $buses $ports [dict create height [cdac::cell_height]]]
+draw::write cdac_switch $out_dir [dict get $cell box]
