@@ -10,8 +10,8 @@ from trying the project as a new user would and from a random draw of layout
 faults against the layout check. Rows 14 to 18 come from a reviewer who read
 only the requirements and the plan, given the design of ``cdac`` before it was
 drawn: one switch size for every slice, one driver size for every group, the
-linearity states and the break-before-make bench. A row whose test does not
-exist yet says so.
+linearity states and the break-before-make bench. Row 19 comes from bringing
+the switch up on ihp-sg13g2. A row whose test does not exist yet says so.
 
 Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
 --corner ss_cold`` on the netlists extracted from the current layouts.
@@ -236,3 +236,27 @@ Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
      - No test holds the wiring resistance. The step-1 loop row measures the
        switch alone. The codes bench (step-1 settling on the extracted
        ``cdac``) will cover it.
+   * - 19
+     - The ihp-sg13g2 limits hold no step-1 loop row, so a switch with any Vcm
+       gate would pass. The kit has no low-threshold device, and at ss, -40 C
+       and 1.08 V a single sg13_lv_nmos finger at mid-rail is 200 kohm um at
+       1 um and 44 kohm um at 10 um, with the sg13_lv_pmos nearly off (570
+       kohm um).
+     - high
+     - The row follows sky130A, a 2 ns time constant for step 1 at the slow,
+       high-capacitance corner. The cap_cmim model at wcs gives 1.65 fF/um2
+       and 0.04 fF/um of edge, 27.04 fF for a 4 x 4 um unit (27.03 fF at
+       -40 C). Group 1 (512 units) in series with the other 512 is 6.92 pF,
+       or 289 ohm. With the top-plate parasitic at its own limit, 10 % of the
+       array or 2.77 pF, beside the other 512 units, group 1 sees 7.55 pF and
+       2 ns allows 265 ohm, so the row is at most 260 ohm. The switch has a
+       Vcm gate of five 10 um sg13_lv_nmos fingers and one 10 um sg13_lv_pmos
+       finger, and a vrefp switch of two 10 um sg13_lv_pmos fingers. Wide
+       fingers are used because the NMOS at mid-rail is 44 kohm um at 10 um
+       against 73 kohm um at 5 um. The extracted loop is 129.9 ohm at ss_cold (switch_ron on a scratch
+       configuration of the two cells with the ihp-sg13g2 limits).
+     - Row ``step1_loop`` (bench ``switch_ron``) at every corner, once
+       ``signoff/cdac_sg13g2.toml`` holds it. The bottom-plate coupling of
+       group 1 to slices that vcm holds is left out of the 260 ohm, because
+       the ihp-sg13g2 ``cdac`` is not drawn. On sky130A it added 1.37 pF to
+       9.49 pF.
