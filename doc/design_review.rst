@@ -253,8 +253,9 @@ Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
        Vcm gate of five 10 um sg13_lv_nmos fingers and one 10 um sg13_lv_pmos
        finger, and a vrefp switch of two 10 um sg13_lv_pmos fingers. Wide
        fingers are used because the NMOS at mid-rail is 44 kohm um at 10 um
-       against 73 kohm um at 5 um. The extracted loop is 129.9 ohm at ss_cold (switch_ron on a scratch
-       configuration of the two cells with the ihp-sg13g2 limits).
+       against 73 kohm um at 5 um. The extracted loop is 129.9 ohm at
+       ss_cold (switch_ron on a scratch configuration of the two cells with
+       the ihp-sg13g2 limits).
      - Row ``step1_loop`` (bench ``switch_ron``) at every corner, once
        ``signoff/cdac_sg13g2.toml`` holds it. The bottom-plate coupling of
        group 1 to slices that vcm holds is left out of the 260 ohm, because
