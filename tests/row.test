@@ -183,6 +183,78 @@ test row-3.8 {an option without a value fails} -body {
     painted {row::draw $table $buses $ports {height}}
 } -result {1 {row: options come in pairs of key and value, not 'height'} 0}
 
+# GATE CONTACT CLEARANCE
+# The first metal of the gate stub against the source and drain metal to its
+# left, in internal units, with the stand-ins recording each painted box.
+testConstraint standins $own_magic
+
+proc gate_clearance {type fingers} {
+    set ::magic::rects {}
+    rename ::magic::box ::magic::box_plain
+    rename ::magic::paint ::magic::paint_plain
+    proc ::magic::box {values args} {variable last $args}
+    proc ::magic::paint {type} {variable last; variable rects; lappend rects [list $type {*}$last]}
+    try {
+        mos::draw $type 0 0 [dict create w [kit get style.mos.finger_max] fingers $fingers]
+    } finally {
+        rename ::magic::box {}
+        rename ::magic::paint {}
+        rename ::magic::box_plain ::magic::box
+        rename ::magic::paint_plain ::magic::paint
+    }
+    set poly_contact [kit get layer.[dict get [kit get device.$type] poly_contact]]
+    set metal [kit get layer.[kit metal 1]]
+    set contact [lsearch -inline -index 0 $::magic::rects $poly_contact]
+    set centre [expr {([lindex $contact 1] + [lindex $contact 3]) / 2.0}]
+    return [metal_gap [lmap rect $::magic::rects {expr {[lindex $rect 0] eq $metal ? [lrange $rect 1 end] : [continue]}}] $centre]
+}
+
+# Least space from the metal box over x = centre to a box wholly left of it
+# that it faces
+proc metal_gap {rects centre} {
+    set stub [lmap rect $rects {expr {[lindex $rect 0] <= $centre && [lindex $rect 2] >= $centre ? $rect : [continue]}}]
+    if {[llength $stub] != 1} {
+        error "no single metal box over the gate contact: $stub"
+    }
+    lassign [lindex $stub 0] sx0 sy0 sx1 sy1
+    set gap Inf
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        if {$x1 <= $sx0 && $y0 < $sy1 && $y1 > $sy0} {
+            set gap [expr {min($gap, $sx0 - $x1)}]
+        }
+    }
+    return $gap
+}
+
+test row-4.0 {the gate stub keeps the first metal's space on every kit, type and finger count} -constraints standins -body {
+    set short {}
+    foreach name {sky130A ihp-sg13g2} {
+        kit load $name
+        set space [draw::internal [kit get rule.[kit metal 1].space]]
+        foreach type {nfet pfet} {
+            foreach fingers {1 2 3} {
+                set gap [gate_clearance $type $fingers]
+                if {$gap < $space} {
+                    lappend short "$name $type $fingers: $gap < $space"
+                }
+            }
+        }
+    }
+    kit load sky130A
+    set short
+} -result {}
+
+test row-4.1 {the gap is taken to the nearest facing box, in both orders} -body {
+    list [metal_gap {{0 0 10 50} {30 0 40 50} {100 0 126 60}} 113] \
+        [metal_gap {{30 0 40 50} {0 0 10 50} {100 0 126 60}} 113] \
+        [metal_gap {{0 0 10 50} {100 60 126 90}} 113]
+} -result {60 60 Inf}
+
+test row-4.2 {a gate contact with no metal over it fails} -body {
+    metal_gap {{0 0 10 50}} 113
+} -returnCodes error -result {no single metal box over the gate contact: }
+
 if {$own_magic} {
     namespace delete ::magic
 }
