@@ -256,8 +256,8 @@ Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
        against 73 kohm um at 5 um. The extracted loop is 129.9 ohm at
        ss_cold (switch_ron on a scratch configuration of the two cells with
        the ihp-sg13g2 limits).
-     - Row ``step1_loop`` (bench ``switch_ron``) at every corner, once
-       ``signoff/cdac_sg13g2.toml`` holds it. The bottom-plate coupling of
+     - Row ``step1_loop`` (bench ``switch_ron``) of
+       ``signoff/cdac_sg13g2.toml`` at every corner. The bottom-plate coupling of
        group 1 to slices that vcm holds is left out of the 260 ohm, because
        the ihp-sg13g2 ``cdac`` is not drawn. On sky130A it added 1.37 pF to
        9.49 pF.

@@ -4,8 +4,8 @@
 # (ihp-sg13g2-drc.tech) or KLayout's rule table (sg13g2_tech_default.json)
 # gives it. The values that the MiM unit, the capacitor array and its guard
 # ring draw with have been through the kit's KLayout decks and Magic's full
-# rules in cdac_unit and cdac_array. The transistor, row and tap values have
-# not yet been through the kit's DRC in a layout of ours.
+# rules in cdac_unit and cdac_array, and the transistor, row and tap values
+# in cdac_switch and cdac_driver.
 
 set_value kit ihp-sg13g2
 set_value grid 0.005
