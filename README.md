@@ -41,13 +41,22 @@ a layer or holds a rule value.
 
 sky130A has built cells (`cdac_unit`, `cdac_switch`, `cdac_driver`,
 `cdac_array` and the top cell `cdac`) in `cells/sky130A/`. On ihp-sg13g2 the
-MiM unit and the array (`cdac_unit`, `cdac_array`) are drawn by the same
-scripts in `cells/ihp-sg13g2/` and signed off by `signoff/cdac_sg13g2.toml`.
-The table's values were read from the kit's Magic DRC deck and KLayout rule
-table, and those that the unit, the array and its guard ring draw with have
-been through the kit's DRC in these two cells. A kit builds the cells whose
-scripts are in its folder, and `make signoff` builds the layouts of every
-kit that has a folder in `cells/`.
+same four cells below the top are drawn in `cells/ihp-sg13g2/` and signed off
+by `signoff/cdac_sg13g2.toml`, and the top cell is not drawn yet. The unit
+and array scripts are the sky130A ones. The switch and driver keep the
+sky130A device lists with 10 um fingers, since the kit has no low-threshold
+device for the Vcm gate. The table's values were read from the kit's Magic
+DRC deck and KLayout rule table, and have been through the kit's DRC in
+these four cells. A kit builds the cells whose scripts are in its folder,
+and `make signoff` builds the layouts of every kit that has a folder in
+`cells/`.
+
+Points to watch on ihp-sg13g2:
+
+- The kit's Magic rc file sets `units microns`, so `draw::cell` sets internal units before it draws. Without it every box came out 200 times too large.
+- A cap_cmim with `guard 1` becomes a cap_rfcmim. The unit draws none.
+- Magic's full rules flag the wide-metal spacing M3.e to M5.e between two wide lines, and the KLayout deck does not. `caparray::space` keeps the wide spacing from a wire wider than the rule's width.
+- The KLayout LVS deck extracts no MiM whose plates share a net (below).
 
 ## Library calls
 
@@ -170,6 +179,5 @@ mismatch lists the pairs of the deck's cross-reference that did not match. A
 crash, a missing log, a log without a verdict or a run over 1800 s fails.
 The target refuses every other kit.
 
-CI
-runs `.ci/run`, which installs what it uses, runs both commands and prints
-`signoff/pending`.
+CI runs `.ci/run`, which installs what it uses, runs both commands and
+`make KIT=ihp-sg13g2 klayout-lvs`, and prints `signoff/pending`.

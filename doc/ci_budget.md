@@ -242,6 +242,87 @@ Both ran as `HOME=build/budget OMP_NUM_THREADS=1 /usr/bin/time -v taskset -c N n
 - The weight run (13 `.ac` points) and the ss_cold and ff_hot corners were not studied.
 - The figures depend on what runs on the other cores. With eight runs at once in CI the load phase will be slower than measured here.
 
+## Codes bench in runs of four
+
+The CI run on record, at 4113f12 (the code of 24b9a00), failed after 4,801 s. Its spec group passed,
+but the fault `step2_switch_to_group3_codes` had not finished after 60
+minutes: a fault simulates its row's three corners one after the other, and
+the codes bench then took about 25 minutes a corner. The same commit on a
+clean clone here took 87 min 40 s with the same time-out.
+
+Three changes to the bench brought a corner to about 15 minutes, and the
+fault to about 4 minutes a corner:
+
+- XSPICE cuts trtol from 7 to 1 in any deck with an A device. The deck now sets
+  `xtrtol=7`, the value of every bench without A devices.
+- The clock had 10 ps edges and fell mid-slot. It now has 50 ps edges and falls
+  0.1 ns after it rises, together with the sequencer's outputs.
+- The 20 conversions run four to a transient, and the bench stops after a
+  transient that holds a code off the model. The fault stops after the first
+  four conversions at every corner.
+
+We measured the first two on three conversions cut from the deck of the CI
+run at tt (`ngspice -b`, one core each, two or three decks at once):
+
+| Deck | Time points | Time |
+|---|---|---|
+| as in CI (trtol 1, old clock) | 3,921 | 188 s |
+| trtol 7 | 2,639 | 147 s |
+| trtol 7 and the new clock | 2,210 | 110 s |
+
+The whole bench in runs of four, on the extraction of 24b9a00 through
+`tests/cdac_env.tcl`, with the four runs at once on cores 2 to 5:
+
+| Corner | trtol 1 | trtol 7 |
+|---|---|---|
+| tt | 1,418 s | 931 s |
+| ss_cold | 1,448 s | 912 s |
+
+Both gave the same 20 codes at both corners. With trtol 7 the step figures
+moved by at most 0.025 LSB (step 3 at ss_cold), by at most 0.0044 LSB at steps
+10 to 12, and by 0.16 LSB at step 1 at ss_cold, where the limit is 10 LSB. The
+stand-in test now reads 0.031 LSB at step 2 where its bar is 0.01 LSB, and is
+listed as `laccell:miss:codes_standin_step2`.
+
+## Whole CI
+
+Each run is `.ci/run` on a clean clone with `env -i PATH=$PATH HOME=/nonexist`,
+timed by `/usr/bin/time -v`, with the cores set by `taskset`.
+
+| Commit | Cores | Total | make test | spec | faults | Verdict |
+|---|---|---|---|---|---|---|
+| 24b9a00 | 8 | 87 min 40 s | 420 passed | 1,594 s | 3,606 s, one time-out | FAIL |
+| b21bfe6 | 2 (0 and 1) | 57 min 18 s | 425 passed | 2,590 s | 780 s | PASS |
+| b21bfe6 | 6 (2 to 7) | 35 min 51 s | 425 passed | 1,007 s | 1,073 s | PASS |
+
+The 6-core run shared its cores with three other runs of this project
+that drew and signed off ihp-sg13g2 cells. In both runs at b21bfe6 one of
+them ran a Magic extraction that held 8 to 9 GB, and one transient
+of four conversions at ff_hot took 9 minutes against about 3 at the other
+times.
+
+On 2 cores the spec group is set by the codes bench. Its three corners take
+about 16 minutes each, two at once, and the linearity bench (43 runs of about
+20 s) and bbm_charge (three runs of about 2 minutes) fill the rest. The
+faults group is set by `step2_switch_to_group3_codes`, three corners of one
+transient each.
+
+## ihp-sg13g2 against sky130A
+
+One run on one core each, at tt, on the extracted `cdac_switch` of each kit:
+
+| Run | ihp-sg13g2 | sky130A |
+|---|---|---|
+| switch_ron deck, ngspice alone | 0.26 s, 20.6 MB | 0.29 s, 39.3 MB |
+| `signoff sim CONFIG switch_ron --corner tt --samples 0` | 1.60 s, 107 MB | 2.39 s, 108 MB |
+| 140 ns transient of 12 drivers and 24 switches (540 transistors, schematic, array as capacitors) | 5.22 s, 64.5 MB, 438 time points | 2.83 s, 407 MB, 417 time points |
+
+An ihp-sg13g2 transistor costs about 0.08 MB against 0.68 MB on sky130A, and
+about twice the CPU time for the same number of time points. A codes corner
+on the ihp-sg13g2 `cdac` would then take about twice the sky130A figure if its
+extraction is of the same size, which is not yet known because the cell is not
+drawn.
+
 ## Machine
 
 | | |
