@@ -124,3 +124,26 @@ else
 klayout-lvs:
 	@echo "make: klayout-lvs runs the KLayout LVS deck of ihp-sg13g2 only, not of KIT=$(KIT)"; exit 1
 endif
+
+# OWN RULE MEASUREMENT
+# LU.b and the wide-metal spaces of ihp-sg13g2, measured by our own script
+# on every cell; each cell's report is kept beside its GDS.
+.PHONY: rules-check
+
+ifeq ($(KIT),ihp-sg13g2)
+rules-check: $(CELLS:%=$(BUILD)/%.gds) scripts/rules_sg13g2.py
+	@test -n "$(strip $(CELLS))" || { echo "make: no $(KIT) cells to check"; exit 1; }; \
+	passed=0; failed=0; \
+	for cell in $(CELLS); do \
+	  $(PYTHON_EXE) scripts/rules_sg13g2.py $(BUILD)/$$cell.gds > $(BUILD)/$$cell.rules.txt 2>&1; \
+	  status=$$?; \
+	  grep -v ': PASS, ' $(BUILD)/$$cell.rules.txt; \
+	  if [ $$status -eq 0 ] && grep -qx "rules sg13g2: PASS $$cell (.*)" $(BUILD)/$$cell.rules.txt; then \
+	    passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	done; \
+	echo "rules check: $$passed of $$((passed + failed)) cells pass LU.b and the wide-metal spaces on $(KIT)"; \
+	test $$failed -eq 0
+else
+rules-check:
+	@echo "make: rules-check measures rules of ihp-sg13g2 only, not of KIT=$(KIT)"; exit 1
+endif

@@ -179,5 +179,27 @@ mismatch lists the pairs of the deck's cross-reference that did not match. A
 crash, a missing log, a log without a verdict or a run over 1800 s fails.
 The target refuses every other kit.
 
-CI runs `.ci/run`, which installs what it uses, runs both commands and
-`make KIT=ihp-sg13g2 klayout-lvs`, and prints `signoff/pending`.
+`make KIT=ihp-sg13g2 rules-check` measures two groups of rules on every
+cell with our own script, `scripts/rules_sg13g2.py`, and fails when a cell
+violates one or cannot be checked. The script reads the GDS layer numbers
+from the kit's `sg13g2.lyp` and prints one line a rule, each violation with
+its place, and the worst value of the rule.
+
+| Rule | Layers | Limit |
+|---|---|---|
+| LU.b | N+ Activ outside NWell, to the nearest pSD tie outside NWell | at most 20 um from every part of the N+ |
+| M1.e | Metal1 beside a line wider than 0.3 um, run over 1 um | space at least 0.22 um |
+| Mn.e | Metal2 to Metal5 beside a line wider than 0.39 um, run over 1 um | space at least 0.24 um |
+| M1.f, Mn.f | Metal1 to Metal5 beside a line wider than 10 um, run over 10 um | space at least 0.6 um |
+| TM2.bR | TopMetal2 beside a line wider than 5 um, run over 50 um | space at least 5 um |
+
+The distance of LU.b is Euclidean, and the run is the length over which
+the space stays below the limit. A cell reports each rule as passed when
+it has none of the rule's layers, but a GDS with none of the checked layers,
+a bent metal shape or a second top cell fails. `doc/rules_sg13g2.md`
+compares the script with the kit's KLayout DRC deck. The target refuses
+every other kit.
+
+CI runs `.ci/run`, which installs what it uses, runs both commands,
+`make KIT=ihp-sg13g2 klayout-lvs` and `make KIT=ihp-sg13g2 rules-check`, and
+prints `signoff/pending`.
