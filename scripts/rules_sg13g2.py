@@ -150,9 +150,9 @@ def covered(area, ties, radius):
 # The distance from the farthest point of an N+ area to its nearest tie,
 # found by bisection to one database unit; returns the distance and a point
 # near the farthest place.
-def farthest(area, ties, limit):
-    low = limit
-    high = limit * 2
+def farthest(area, ties, limit, low=None):
+    low = limit if low is None else low
+    high = limit if low < limit else limit * 2
     box = area.bbox()
     ceiling = 2 * (box.width() + box.height()) + 4 * limit + ties.bbox().width() + ties.bbox().height()
     while not covered(area, ties, high):
@@ -197,8 +197,11 @@ def check_latchup(layout, regions):
             violations.append({"value": um(layout, distance), "place": place,
                                "text": "N+ lies %.3f um from the nearest tie" % um(layout, distance)})
     violations.sort(key=lambda item: -item["value"])
-    return {"rule": "LU.b", "limit": LATCHUP_DISTANCE, "judged": "%d N+ areas, %d ties" % (
-        nplus.count(), ties.count()), "violations": violations, "worst": "largest"}
+    judged = "%d N+ areas, %d ties" % (nplus.count(), ties.count())
+    if not violations:
+        distance, _ = farthest(nplus, ties, limit, low=0)
+        judged = "farthest N+ %.3f um from a tie, %s" % (um(layout, distance), judged)
+    return {"rule": "LU.b", "limit": LATCHUP_DISTANCE, "judged": judged, "violations": violations}
 
 
 # WIDE-METAL MEASUREMENT
@@ -294,7 +297,7 @@ def edge_runs(edge, index, space, run):
 def check_wide(layout, regions, rule, layer, width, run, space):
     metal = regions[layer]
     name = "%s %s" % (rule, layer)
-    result = {"rule": name, "limit": space, "worst": "smallest", "violations": []}
+    result = {"rule": name, "limit": space, "violations": []}
     if metal.is_empty():
         result["judged"] = "no %s" % layer
         return result
@@ -374,6 +377,9 @@ def main():
         results += [check_wide(layout, regions, *rule) for rule in WIDE_RULES]
     except CheckError as error:
         print("rules sg13g2: ERROR %s" % error)
+        return EXIT_ERROR
+    except Exception as error:
+        print("rules sg13g2: ERROR %s crashed: %s: %s" % (arguments.gds, type(error).__name__, error))
         return EXIT_ERROR
     return report(layout, cell.name, results)
 

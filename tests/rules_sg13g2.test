@@ -29,6 +29,11 @@ test rules_sg13g2-1.0 {N+ whose far end lies 19.9 um from the tie passes} -body 
     rules lu_strip_19p9
 } -result {0 {rules sg13g2: PASS lu_strip_19p9 (0 of 12 rules violated)}}
 
+test rules_sg13g2-1.0.1 {a passing LU.b reports the farthest N+} -body {
+    set output [exec $python $checker [file join $work lu_strip_19p9.gds]]
+    lindex [split $output \n] 0
+} -result {LU.b: PASS, farthest N+ 19.900 um from a tie, 1 N+ areas, 1 ties (limit 20 um)}
+
 test rules_sg13g2-1.1 {N+ whose far end lies 20.1 um from the tie fails} -body {
     rules lu_strip_20p1
 } -result {1 {LU.b: FAIL, worst 20.100 um (limit 20 um), 1 violations, 1 N+ areas, 1 ties} {  LU.b at (21.099, 0.500): N+ lies 20.100 um from the nearest tie} {rules sg13g2: FAIL lu_strip_20p1 (1 of 12 rules violated)}}
@@ -113,6 +118,10 @@ test rules_sg13g2-2.10 {the worst of 0.21 and 0.19 um is reported, the narrow pa
 test rules_sg13g2-2.11 {a slot across one wide plate is a space} -body {
     lrange [rules m1_slot_0p2] 0 2
 } -result {1 {M1.e Metal1: FAIL, worst 0.200 um (limit 0.22 um), 1 violations, 1 shapes, 2 wide} {  M1.e Metal1 at (1.125, 1.100): space 0.200 um over a run of 1.750 um beside a line wider than 0.3 um}}
+
+test rules_sg13g2-2.12 {the space between two wide lines is judged too} -body {
+    lrange [rules m1_both_wide_s0p21] 0 1
+} -result {1 {M1.e Metal1: FAIL, worst 0.210 um (limit 0.22 um), 1 violations, 2 shapes, 2 wide}}
 
 # INPUTS THAT CANNOT BE CHECKED
 test rules_sg13g2-3.0 {a missing GDS fails} -body {

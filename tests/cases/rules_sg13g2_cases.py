@@ -86,6 +86,8 @@ def wide_metal(folder):
         (layer, x + 5, y0, x2 + 5, y1) for layer, x, y0, x2, y1 in pair(METAL1, 0.31, 0.21, 1.1)])
     write(folder, "m1_worst_right", pair(METAL1, 0.31, 0.21, 1.1) + [
         (layer, x + 5, y0, x2 + 5, y1) for layer, x, y0, x2, y1 in pair(METAL1, 0.31, 0.19, 1.1)])
+    # two wide lines, 0.31 and 0.4 um, at 0.21 um
+    write(folder, "m1_both_wide_s0p21", pair(METAL1, 0.31, 0.21, 1.1, neighbour=0.4))
     # a slot in a wide plate, 0.2 um across and 1.75 um long
     write(folder, "m1_slot_0p2", [(METAL1, 0, 0, 2, 1), (METAL1, 0, 1.2, 2, 2.2), (METAL1, 0, 1, 0.25, 1.2)])
 
