@@ -162,4 +162,9 @@ test rules_sg13g2-3.6 {a layer missing from the kit's layer properties fails} -b
     list $status [string map [list $work WORK] [lindex [split $output \n] 0]]
 } -result {1 {rules sg13g2: ERROR layer pSD.drawing is not in WORK/partkit/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp}}
 
+test rules_sg13g2-4.0 {make rules-check refuses a kit other than ihp-sg13g2} -body {
+    set status [catch {exec make --no-print-directory -C $root KIT=nokit rules-check 2>@1} output]
+    list $status [lindex [split $output \n] 0]
+} -result {1 {make: rules-check measures rules of ihp-sg13g2 only, not of KIT=nokit}}
+
 cleanupTests
