@@ -9,9 +9,11 @@ proc ::wire::um {value} {
 
 # Size and pins of a cell, loaded into Magic. Returns a dict with bbox
 # {x0 y0 x1 y1}, ports (in port order) and pins (net -> list of
-# {layer x0 y0 x1 y1}, layer as a kit role).
+# {layer x0 y0 x1 y1}, layer as a kit role). Boxes are read in internal
+# units, which the IHP rc file would otherwise leave as microns.
 proc ::wire::cell {name} {
     magic::load $name
+    magic::units internal
     magic::select top cell
     set bbox [lmap v [magic::box values] {um $v}]
     if {[lindex $bbox 2] <= [lindex $bbox 0]} {

@@ -37,6 +37,13 @@ set cross [kit above $rail]
 set rail_cut [kit via $rail]
 set rail_space [kit get rule.$rail.wide_space]
 set cross_space [kit get rule.$cross.wide_space]
+
+# Gate rails take a cut to the crossing metal, and en and sel wires keep the
+# crossing metal's least width.
+set cut_width [expr {[kit get rule.$rail_cut.size] + 2 * [wire::inset $rail_cut]}]
+set narrow [expr {max($narrow, $cut_width)}]
+set control_width [expr {max($control_width, [kit get rule.$cross.width])}]
+
 set supplies {vss vdd vrefn vcm vrefp}
 set gates [lmap net [dict get $driver ports] {expr {$net in {en sel vdd vss} ? [continue] : $net}}]
 foreach net [concat out $supplies $gates] {
@@ -233,6 +240,14 @@ foreach column $columns {
 }
 
 # WIRES ACROSS THE RAILS: slice outputs to their trunks, en and sel to the left edge
+# A trunk narrower than a cut with its enclosure gets a cut across its whole
+# width, and the wire runs on past the trunk by the rest of the enclosure.
+proc overhang {net} {
+    global trunks cut_width
+    lassign [lindex [dict get $trunks $net] 0] - kx0 ky0 kx1 ky1
+    return [expr {max(0.0, ($cut_width - ($kx1 - $kx0)) / 2.0)}]
+}
+
 set wires {}
 set ends [dict create]
 foreach item $instances {
@@ -256,7 +271,7 @@ foreach item $instances {
         }
         lassign [lindex [dict get $trunks $key] 0] - kx0 ky0 kx1 ky1
         set half [expr {$out_width / 2.0}]
-        lappend wires [list $key $tx0 $kx1 [expr {$by0 + $half}] [expr {$by1 - $half}] $out_width [expr {($py0 + $py1) / 2.0}]]
+        lappend wires [list $key $tx0 [expr {$kx1 + [overhang $key]}] [expr {$by0 + $half}] [expr {$by1 - $half}] $out_width [expr {($py0 + $py1) / 2.0}]]
         dict set ends $key [list $instance out $c $out_width]
     }
 }
@@ -265,14 +280,15 @@ foreach item $instances {
 lassign [track 0 vcm] vx0 vx1
 lassign [lindex [dict get $trunks bt] 0] - kx0 ky0 kx1 ky1
 set half [expr {$out_width / 2.0}]
-lappend wires [list bt $vx0 $kx1 [expr {$ay0 + $half}] [expr {$column_top - $half}] $out_width [expr {($ky0 + $ky1) / 2.0}]]
+lappend wires [list bt $vx0 [expr {$kx1 + [overhang bt]}] [expr {$ay0 + $half}] [expr {$column_top - $half}] $out_width [expr {($ky0 + $ky1) / 2.0}]]
 set centres [wire::assign $wires $cross_space]
 
 proc extend_trunk {net y0 y1} {
     global trunks rail_cut
     lassign [lindex [dict get $trunks $net] 0] layer kx0 ky0 kx1 ky1
     draw::rect $layer $kx0 [expr {min($ky0, $y0)}] $kx1 [expr {max($ky1, $y1)}]
-    wire::via $rail_cut $kx0 $y0 $kx1 $y1
+    set over [overhang $net]
+    wire::via $rail_cut [expr {$kx0 - $over}] $y0 [expr {$kx1 + $over}] $y1
 }
 
 foreach wire $wires {

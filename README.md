@@ -41,9 +41,12 @@ a layer or holds a rule value.
 
 sky130A has built cells (`cdac_unit`, `cdac_switch`, `cdac_driver`,
 `cdac_array` and the top cell `cdac`) in `cells/sky130A/`. On ihp-sg13g2 the
-same four cells below the top are drawn in `cells/ihp-sg13g2/` and signed off
-by `signoff/cdac_sg13g2.toml`, and the top cell is not drawn yet. The unit
-and array scripts are the sky130A ones. The switch and driver keep the
+same five cells are drawn in `cells/ihp-sg13g2/` and signed off by
+`signoff/cdac_sg13g2.toml`. The unit, array and top-cell scripts are the
+sky130A ones. The top cell's rails run on the array's trunk metal (Metal5
+on ihp-sg13g2) and the wires across them on the metal above (TopMetal1), so
+the control wires take TopMetal1's least width and the gate rails the width
+of a TopVia1 with its enclosure. The switch and driver keep the
 sky130A device lists with 10 um fingers, since the kit has no low-threshold
 device for the Vcm gate. The table's values were read from the kit's Magic
 DRC deck and KLayout rule table, and have been through the kit's DRC in
@@ -53,7 +56,8 @@ and `make signoff` builds the layouts of every kit that has a folder in
 
 Points to watch on ihp-sg13g2:
 
-- The kit's Magic rc file sets `units microns`, so `draw::cell` sets internal units before it draws. Without it every box came out 200 times too large.
+- The kit's Magic rc file sets `units microns`, so `draw::cell` sets internal units before it draws, and `wire::cell` before it reads a sub-cell's boxes. Without it every box came out 200 times too large, or too small.
+- A TopVia1 with its TopMetal1 enclosure (1.26 um) is wider than an array trunk (1.0 um), so the top cell's cut spans the whole trunk and the TopMetal1 wire runs on past it.
 - A cap_cmim with `guard 1` becomes a cap_rfcmim. The unit draws none.
 - Magic's full rules flag the wide-metal spacing M3.e to M5.e between two wide lines, and the KLayout deck does not. `caparray::space` keeps the wide spacing from a wire wider than the rule's width.
 - The KLayout LVS deck extracts no MiM whose plates share a net (below).
