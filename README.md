@@ -50,7 +50,7 @@ of a TopVia1 with its enclosure. The switch and driver keep the
 sky130A device lists with 10 um fingers, since the kit has no low-threshold
 device for the Vcm gate. The table's values were read from the kit's Magic
 DRC deck and KLayout rule table, and have been through the kit's DRC in
-these four cells. A kit builds the cells whose scripts are in its folder,
+these five cells. A kit builds the cells whose scripts are in its folder,
 and `make signoff` builds the layouts of every kit that has a folder in
 `cells/`.
 

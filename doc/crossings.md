@@ -76,4 +76,4 @@ capacitance sum. This is the circuit's own behaviour at that corner, not a
 misreading of the netlist, and the DNL rows, which use the simulated weights,
 are met there.
 
-The ihp-sg13g2 crossings are not run, since its cdac is not drawn yet.
+The ihp-sg13g2 crossings are not run yet.
