@@ -31,11 +31,11 @@ test make-1.1 {sky130A builds its five cells and two netlists} -body {
     make_lists sky130A
 } -result {{cdac cdac_array cdac_driver cdac_switch cdac_unit} {cdac cdac_array}}
 
-test make-1.2 {ihp-sg13g2 builds the unit and the array, whose netlist a script writes} -body {
+test make-1.2 {ihp-sg13g2 builds the unit, the array and the top cell, whose netlists scripts write} -body {
     set lists [make_lists ihp-sg13g2]
-    list [expr {"cdac_unit" in [lindex $lists 0] && "cdac_array" in [lindex $lists 0]}] \
+    list [expr {"cdac_unit" in [lindex $lists 0] && "cdac_array" in [lindex $lists 0] && "cdac" in [lindex $lists 0]}] \
         [expr {"cdac_array_spice" in [lindex $lists 0]}] [lindex $lists 1]
-} -result {1 0 cdac_array}
+} -result {1 0 {cdac cdac_array}}
 
 test make-1.3 {a kit with no cell scripts fails its layouts and says so} -body {
     set status [catch {exec make -s -C $root layouts KIT=nokit 2>@1} output]
@@ -59,6 +59,36 @@ test make-2.0 {the unit cell is drawn one pitch square on every kit} -body {
         kit load $kit
         set side [expr {round([kit get style.unitcap.pitch] / [kit get grid])}]
         lappend result [expr {[string trim $box] eq "0 0 $side $side"}]
+    }
+    set result
+} -cleanup {
+    file delete -force [file join $root build tests make]
+} -result {1 1}
+
+# A top cell reads its sub-cells back through wire::cell before it opens
+# itself, so the reading must not depend on the units the rc file left.
+test make-2.1 {wire::cell reads a built unit cell one pitch square on every kit} -body {
+    set result {}
+    foreach kit {sky130A ihp-sg13g2} {
+        set out [file join $root build tests make $kit]
+        file mkdir $out
+        set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+        set rc [file join $pdk $kit libs.tech magic $kit.magicrc]
+        exec env KIT=$kit CELL=cdac_unit OUT=$out magic -dnull -noconsole -rcfile $rc [file join $root scripts magic_cell.tcl] 2>@1
+        set script [file join $out read_unit.tcl]
+        set handle [open $script w]
+        puts $handle [list source [file join $root lib laccell.tcl]]
+        puts $handle [list kit load $kit]
+        puts $handle [list cd $out]
+        puts $handle {puts "bbox [dict get [wire::cell cdac_unit] bbox]"}
+        puts $handle exit
+        close $handle
+        set output [exec magic -dnull -noconsole -rcfile $rc $script 2>@1]
+        regexp -line {^bbox (.*)$} $output -> box
+        kit load $kit
+        set pitch [kit get style.unitcap.pitch]
+        lappend result [expr {[llength $box] == 4 && [lindex $box 0] == 0 && [lindex $box 1] == 0
+            && abs([lindex $box 2] - $pitch) < 1e-9 && abs([lindex $box 3] - $pitch) < 1e-9}]
     }
     set result
 } -cleanup {
