@@ -318,10 +318,39 @@ One run on one core each, at tt, on the extracted `cdac_switch` of each kit:
 | 140 ns transient of 12 drivers and 24 switches (540 transistors, schematic, array as capacitors) | 5.22 s, 64.5 MB, 438 time points | 2.83 s, 407 MB, 417 time points |
 
 An ihp-sg13g2 transistor costs about 0.08 MB against 0.68 MB on sky130A, and
-about twice the CPU time for the same number of time points. A codes corner
-on the ihp-sg13g2 `cdac` would then take about twice the sky130A figure if its
-extraction is of the same size, which is not yet known because the cell is not
-drawn.
+about twice the CPU time for the same number of time points.
+
+The ihp-sg13g2 `cdac` is now drawn. Its RC extraction
+(`taskset -c 4 signoff extract signoff/cdac_sg13g2.toml cdac`, 18.9 s and
+151 MB) holds 540 transistors, 1,156 MiM units, 7,912 resistors and 9,550
+capacitors. The benches below ran at tt on core 4 alone, each ngspice deck
+once more by itself from its run folder with the start-up file that sign-off
+wrote. The linearity, vcm_return and bbm_charge benches are not in
+`signoff/cdac_sg13g2.toml`, so they ran from a scratch copy of it with the
+three bench blocks of `signoff/cdac_sky130.toml`. The capacitance sums of
+`benches/cdac_bench.tcl` know only the sky130A MiM, so that copy also read
+`cap_cmim` through its `.model` line (area and side terms, instance `w` and
+`l` over the model's own defaults). The ngspice times do not depend on it,
+and the method gap below shows that this reading agrees with the simulated
+weights.
+
+| Run | Time | Memory |
+|---|---|---|
+| one 13-state weight run, ngspice alone | 41.8 s | 94.9 MB |
+| `signoff sim CONFIG linearity --corner tt --samples 0` | 53.7 s | 151 MB (extraction) |
+| vcm_return deck, ngspice alone | 9.2 s | 99.6 MB |
+| `signoff sim CONFIG vcm_return --corner tt --samples 0` | 26.7 s | 149 MB (extraction) |
+| bbm_charge deck (1 us), ngspice alone | 2 min 44 s | 91.0 MB |
+| `signoff sim CONFIG bbm_charge --corner tt --samples 0` | 2 min 46 s | 151 MB (extraction) |
+| `scripts/budget/tran140_cdac.sp` with the kit's tt models, 1.2 V, on this extraction | 34.4 s (32.5 s of analysis) | 90.9 MB |
+
+At tt these runs read DNL 0.25 LSB, INL 0.16 LSB, top-plate parasitic
+3.0 %, method gap 0.0004 %, vcm_return 0 LSB and bbm_charge 2.23 Q_LSB a
+switch (group 10), which is over the sky130A row's 2. The weight run and the
+conversion deck print 16 and 1 singular-matrix warnings on driver nodes at
+their operating points, and finish. A codes corner on this `cdac` would take
+about the sky130A time, as the conversion deck takes 34 s against 21 to 40 s
+there (arithmetic, not run).
 
 ## Machine
 
