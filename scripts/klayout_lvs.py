@@ -137,11 +137,15 @@ def check(cell, layout, netlist, run_dir, deck, limit):
     clear_outputs(run_dir, base)
     output_path = os.path.join(run_dir, "run_lvs.out")
     log_path = os.path.join(run_dir, base + ".log")
+    # The deck's default flat mode gives a top net the pin labels of the
+    # sub-cells on it too ('en,en1' for en1 of the top cell), and its strict
+    # port check then fails the port. Deep mode keeps each label in its cell.
     arguments = [
         "--layout=" + os.path.abspath(layout),
         "--netlist=" + os.path.abspath(netlist),
         "--topcell=" + cell,
         "--run_dir=" + os.path.abspath(run_dir),
+        "--run_mode=deep",
     ]
 
     start = time.monotonic()

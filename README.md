@@ -177,7 +177,10 @@ schematic. A device the deck does not extract fails the conversion. The
 deck extracts no MiM whose plates are on one net, so a dummy unit tied to
 vss is left out of the CDL as a comment line.
 `scripts/klayout_lvs.py` runs the deck in `build/<kit>/klayout_lvs/<cell>/`
-and prints one line a cell. Because `run_lvs.py` exits 0 on a mismatch too,
+in deep mode and prints one line a cell. In the deck's default flat mode a
+net of the top cell also carries the pin labels of the sub-cells on it
+(`en,en1`), and the deck's strict port check fails such a port although
+every net and device matches. Because `run_lvs.py` exits 0 on a mismatch too,
 a cell passes only when the deck's log says that the netlists match. A
 mismatch lists the pairs of the deck's cross-reference that did not match. A
 crash, a missing log, a log without a verdict or a run over 1800 s fails.
