@@ -41,19 +41,23 @@ a layer or holds a rule value.
 
 sky130A has built cells (`cdac_unit`, `cdac_switch`, `cdac_driver`,
 `cdac_array` and the top cell `cdac`) in `cells/sky130A/`. On ihp-sg13g2 the
-same four cells below the top are drawn in `cells/ihp-sg13g2/` and signed off
-by `signoff/cdac_sg13g2.toml`, and the top cell is not drawn yet. The unit
-and array scripts are the sky130A ones. The switch and driver keep the
+same five cells are drawn in `cells/ihp-sg13g2/` and signed off by
+`signoff/cdac_sg13g2.toml`. The unit, array and top-cell scripts are the
+sky130A ones. The top cell's rails run on the array's trunk metal (Metal5
+on ihp-sg13g2) and the wires across them on the metal above (TopMetal1), so
+the control wires take TopMetal1's least width and the gate rails the width
+of a TopVia1 with its enclosure. The switch and driver keep the
 sky130A device lists with 10 um fingers, since the kit has no low-threshold
 device for the Vcm gate. The table's values were read from the kit's Magic
 DRC deck and KLayout rule table, and have been through the kit's DRC in
-these four cells. A kit builds the cells whose scripts are in its folder,
+these five cells. A kit builds the cells whose scripts are in its folder,
 and `make signoff` builds the layouts of every kit that has a folder in
 `cells/`.
 
 Points to watch on ihp-sg13g2:
 
-- The kit's Magic rc file sets `units microns`, so `draw::cell` sets internal units before it draws. Without it every box came out 200 times too large.
+- The kit's Magic rc file sets `units microns`, so `draw::cell` sets internal units before it draws, and `wire::cell` before it reads a sub-cell's boxes. Without it every box came out 200 times too large, or too small.
+- A TopVia1 with its TopMetal1 enclosure (1.26 um) is wider than an array trunk (1.0 um), so the top cell's cut spans the whole trunk and the TopMetal1 wire runs on past it.
 - A cap_cmim with `guard 1` becomes a cap_rfcmim. The unit draws none.
 - Magic's full rules flag the wide-metal spacing M3.e to M5.e between two wide lines, and the KLayout deck does not. `caparray::space` keeps the wide spacing from a wire wider than the rule's width.
 - The KLayout LVS deck extracts no MiM whose plates share a net (below).
@@ -173,7 +177,10 @@ schematic. A device the deck does not extract fails the conversion. The
 deck extracts no MiM whose plates are on one net, so a dummy unit tied to
 vss is left out of the CDL as a comment line.
 `scripts/klayout_lvs.py` runs the deck in `build/<kit>/klayout_lvs/<cell>/`
-and prints one line a cell. Because `run_lvs.py` exits 0 on a mismatch too,
+in deep mode and prints one line a cell. In the deck's default flat mode a
+net of the top cell also carries the pin labels of the sub-cells on it
+(`en,en1`), and the deck's strict port check fails such a port although
+every net and device matches. Because `run_lvs.py` exits 0 on a mismatch too,
 a cell passes only when the deck's log says that the netlists match. A
 mismatch lists the pairs of the deck's cross-reference that did not match. A
 crash, a missing log, a log without a verdict or a run over 1800 s fails.
