@@ -294,6 +294,13 @@ timed by `/usr/bin/time -v`, with the cores set by `taskset`.
 | 24b9a00 | 8 | 87 min 40 s | 420 passed | 1,594 s | 3,606 s, one time-out | FAIL |
 | b21bfe6 | 2 (0 and 1) | 57 min 18 s | 425 passed | 2,590 s | 780 s | PASS |
 | b21bfe6 | 6 (2 to 7) | 35 min 51 s | 425 passed | 1,007 s | 1,073 s | PASS |
+| 92eaced | 2 (0 and 1) | 56 min 11 s | 483 passed | 2,421 s | 782 s | PASS |
+| 92eaced | 6 (2 to 7) | 34 min 48 s | 483 passed | 1,184 s | 736 s | PASS |
+
+At 92eaced `.ci/run` also signs off `signoff/cdac_sg13g2.toml` (about 1
+minute on 2 cores) and runs the KLayout LVS of the four ihp-sg13g2 cells
+(5 s a cell). The two runs at 92eaced ran at the same time, and two more runs
+of this project used cores 4 to 7 for part of it.
 
 The 6-core run shared its cores with three other runs of this project
 that drew and signed off ihp-sg13g2 cells. In both runs at b21bfe6 one of
@@ -305,7 +312,9 @@ On 2 cores the spec group is set by the codes bench. Its three corners take
 about 16 minutes each, two at once, and the linearity bench (43 runs of about
 20 s) and bbm_charge (three runs of about 2 minutes) fill the rest. The
 faults group is set by `step2_switch_to_group3_codes`, three corners of one
-transient each.
+transient each. With about 4 minutes to spare on 2 cores, the ihp-sg13g2
+linearity and codes benches cannot be added to CI as they are: at the
+sky130A figures they would add about 60 CPU minutes.
 
 ## ihp-sg13g2 against sky130A
 
