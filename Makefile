@@ -7,9 +7,12 @@ MAGICRC  := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 TECHFILE := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).tech
 BUILD    := build/$(KIT)
 
-# the kit's own cells, and the schematics that a script types out
-CELLS    := $(filter-out %_spice,$(patsubst cells/$(KIT)/%.tcl,%,$(wildcard cells/$(KIT)/*.tcl)))
-NETLISTS := $(patsubst cells/$(KIT)/%_spice.tcl,%,$(wildcard cells/$(KIT)/*_spice.tcl))
+# One drawing script a cell serves every kit. A kit builds the cells that
+# have a schematic in its folder, which also holds its device lists.
+SCRIPTS  := $(filter-out cdac_plan %_spice,$(patsubst cells/%.tcl,%,$(wildcard cells/*.tcl)))
+CELLS    := $(filter $(SCRIPTS),$(patsubst cells/$(KIT)/%.spice,%,$(wildcard cells/$(KIT)/*.spice)))
+NETLISTS := $(if $(CELLS),$(patsubst cells/%_spice.tcl,%,$(wildcard cells/*_spice.tcl)))
+DEVICES  := cells/$(KIT)/cdac_devices.tcl
 
 # what the cell scripts read besides the library
 PLAN     := cells/cdac_plan.tcl weights/sets/g10m12.tcl weights/pkgIndex.tcl weights/sets.tcl weights/loop.tcl weights/ramp.tcl
@@ -28,10 +31,10 @@ pdk:
 	  echo "make: no $(KIT) PDK under PDK_ROOT=$(PDK_ROOT): $(TECHFILE) or $(MAGICRC) is missing"; exit 1; }
 
 layouts: $(CELLS:%=$(BUILD)/%.gds) netlists
-	@test -n "$(CELLS)" || { echo "make: no cell scripts under cells/$(KIT)"; exit 1; }
+	@test -n "$(CELLS)" || { echo "make: no cell schematics of kit $(KIT) under cells/$(KIT)"; exit 1; }
 
 # A cell is built only when the driver printed its last line.
-$(BUILD)/%.gds: cells/$(KIT)/%.tcl $(CORE) | pdk
+$(BUILD)/%.gds: cells/%.tcl $(CORE) | pdk
 	@mkdir -p $(BUILD)
 	KIT=$(KIT) CELL=$* OUT=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) scripts/magic_cell.tcl > $(BUILD)/$*.magic.log 2>&1; \
 	  status=$$?; \
@@ -43,22 +46,22 @@ $(BUILD)/%.gds: cells/$(KIT)/%.tcl $(CORE) | pdk
 
 # each cell's own inputs; the top cell places the built sub-cells
 $(BUILD)/cdac_unit.gds: lib/unitcap.tcl $(PLAN)
-$(BUILD)/cdac_switch.gds: $(ROW) $(PLAN)
-$(BUILD)/cdac_driver.gds: $(ROW) $(PLAN)
+$(BUILD)/cdac_switch.gds: $(ROW) $(PLAN) $(DEVICES)
+$(BUILD)/cdac_driver.gds: $(ROW) $(PLAN) $(DEVICES)
 $(BUILD)/cdac_array.gds: $(ARRAY) $(PLAN)
 $(BUILD)/cdac.gds: lib/wire.tcl $(PLAN) $(BUILD)/cdac_switch.gds $(BUILD)/cdac_driver.gds $(BUILD)/cdac_array.gds
 
 # generated schematics, compared with the committed ones by sign-off
 netlists: $(NETLISTS:%=$(BUILD)/%.spice)
 
-$(BUILD)/cdac_array.spice: cells/$(KIT)/cdac_array_spice.tcl lib/kit.tcl lib/kits/$(KIT).tcl lib/caparray.tcl $(PLAN)
+$(BUILD)/cdac_array.spice: cells/cdac_array_spice.tcl lib/kit.tcl lib/kits/$(KIT).tcl lib/caparray.tcl $(PLAN)
 	@mkdir -p $(BUILD)
-	tclsh cells/$(KIT)/cdac_array_spice.tcl $@
+	tclsh cells/cdac_array_spice.tcl $(KIT) $@
 
-$(BUILD)/cdac.spice: cells/$(KIT)/cdac_spice.tcl lib/caparray.tcl $(PLAN) \
+$(BUILD)/cdac.spice: cells/cdac_spice.tcl lib/caparray.tcl $(PLAN) \
   cells/$(KIT)/cdac_switch.spice cells/$(KIT)/cdac_driver.spice cells/$(KIT)/cdac_array.spice
 	@mkdir -p $(BUILD)
-	tclsh cells/$(KIT)/cdac_spice.tcl $@
+	tclsh cells/cdac_spice.tcl $(KIT) $@
 
 # committed LEF views, renewed from a fresh build
 lef: layouts

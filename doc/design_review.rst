@@ -69,7 +69,7 @@ Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
        net and switch, in the schematic too. ``cdac_switch`` is sized for one
        such slice.
      - ``cdac_array`` and its schematic, typed out from the design set by
-       ``cells/sky130A/cdac_array_spice.tcl``, hold 24 slice nets and the
+       ``cells/cdac_array_spice.tcl``, hold 24 slice nets and the
        termination net, and LVS matches all 1156 devices with their sizes.
        Test ``caparray-1.5`` holds the slice sizes (57 and 56 units for
        group 3). The fault ``group 3 drawn with 112 units`` is planted with

@@ -9,7 +9,7 @@ if {[catch {
     laccell_env {KIT CELL OUT}
     laccell_tech $::env(KIT)
     set argv [list $::env(KIT) $::env(OUT)]
-    source [file join $root cells $::env(KIT) $::env(CELL).tcl]
+    source [file join $root cells $::env(CELL).tcl]
     laccell_written $::env(OUT) $::env(CELL) {mag gds lef}
 } message]} {
     puts stderr "magic_cell: $message"

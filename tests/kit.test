@@ -13,7 +13,9 @@ set kits [lmap path [lsort [glob -directory [file join $root lib kits] *.tcl]] {
 # layout check is left out, because it reads field positions and a
 # tolerance of Magic's extraction format.
 set primitives [lmap name {draw mos tap guardring route row wire unitcap caparray} {file join $root lib $name.tcl}]
-set scripts [concat [glob [file join $root lib *.tcl]] [glob [file join $root cells * *.tcl]]]
+set cell_scripts [concat [glob [file join $root cells *.tcl]] [glob [file join $root cells * *.tcl]]]
+set cell_scripts [lmap path $cell_scripts {expr {[file tail $path] eq "cdac_plan.tcl" ? [continue] : $path}}]
+set scripts [concat [glob [file join $root lib *.tcl]] $cell_scripts]
 set scripts [lmap path $scripts {expr {[file tail $path] eq "kit.tcl" ? [continue] : $path}}]
 
 proc code_lines {path} {
@@ -170,10 +172,10 @@ test kit-2.2 {the number scan catches a rule value written into a primitive} -bo
 
 test kit-2.3 {cell scripts hold numbers only as named drawing choices and in device tables} -body {
     set found {}
-    foreach path [glob [file join $root cells * *.tcl]] {
+    foreach path $cell_scripts {
         set table 0
         foreach {number line} [code_lines $path] {
-            if {[regexp {^set devices \{} $line]} {set table 1}
+            if {[regexp {^set \w*devices \{} $line]} {set table 1}
             if {$table} {
                 if {[string trim $line] eq "\}"} {set table 0}
                 continue

@@ -13,15 +13,17 @@ proc make_lists {kit} {
 }
 
 # CELLS BY KIT
-test make-1.0 {each kit builds the cells whose scripts it has, without the netlist writers} -body {
+test make-1.0 {each kit builds the drawn cells that have a schematic in its folder, without the netlist writers} -body {
+    set scripts [lmap path [glob -directory [file join $root cells] *.tcl] {file rootname [file tail $path]}]
+    set drawn [lmap name $scripts {expr {$name eq "cdac_plan" || [string match *_spice $name] ? [continue] : $name}}]
+    set netlists [lsort [lmap name $scripts {expr {[string match *_spice $name] ? [string range $name 0 end-6] : [continue]}}]]
     set result {}
     foreach folder [lsort [glob -type d -directory [file join $root cells] *]] {
         set kit [file tail $folder]
-        set scripts [lmap path [glob -directory $folder *.tcl] {file rootname [file tail $path]}]
-        set cells [lsort [lmap name $scripts {expr {[string match *_spice $name] ? [continue] : $name}}]]
-        set netlists [lsort [lmap name $scripts {expr {[string match *_spice $name] ? [string range $name 0 end-6] : [continue]}}]]
+        set schematics [lmap path [glob -directory $folder *.spice] {file rootname [file tail $path]}]
+        set cells [lsort [lmap name $schematics {expr {$name in $drawn ? $name : [continue]}}]]
         if {[make_lists $kit] ne [list $cells $netlists]} {
-            lappend result "$kit: [make_lists $kit], scripts give $cells / $netlists"
+            lappend result "$kit: [make_lists $kit], folders give $cells / $netlists"
         }
     }
     set result
@@ -31,16 +33,18 @@ test make-1.1 {sky130A builds its five cells and two netlists} -body {
     make_lists sky130A
 } -result {{cdac cdac_array cdac_driver cdac_switch cdac_unit} {cdac cdac_array}}
 
-test make-1.2 {ihp-sg13g2 builds the unit, the array and the top cell, whose netlists scripts write} -body {
-    set lists [make_lists ihp-sg13g2]
-    list [expr {"cdac_unit" in [lindex $lists 0] && "cdac_array" in [lindex $lists 0] && "cdac" in [lindex $lists 0]}] \
-        [expr {"cdac_array_spice" in [lindex $lists 0]}] [lindex $lists 1]
-} -result {1 0 {cdac cdac_array}}
+test make-1.2 {ihp-sg13g2 builds the same five cells and two netlists} -body {
+    make_lists ihp-sg13g2
+} -result {{cdac cdac_array cdac_driver cdac_switch cdac_unit} {cdac cdac_array}}
 
-test make-1.3 {a kit with no cell scripts fails its layouts and says so} -body {
+test make-1.2.1 {a kit folder without schematics builds nothing, netlists included} -body {
+    make_lists nokit
+} -result {{} {}}
+
+test make-1.3 {a kit with no cell schematics fails its layouts and says so} -body {
     set status [catch {exec make -s -C $root layouts KIT=nokit 2>@1} output]
     list $status [lindex [split [string trim $output] \n] 0]
-} -result {1 {make: no cell scripts under cells/nokit}}
+} -result {1 {make: no cell schematics of kit nokit under cells/nokit}}
 
 # DRAWN SIZE ON EVERY KIT
 # The IHP rc file sets Magic's units to microns, under which every box would

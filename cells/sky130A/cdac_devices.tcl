@@ -1,11 +1,13 @@
-set kit_name [lindex $argv 0]
-set out_dir [lindex $argv 1]
-kit load $kit_name
-source [file join $laccell_lib .. cells cdac_plan.tcl]
-draw::cell cdac_driver
+# SWITCH: name type source gate drain w l fingers
+set switch_devices {
+    XSN nfet     vrefn ng    out 2.9 0.15 1
+    XGN nfet_lvt vcm   tg_ng out 7   0.15 5
+    XGP pfet_lvt vcm   tg_pg out 7   0.35 1
+    XSP pfet     vrefp pg    out 7   0.15 2
+}
 
-# DEVICES in row order: name type source gate drain w l fingers
-set devices {
+# DRIVER in row order: name type source gate drain w l fingers
+set driver_devices {
     XDN1 nfet vss   en    en_b  0.42 0.15 1
     XDN2 nfet vss   en_b  en_d  0.42 0.8  1
     XAN1 nfet na    en    ref_b 1    0.15 1
@@ -31,8 +33,3 @@ set devices {
     XNP1 pfet vdd   sel   nn    4    0.15 1
     XNP2 pfet nn    ref_b ng    4    0.15 1
 }
-set buses {en sel pg ng tg_ng tg_pg vss vdd}
-set ports {en sel pg ng tg_ng tg_pg vdd vss}
-
-set cell [row::draw $devices $buses $ports [dict create height [cdac::cell_height]]]
-draw::write cdac_driver $out_dir [dict get $cell box]

@@ -13,7 +13,8 @@ sub-1 V bandgap.
 | folder | content |
 |---|---|
 | `lib/` | the primitives, one a file, and `kit.tcl`, which loads a kit table |
-| `cells/<kit>/` | each cell's SPICE netlist and the layout script that calls the library |
+| `cells/` | one layout script a cell, which calls the library on any kit, and the scripts that type out the array and top-cell netlists |
+| `cells/<kit>/` | each cell's SPICE netlist on that kit and the switch and driver device lists (`cdac_devices.tcl`) |
 | `benches/` | ngspice testbenches |
 | `scripts/` | Magic drivers for building a cell and for the array layout check |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
@@ -39,19 +40,20 @@ to a kit. `tests/kit.test` loads every table, draws every primitive on each
 with Magic stood in for, and checks that no primitive or cell script names
 a layer or holds a rule value.
 
-sky130A has built cells (`cdac_unit`, `cdac_switch`, `cdac_driver`,
-`cdac_array` and the top cell `cdac`) in `cells/sky130A/`. On ihp-sg13g2 the
-same five cells are drawn in `cells/ihp-sg13g2/` and signed off by
-`signoff/cdac_sg13g2.toml`. The unit, array and top-cell scripts are the
-sky130A ones. The top cell's rails run on the array's trunk metal (Metal5
+Both kits have the same five built cells (`cdac_unit`, `cdac_switch`,
+`cdac_driver`, `cdac_array` and the top cell `cdac`), drawn by one script a
+cell in `cells/` and signed off by `signoff/cdac_sky130.toml` and
+`signoff/cdac_sg13g2.toml`. A kit's folder holds its schematics and the
+device lists of the switch and driver, since the kits differ in device
+types and widths. The top cell's rails run on the array's trunk metal (Metal5
 on ihp-sg13g2) and the wires across them on the metal above (TopMetal1), so
 the control wires take TopMetal1's least width and the gate rails the width
-of a TopVia1 with its enclosure. The switch and driver keep the
-sky130A device lists with 10 um fingers, since the kit has no low-threshold
+of a TopVia1 with its enclosure. The ihp-sg13g2 switch and driver use
+10 um fingers, since the kit has no low-threshold
 device for the Vcm gate. The table's values were read from the kit's Magic
 DRC deck and KLayout rule table, and have been through the kit's DRC in
-these five cells. A kit builds the cells whose scripts are in its folder,
-and `make signoff` builds the layouts of every kit that has a folder in
+these five cells. A kit builds the cells that have a schematic in its
+folder, and `make signoff` builds the layouts of every kit that has a folder in
 `cells/`.
 
 Points to watch on ihp-sg13g2:
