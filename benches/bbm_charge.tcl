@@ -256,7 +256,7 @@ proc ::bbm_charge::main {} {
     set folder [::cdacbench::setting dir]
     set vdd [::cdacbench::vdd]
 
-    set sums [::cdacbench::capsum $netlist cdac [::cdacbench::mim_formula $header]]
+    set sums [::cdacbench::capsum $netlist cdac [::cdacbench::mim_formula $header [::cdacbench::given_kit]]]
     set text [::cdacbench::simulate $folder bbm_charge [deck $header $netlist $vdd]]
     set charges [::cdacbench::printed $text [names]]
     set returns [returns $charges $sums $vdd]

@@ -6,7 +6,7 @@ namespace eval ::cdacbench {
     variable ports [concat top vrefp vrefn vcm \
         [lmap k {1 2 3 4 5 6 7 8 9 10 11 12} {string cat en $k}] \
         [lmap k {1 2 3 4 5 6 7 8 9 10 11 12} {string cat sel $k}] vdd vss]
-    variable mim sky130_fd_pr__cap_mim_m3_1
+    variable kits [dict create]
 }
 
 proc ::cdacbench::fail {message} {
@@ -287,85 +287,390 @@ proc ::cdacbench::lookup {name scopes trail} {
     fail "parameter $name is not defined"
 }
 
+# KIT TABLES
+
+# The MiM subcircuit and the other device models of a kit, from its table in
+# lib/kits. The table is read in an interpreter of its own, so that the kit
+# a caller has loaded stays loaded.
+proc ::cdacbench::kit_table {name} {
+    variable root
+    variable kits
+    if {[dict exists $kits $name]} {
+        return [dict get $kits $name]
+    }
+    set child [interp create]
+    try {
+        $child eval [list source [file join $root lib kit.tcl]]
+        if {[catch {$child eval [list kit load $name]} message]} {
+            fail $message
+        }
+        if {[catch {$child eval {kit get device}} devices]} {
+            fail "kit $name lists no devices: $devices"
+        }
+    } finally {
+        interp delete $child
+    }
+    if {![dict exists $devices mim model]} {
+        fail "kit $name has no MiM model (device.mim)"
+    }
+    set models {}
+    dict for {device values} $devices {
+        if {$device ne "mim" && [dict exists $values model]} {
+            lappend models [string tolower [dict get $values model]]
+        }
+    }
+    set table [dict create mim [string tolower [dict get $devices mim model]] devices $models]
+    dict set kits $name $table
+    return $table
+}
+
+proc ::cdacbench::kit_names {} {
+    variable root
+    lsort [lmap path [glob -nocomplain -directory [file join $root lib kits] *.tcl] {file rootname [file tail $path]}]
+}
+
+# The kit that signoff names in PDK for a command bench, empty without one.
+proc ::cdacbench::given_kit {} {
+    expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}
+}
+
+# CONDITIONAL BLOCKS
+
+# Steps the stack of .if blocks over one line, and returns 1 for a line of
+# .if, .elseif, .else or .endif. A condition is evaluated by the command
+# prefix test only where its branch can still be taken.
+proc ::cdacbench::conditional {line stack_name test where} {
+    upvar 1 $stack_name stack
+    if {![regexp {^\.(if|elseif|else|endif)\M\s*(.*)$} $line -> word condition]} {
+        return 0
+    }
+    set condition [string trim $condition]
+    if {$word in {else endif} && $condition ne ""} {
+        fail "$where: unreadable .$word: '$line'"
+    }
+    if {$word ne "if" && [llength $stack] == 0} {
+        fail "$where: .$word without .if"
+    }
+    switch -- $word {
+        if {
+            set outer [active $stack]
+            set taken [expr {$outer && [truth $condition $test $where]}]
+            lappend stack [dict create outer $outer taken $taken done $taken else 0 where $where]
+        }
+        elseif {
+            set frame [lindex $stack end]
+            if {[dict get $frame else]} {
+                fail "$where: .elseif after .else"
+            }
+            set taken [expr {[dict get $frame outer] && ![dict get $frame done] && [truth $condition $test $where]}]
+            dict set frame taken $taken
+            dict set frame done [expr {[dict get $frame done] || $taken}]
+            lset stack end $frame
+        }
+        else {
+            set frame [lindex $stack end]
+            if {[dict get $frame else]} {
+                fail "$where: a second .else in one .if block"
+            }
+            dict set frame taken [expr {[dict get $frame outer] && ![dict get $frame done]}]
+            dict set frame done 1
+            dict set frame else 1
+            lset stack end $frame
+        }
+        endif {
+            set stack [lrange $stack 0 end-1]
+        }
+    }
+    return 1
+}
+
+proc ::cdacbench::active {stack} {
+    expr {[llength $stack] == 0 || [dict get [lindex $stack end] taken]}
+}
+
+proc ::cdacbench::truth {condition test where} {
+    if {$condition eq ""} {
+        fail "$where: .if or .elseif without a condition"
+    }
+    if {[catch {{*}$test $condition} value]} {
+        fail "$where: unreadable condition '$condition': $value"
+    }
+    expr {$value != 0}
+}
+
+proc ::cdacbench::evaluate_with {scopes text} {
+    evaluate $text $scopes
+}
+
 # KIT MIM FORMULA
 
-# The MiM unit of the models that the header loads: its global parameters,
-# the subcircuit's defaults and .param lines, and the C elements between its
-# ports, resistors inside it counted as shorts.
-proc ::cdacbench::mim_formula {header} {
-    variable mim
+# The MiM unit of the kit in the models that the header loads: the
+# subcircuit's ports, defaults and body, the global parameters and C models,
+# and the temperature of the run. Without a kit given, the kit is the one
+# whose MiM the models define. Conditional blocks at the top level are taken
+# by their conditions here; those in a subcircuit are checked for balance
+# here and taken for each instance by mim_value.
+proc ::cdacbench::mim_formula {header {kit ""}} {
+    set candidates [dict create]
+    foreach name [expr {$kit eq "" ? [kit_names] : [list $kit]}] {
+        dict set candidates [dict get [kit_table $name] mim] $name
+    }
     set globals [dict create]
+    set models [dict create]
+    set temp 27.0
+    set tnom 27.0
+    set bodies [dict create]
+    set stack {}
     set inside ""
-    set found 0
-    set body {}
     foreach pair [expand $header] {
         lassign $pair path line
-        if {[regexp {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
-            set inside $name
-            if {$name eq $mim} {
-                incr found
-                set words [split [regsub -all {\s*=\s*} $rest =]]
-                set words [lsearch -all -inline -not $words {}]
-                set ports [lmap word $words {expr {[string first = $word] < 0 ? $word : [continue]}}]
-                set defaults [assignments [join [lmap word $words {expr {[string first = $word] >= 0 ? $word : [continue]}}]]]
+        if {$inside ne ""} {
+            if {[string match .ends* $line]} {
+                if {$depth != 0} {
+                    fail "$path: .if without .endif in subcircuit $inside"
+                }
+                set inside ""
+                continue
+            }
+            if {[regexp {^\.(if|elseif|else|endif)\M} $line -> word]} {
+                if {$word ne "if" && $depth == 0} {
+                    fail "$path: .$word without .if in subcircuit $inside"
+                }
+                incr depth [expr {$word eq "if" ? 1 : $word eq "endif" ? -1 : 0}]
+            }
+            if {$capture} {
+                dict with bodies $inside {
+                    lappend lines $line
+                }
             }
             continue
         }
-        if {[string match .ends* $line]} {
-            set inside ""
+        if {[conditional $line stack [list ::cdacbench::evaluate_with [list $globals]] $path]} {
             continue
         }
-        if {$inside eq "" && [regexp {^\.param\s+(.*)$} $line -> text]} {
+        if {![active $stack]} {
+            continue
+        }
+        if {[regexp {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
+            set inside $name
+            set depth 0
+            set capture [expr {[dict exists $candidates $name] && ![dict exists $bodies $name]}]
+            if {$capture} {
+                set words [lsearch -all -inline -not [split [regsub -all {\s*=\s*} $rest =]] {}]
+                set ports [lmap word $words {expr {[string first = $word] < 0 ? $word : [continue]}}]
+                set defaults [assignments [join [lmap word $words {expr {[string first = $word] >= 0 ? $word : [continue]}}]]]
+                dict set bodies $name [dict create ports $ports defaults $defaults lines {}]
+            }
+        } elseif {[regexp {^\.param\s+(.*)$} $line -> text]} {
             set globals [dict merge $globals [assignments $text]]
-        } elseif {$inside eq $mim && $found == 1} {
-            lappend body $line
+        } elseif {[string match .model* $line]} {
+            lassign [model_card $line 0] name card
+            dict set models $name $card
+        } elseif {[regexp {^\.temp\s+(\S+)} $line -> value]} {
+            set temp [number $value]
+        } elseif {[regexp {^\.options?\s} $line]} {
+            foreach {- name value} [regexp -all -inline {\m(temp|tnom)\s*=\s*(\S+)} $line] {
+                set $name [number $value]
+            }
         }
     }
-    if {$found == 0} {
-        fail "the models of $header define no $mim"
+    if {[llength $stack] > 0} {
+        fail "[dict get [lindex $stack end] where]: .if without .endif"
     }
-    if {[llength $ports] != 2} {
-        fail "$mim has ports '$ports', two expected"
+    if {$inside ne ""} {
+        fail "the models of $header leave subcircuit $inside without .ends"
     }
-    set locals [dict create]
-    set elements {}
-    foreach line $body {
-        if {[regexp {^\.param\s+(.*)$} $line -> text]} {
-            set locals [dict merge $locals [assignments $text]]
-        } elseif {[regexp {^([cr]\S*)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> name a b value]} {
-            regsub {^[cr]\s*=\s*} $value "" value
-            lappend elements [string index $name 0] $a $b $value
+
+    set defined [lmap mim [dict keys $candidates] {expr {[dict exists $bodies $mim] ? $mim : [continue]}}]
+    if {$kit ne ""} {
+        set mim [dict get [kit_table $kit] mim]
+        if {$mim ni $defined} {
+            fail "the models of $header define no $mim, the MiM of kit $kit"
         }
+    } elseif {[llength $defined] == 0} {
+        fail "the models of $header define no kit MiM ([join [dict keys $candidates] {, }])"
+    } elseif {[llength $defined] > 1} {
+        fail "the models of $header define the MiMs of more than one kit:\
+            [join [lmap mim $defined {string cat [dict get $candidates $mim] " ($mim)"}] {, }]"
+    } else {
+        set mim [lindex $defined 0]
+        set kit [dict get $candidates $mim]
     }
-    dict create ports $ports defaults $defaults locals $locals elements $elements globals $globals
+    set body [dict get $bodies $mim]
+    if {[llength [dict get $body ports]] != 2} {
+        fail "$mim has ports '[dict get $body ports]', two expected"
+    }
+    dict merge $body [dict create kit $kit mim $mim devices [dict get [kit_table $kit] devices] \
+        globals $globals models $models temp $temp tnom $tnom]
 }
 
-# Capacitance of one unit for instance parameters such as {w 4 l 4}.
-proc ::cdacbench::mim_value {formula parameters} {
-    set local [dict merge [dict get $formula defaults] $parameters]
-    set scopes [list [dict merge $local [dict get $formula locals]] [dict get $formula globals]]
-    # resistors join nodes, capacitors between the two ports add up
-    set join [dict create]
-    foreach {kind a b value} [dict get $formula elements] {
-        if {$kind eq "r"} {
-            dict set join $a $b
-        }
+# Name and card of a .model line. Only a C model's parameters are read.
+proc ::cdacbench::model_card {line local} {
+    if {![regexp {^\.model\s+(\S+)\s+([a-z][a-z0-9_]*)\s*(.*)$} $line -> name type rest]} {
+        fail "unreadable .model line: $line"
     }
-    lassign [dict get $formula ports] first second
-    set total 0.0
-    foreach {kind a b value} [dict get $formula elements] {
-        if {$kind ne "c"} {
+    set parameters {}
+    if {$type eq "c"} {
+        regexp {^\((.*)\)$} [string trim $rest] -> rest
+        set parameters [assignments $rest]
+    }
+    list $name [dict create type $type parameters $parameters local $local]
+}
+
+# Capacitance of one unit for instance parameters such as {w 4 l 4}. An
+# instance parameter outranks a .param of the same name in the body.
+# Resistors inside the unit join nodes, and the C elements between its two
+# ports add up.
+proc ::cdacbench::mim_value {formula parameters} {
+    set mim [dict get $formula mim]
+    set globals [dict get $formula globals]
+    set defaults [dict get $formula defaults]
+    set models [dict get $formula models]
+    set locals [dict create]
+    set join [dict create]
+    set elements {}
+    set stack {}
+    foreach line [dict get $formula lines] {
+        set scopes [list [dict merge $defaults $locals $parameters] $globals]
+        if {[conditional $line stack [list ::cdacbench::evaluate_with $scopes] "subcircuit $mim"]} {
             continue
         }
-        set ends [lsort [list [follow $join $a] [follow $join $b]]]
-        if {$ends eq [lsort [list [follow $join $first] [follow $join $second]]]} {
-            set total [expr {$total + [evaluate $value $scopes]}]
+        if {![active $stack]} {
+            continue
+        }
+        if {[regexp {^\.param\s+(.*)$} $line -> text]} {
+            set locals [dict merge $locals [assignments $text]]
+        } elseif {[string match .model* $line]} {
+            lassign [model_card $line 1] name card
+            dict set models $name $card
+        } elseif {[regexp {^r\S*\s+(\S+)\s+(\S+)} $line -> a b]} {
+            dict set join $a $b
+        } elseif {[regexp {^c\S*\s+(\S+)\s+(\S+)\s*(.*)$} $line -> a b text]} {
+            lappend elements $a $b $text
+        } else {
+            fail "$mim holds '$line', which the formula does not read"
+        }
+    }
+    if {[llength $stack] > 0} {
+        fail "subcircuit $mim: .if without .endif"
+    }
+    set scopes [list [dict merge $defaults $locals $parameters] $globals]
+    lassign [dict get $formula ports] first second
+    set ports [lsort [list [follow $join $first] [follow $join $second]]]
+    set total 0.0
+    foreach {a b text} $elements {
+        if {[lsort [list [follow $join $a] [follow $join $b]]] eq $ports} {
+            set total [expr {$total + [capacitor $text $scopes $models $formula]}]
         }
     }
     if {!($total > 0)} {
-        fail "the $::cdacbench::mim formula gives $total F for $parameters"
+        fail "the $mim formula gives $total F for $parameters"
     }
     return $total
+}
+
+# Value of a C element from the text after its nodes, as ngspice gives it.
+# With a value (c=) that value is taken; with a C model and no value the
+# semiconductor capacitor model applies:
+#   CJ (W - NARROW)(L - SHORT) + 2 CJSW ((L - SHORT) + (W - NARROW))
+# or the model's CAP, with W from the element or DEFW (10 um), L from the
+# element or 0, and NARROW and SHORT given, 2 DEL or 0. Either is then
+# multiplied by 1 + TC1 dT + TC2 dT^2, scale and m.
+# TC1 and TC2 are the element's, else the model's, else 0, and dT is the
+# header's .temp (or the element's temp, plus dtemp) less TNOM, the model's
+# or the header's (27 C by default). The sky130A unit is a value element with
+# neither coefficient, so it reads the same at every corner, while cap_cmim
+# follows its model's TC1 of 3.6 ppm/K (-0.02 % at -40 C, +0.04 % at 125 C).
+proc ::cdacbench::capacitor {text scopes models formula} {
+    set words {}
+    set text [string trim $text]
+    while {$text ne "" && ![regexp {^[a-z_][a-z0-9_.]*\s*=} $text]} {
+        regexp {^(\{[^\}]*\}|'[^']*'|\S+)\s*(.*)$} $text -> word text
+        lappend words $word
+    }
+    set value ""
+    set model ""
+    foreach word $words {
+        if {[dict exists $models $word]} {
+            set model $word
+        } elseif {$value eq ""} {
+            set value $word
+        } else {
+            fail "C element with two values: $words"
+        }
+    }
+    set given [dict create]
+    foreach {key expression} [assignments $text] {
+        switch -- $key {
+            c - cap - capacitance {
+                if {$value ne ""} {
+                    fail "C element with two values: $value and $key=$expression"
+                }
+                set value $expression
+            }
+            l - w - m - scale - tc1 - tc2 - temp - dtemp {
+                dict set given $key [evaluate $expression $scopes]
+            }
+            ic {}
+            default {
+                fail "C element parameter $key=$expression is not read"
+            }
+        }
+    }
+
+    set card [dict create]
+    set tnom [dict get $formula tnom]
+    if {$model ne ""} {
+        set found [dict get $models $model]
+        if {[dict get $found type] ne "c"} {
+            fail "C element names $model, a model of type [dict get $found type]"
+        }
+        set where [expr {[dict get $found local] ? $scopes : [lrange $scopes end end]}]
+        dict for {key expression} [dict get $found parameters] {
+            if {$key ni {cap cj cjsw defw defl narrow short del tc1 tc2 tnom di thick bv_max}} {
+                fail "C model $model has $key, which is not read"
+            }
+            dict set card $key [evaluate $expression $where]
+        }
+        if {[dict exists $card tnom]} {
+            set tnom [dict get $card tnom]
+        }
+    }
+    if {$value ne ""} {
+        set capacitance [evaluate $value $scopes]
+    } elseif {$model eq ""} {
+        fail "C element with neither a value nor a C model: [join $words]"
+    } elseif {[dict exists $card cap]} {
+        set capacitance [dict get $card cap]
+    } elseif {![dict exists $card cj]} {
+        fail "C model $model has no CJ (nor CAP), so its capacitance is not known"
+    } else {
+        set trim [expr {[dict exists $card del] ? 2 * [dict get $card del] : 0.0}]
+        set narrow [expr {[dict exists $card narrow] ? [dict get $card narrow] : $trim}]
+        set short [expr {[dict exists $card short] ? [dict get $card short] : $trim}]
+        set cjsw [expr {[dict exists $card cjsw] ? [dict get $card cjsw] : 0.0}]
+        set width [expr {([dict exists $given w] ? [dict get $given w] :
+            [dict exists $card defw] ? [dict get $card defw] : 10e-6) - $narrow}]
+        set length [expr {([dict exists $given l] ? [dict get $given l] : 0.0) - $short}]
+        set capacitance [expr {[dict get $card cj] * $width * $length + 2 * $cjsw * ($length + $width)}]
+    }
+
+    set temp [expr {[dict exists $given temp] ? [dict get $given temp] :
+        [dict get $formula temp] + ([dict exists $given dtemp] ? [dict get $given dtemp] : 0.0)}]
+    set delta [expr {$temp - $tnom}]
+    set coefficients {}
+    foreach key {tc1 tc2} {
+        lappend coefficients [expr {[dict exists $given $key] ? [dict get $given $key] :
+            [dict exists $card $key] ? [dict get $card $key] : 0.0}]
+    }
+    lassign $coefficients tc1 tc2
+    set factor [expr {1.0 + $tc1 * $delta + $tc2 * $delta * $delta}]
+    foreach key {scale m} {
+        if {[dict exists $given $key]} {
+            set factor [expr {$factor * [dict get $given $key]}]
+        }
+    }
+    expr {$capacitance * $factor}
 }
 
 proc ::cdacbench::follow {join node} {
@@ -390,11 +695,11 @@ proc ::cdacbench::follow {join node} {
 # vdd, vrefp, vrefn and vcm, such as gate and control nets).
 # A slice net is found by its name in any level of the hierarchy (b1_1, b12,
 # bt, also as xarray/b1_1 or b1_1__3), so a net that carries two slice names
-# fails, as does a device other than a capacitor on top. Where no net is
-# named bt, the termination is taken to sit on vcm, and everything between
-# top and vcm counts as termination.
+# fails, as does a device other than a capacitor on top. A subcircuit that
+# the netlist does not define must be one of the kit's device models. Where
+# no net is named bt, the termination is taken to sit on vcm, and everything
+# between top and vcm counts as termination.
 proc ::cdacbench::capsum {netlist cell formula} {
-    variable mim
     set definitions [dict create]
     set current ""
     foreach pair [expand $netlist] {
@@ -418,6 +723,8 @@ proc ::cdacbench::capsum {netlist cell formula} {
     if {![dict exists $definitions $cell]} {
         fail "$netlist defines no subcircuit $cell"
     }
+    set mim [dict get $formula mim]
+    set models [dict get $formula devices]
 
     # flatten, collecting joins, capacitors and devices on nets
     variable parent
@@ -476,10 +783,10 @@ proc ::cdacbench::capsum {netlist cell formula} {
                             lappend aliases($node) $prefix$element/$port
                         }
                         lappend stack [list $prefix$element/ $subckt $inner]
-                    } elseif {[string match sky130_fd_pr__* $subckt]} {
+                    } elseif {$subckt in $models} {
                         lappend devices [list $prefix$element $subckt $nodes]
                     } else {
-                        fail "$prefix$element instantiates $subckt, which $netlist does not define"
+                        fail "$prefix$element instantiates $subckt, which $netlist does not define and kit [dict get $formula kit] does not list"
                     }
                 }
                 default {

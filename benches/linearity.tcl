@@ -142,7 +142,7 @@ proc ::linearity::main {} {
     set p [dict get [weights::design] p]
 
     # the netlist is read before the run, so a netlist without an array stops it early
-    set formula [::cdacbench::mim_formula $header]
+    set formula [::cdacbench::mim_formula $header [::cdacbench::given_kit]]
     set sums [::cdacbench::capsum $netlist cdac $formula]
 
     set text [::cdacbench::simulate $folder linearity [deck $header $netlist $vdd]]

@@ -5,17 +5,35 @@ namespace eval ::cdac_env {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable corners {
-        tt      {process tt vdd 1.8 temp 27 passives typ}
-        ss_cold {process ss vdd 1.62 temp -40 passives high}
-        ff_hot  {process ff vdd 1.98 temp 125 passives low}
+        sky130A {
+            tt      {process tt vdd 1.8 temp 27 passives typ}
+            ss_cold {process ss vdd 1.62 temp -40 passives high}
+            ff_hot  {process ff vdd 1.98 temp 125 passives low}
+        }
+        ihp-sg13g2 {
+            tt      {process tt vdd 1.2 temp 27 passives typ}
+            ss_cold {process ss vdd 1.08 temp -40 passives wcs}
+            ff_hot  {process ff vdd 1.32 temp 125 passives bcs}
+        }
     }
 }
 
-# The kit section written out as signoff does, with the passive corner swapped in.
-proc ::cdac_env::header {path corner {seed ""}} {
-    variable pdk
+# The header of a corner as signoff writes it.
+proc ::cdac_env::header {path corner {seed ""} {kit sky130A}} {
     variable corners
-    set setting [dict get $corners $corner]
+    set setting [dict get $corners $kit $corner]
+    set lines [list "* $corner" {*}[models_$kit $setting $seed]]
+    lappend lines ".option seed=[expr {$seed eq "" ? 1 : $seed}] klu" ".temp [dict get $setting temp]" \
+        ".param vdd=[dict get $setting vdd]"
+    set file [open $path w]
+    puts $file [join $lines \n]
+    close $file
+    return $path
+}
+
+# The kit section written out, with the passive corner swapped in.
+proc ::cdac_env::models_sky130A {setting seed} {
+    variable pdk
     set library [file join $pdk sky130A libs.tech combined sky130.lib.spice]
     set file [open $library]
     set text [read $file]
@@ -31,7 +49,7 @@ proc ::cdac_env::header {path corner {seed ""}} {
         set body [string map [list res_nom res_$passives cap_nom cap_$passives \
             res_typical__cap_typical res_${passives}__cap_$passives] $body]
     }
-    set lines [list "* $corner"]
+    set lines {}
     foreach line [split $body \n] {
         if {[regexp {^\.include\s+(\S+)} $line -> name]} {
             lappend lines ".include [file join [file dirname $library] $name]"
@@ -39,33 +57,53 @@ proc ::cdac_env::header {path corner {seed ""}} {
             lappend lines $line
         }
     }
-    lappend lines ".option seed=[expr {$seed eq "" ? 1 : $seed}] klu" ".temp [dict get $setting temp]" \
-        ".param vdd=[dict get $setting vdd]"
-    set file [open $path w]
-    puts $file [join $lines \n]
-    close $file
-    return $path
+    return $lines
+}
+
+# One .lib section of each corner file, the passives at the corner's cap,
+# res and hbt setting.
+proc ::cdac_env::models_ihp-sg13g2 {setting seed} {
+    variable pdk
+    set folder [file join $pdk ihp-sg13g2 libs.tech ngspice models]
+    set end [expr {$seed eq "" ? "" : "_mismatch"}]
+    set process [dict get $setting process]
+    set passives [dict get $setting passives]
+    set lines {}
+    foreach {file section} [list MOSlv mos_$process$end MOShv mos_$process$end RES res_$passives$end \
+            CAP cap_$passives$end HBT hbt_$passives$end DIO dio_$process] {
+        lappend lines ".lib [file join $folder corner$file.lib] $section"
+    }
+    lappend lines ".include [file join $folder sg13g2_bondpad.lib]"
 }
 
 # Folder, header, .spiceinit and environment of one run.
-proc ::cdac_env::prepare {folder corner netlist {seed ""}} {
+proc ::cdac_env::prepare {folder corner netlist {seed ""} {kit sky130A}} {
     variable corners
+    variable pdk
     file mkdir $folder
+    set lines {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"}
+    if {$kit eq "sky130A"} {
+        lappend lines "set ngbehavior=hsa"
+    } else {
+        foreach path [lsort [glob -nocomplain -directory [file join $pdk $kit libs.tech ngspice osdi] *.osdi]] {
+            lappend lines "osdi $path"
+        }
+    }
     set init [open [file join $folder .spiceinit] w]
-    puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    puts $init [join $lines \n]
     close $init
-    dict create SIGNOFF_HEADER [header [file join $folder header.spice] $corner $seed] \
+    dict create SIGNOFF_HEADER [header [file join $folder header.spice] $corner $seed $kit] \
         SIGNOFF_NETLIST [file normalize $netlist] SIGNOFF_DIR [file normalize $folder] \
-        SIGNOFF_VDD [dict get $corners $corner vdd] SIGNOFF_CORNER $corner SIGNOFF_SEED $seed \
-        SPICE_USERINIT_DIR [file normalize $folder]
+        SIGNOFF_VDD [dict get $corners $kit $corner vdd] SIGNOFF_CORNER $corner SIGNOFF_SEED $seed \
+        SPICE_USERINIT_DIR [file normalize $folder] PDK $kit
 }
 
 # Runs the command as signoff would, with ngspice replaced by a script that
 # prints a stored output when one is given. Returns {exit-status output}.
-proc ::cdac_env::command {bench folder netlist {output ""} {corner tt}} {
+proc ::cdac_env::command {bench folder netlist {output ""} {corner tt} {kit sky130A}} {
     variable root
     file delete -force $folder
-    set settings [::cdac_env::prepare $folder $corner $netlist]
+    set settings [::cdac_env::prepare $folder $corner $netlist "" $kit]
     # env entries are set and restored one by one, since array unset ::env
     # stops later changes from reaching child processes
     set saved [dict create]
