@@ -188,7 +188,7 @@ proc ::cdl::instance {words where circuits} {
             append line " $key=[format %.6g [expr {$value * 1e6}]]u"
         } else {
             if {$value < 1 || $value != round($value)} {
-                error "$where: $model $name has $key = $value, not a whole number of 1 or more"
+                error "$where: $model $name has $key = [format %.6g $value], not a whole number of 1 or more"
             }
             append line " $key=[expr {round($value)}]"
         }

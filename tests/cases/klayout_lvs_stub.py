@@ -1,11 +1,12 @@
-# Stands in for run_lvs.py in the KLayout LVS tests. STUB picks what it does.
+# Stands in for run_lvs.py in the KLayout LVS tests. STUB picks what it does,
+# and a suffix such as _exit1 the exit status after it.
 import os
 import sys
 import time
 
 options = dict(argument[2:].split("=", 1) for argument in sys.argv[1:] if "=" in argument)
 log = os.path.join(options["run_dir"], os.path.basename(options["layout"]).split(".")[0] + ".log")
-mode = os.environ.get("STUB", "")
+mode, _, status = os.environ.get("STUB", "").partition("_exit")
 
 if mode == "crash":
     sys.exit(3)
@@ -19,3 +20,4 @@ lines = {
 if mode in lines:
     with open(log, "w") as stream:
         stream.write("\n".join(lines[mode]) + "\n")
+sys.exit(int(status or 0))
