@@ -123,8 +123,12 @@ def list_mismatches(lvsdb_path):
         for nets in xref.each_net_pair(circuits):
             if nets.status() != match:
                 details.append("net %s / %s: %s" % (describe(nets.first()), describe(nets.second()), nets.status()))
+    return shorten(details)
+
+
+def shorten(details):
     if len(details) > DETAIL_LINES:
-        details = details[:DETAIL_LINES] + ["and %d more" % (len(details) - DETAIL_LINES)]
+        return details[:DETAIL_LINES] + ["and %d more" % (len(details) - DETAIL_LINES)]
     return details
 
 

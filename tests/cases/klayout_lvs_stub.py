@@ -1,6 +1,7 @@
 # Stands in for run_lvs.py in the KLayout LVS tests. STUB picks what it does,
 # and a suffix such as _exit1 the exit status after it.
 import os
+import signal
 import sys
 import time
 
@@ -10,6 +11,8 @@ mode, _, status = os.environ.get("STUB", "").partition("_exit")
 
 if mode == "crash":
     sys.exit(3)
+if mode == "killed":
+    os.kill(os.getpid(), signal.SIGKILL)
 if mode == "sleep":
     time.sleep(60)
 lines = {
