@@ -72,13 +72,20 @@ lef: layouts
 kits:
 	@for kit in $(KITS); do $(MAKE) --no-print-directory KIT=$$kit layouts || exit 1; done
 
-# every configuration, each run whole; the target fails when one fails
+# Every configuration, each run whole, all at once: a configuration ends on a
+# few long corners of the codes bench, and the other keeps the free cores
+# busy meanwhile. Each output is printed whole when all have ended; the
+# target fails when one fails.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: kits
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.out 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.out; done; \
+	exit $$status
 
 test:
 	tclsh tests/all.tcl

@@ -99,4 +99,38 @@ test make-2.1 {wire::cell reads a built unit cell one pitch square on every kit}
     file delete -force [file join $root build tests make]
 } -result {1 1}
 
+# SIGN-OFF OF EVERY CONFIGURATION
+# A stand-in signoff on PATH prints its configuration and fails on names
+# holding "bad"; -o kits keeps Magic out of it.
+proc make_signoff {configs} {
+    global root
+    set bin [file join $root build tests make_signoff]
+    file mkdir $bin
+    set stub [file join $bin signoff]
+    set handle [open $stub w]
+    puts $handle "#!/bin/sh\nsleep 0.\$((\$\$ % 3))\necho \"stand-in \$1 \$2\"\ncase \"\$2\" in *bad*) exit 1;; esac\nexit 0"
+    close $handle
+    file attributes $stub -permissions 0755
+    set status [catch {exec env PATH=$bin:$::env(PATH) make -s -C $root -o kits signoff CONFIGS=$configs 2>@1} output]
+    list $status [lmap line [split [string trim $output] \n] {expr {[string match stand-in* $line] ? $line : [continue]}}]
+}
+
+test make-3.0 {make signoff runs every configuration and passes when each passes} -body {
+    make_signoff "signoff/one.toml signoff/two.toml"
+} -cleanup {
+    file delete -force [file join $root build tests make_signoff]
+} -result {0 {{stand-in run signoff/one.toml} {stand-in run signoff/two.toml}}}
+
+test make-3.1 {make signoff fails when the first configuration fails, and runs the second} -body {
+    make_signoff "signoff/bad.toml signoff/two.toml"
+} -cleanup {
+    file delete -force [file join $root build tests make_signoff]
+} -result {1 {{stand-in run signoff/bad.toml} {stand-in run signoff/two.toml}}}
+
+test make-3.2 {make signoff fails when the last configuration fails} -body {
+    make_signoff "signoff/one.toml signoff/bad.toml"
+} -cleanup {
+    file delete -force [file join $root build tests make_signoff]
+} -result {1 {{stand-in run signoff/one.toml} {stand-in run signoff/bad.toml}}}
+
 cleanupTests
