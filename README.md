@@ -130,7 +130,8 @@ Run it as `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky
 ## Benches
 
 `signoff` runs every bench on the extracted netlists at tt, ss_cold and
-ff_hot. The decks and commands are in `benches/`.
+ff_hot, on both kits. The decks and commands are in `benches/`, and they
+take the kit's MiM and device models from its table.
 
 | bench | cell | what it measures | rows |
 |---|---|---|---|
@@ -158,7 +159,8 @@ On a fresh machine, from the repository root:
     make signoff    # builds every layout and runs signoff on every configuration
     make test       # runs the project's own tests
 
-`make signoff` ends with the last line of each configuration's run.
+`make signoff` runs the configurations at once and then prints each run's
+output whole, ending with the last line of each configuration's run.
 `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which holds every item still open, and only
 `SIGNOFF PASS` is signed off.

@@ -329,37 +329,57 @@ One run on one core each, at tt, on the extracted `cdac_switch` of each kit:
 An ihp-sg13g2 transistor costs about 0.08 MB against 0.68 MB on sky130A, and
 about twice the CPU time for the same number of time points.
 
-The ihp-sg13g2 `cdac` is now drawn. Its RC extraction
-(`taskset -c 4 signoff extract signoff/cdac_sg13g2.toml cdac`, 18.9 s and
-151 MB) holds 540 transistors, 1,156 MiM units, 7,912 resistors and 9,550
-capacitors. The benches below ran at tt on core 4 alone, each ngspice deck
-once more by itself from its run folder with the start-up file that sign-off
-wrote. The linearity, vcm_return and bbm_charge benches are not in
-`signoff/cdac_sg13g2.toml`, so they ran from a scratch copy of it with the
-three bench blocks of `signoff/cdac_sky130.toml`. The capacitance sums of
-`benches/cdac_bench.tcl` know only the sky130A MiM, so that copy also read
-`cap_cmim` through its `.model` line (area and side terms, instance `w` and
-`l` over the model's own defaults). The ngspice times do not depend on it,
-and the method gap below shows that this reading agrees with the simulated
-weights.
+The first ihp-sg13g2 `cdac`, with 540 transistors (RC extraction by
+`taskset -c 4 signoff extract signoff/cdac_sg13g2.toml cdac`, 18.9 s and
+151 MB: 1,156 MiM units, 7,912 resistors and 9,550 capacitors), was run at tt
+on core 4 alone, each ngspice deck once more by itself from its run folder:
 
 | Run | Time | Memory |
 |---|---|---|
 | one 13-state weight run, ngspice alone | 41.8 s | 94.9 MB |
-| `signoff sim CONFIG linearity --corner tt --samples 0` | 53.7 s | 151 MB (extraction) |
 | vcm_return deck, ngspice alone | 9.2 s | 99.6 MB |
-| `signoff sim CONFIG vcm_return --corner tt --samples 0` | 26.7 s | 149 MB (extraction) |
 | bbm_charge deck (1 us), ngspice alone | 2 min 44 s | 91.0 MB |
-| `signoff sim CONFIG bbm_charge --corner tt --samples 0` | 2 min 46 s | 151 MB (extraction) |
-| `scripts/budget/tran140_cdac.sp` with the kit's tt models, 1.2 V, on this extraction | 34.4 s (32.5 s of analysis) | 90.9 MB |
+| `scripts/budget/tran140_cdac.sp` with the kit's tt models, 1.2 V | 34.4 s (32.5 s of analysis) | 90.9 MB |
 
-At tt these runs read DNL 0.25 LSB, INL 0.16 LSB, top-plate parasitic
-3.0 %, method gap 0.0004 %, vcm_return 0 LSB and bbm_charge 2.23 Q_LSB a
-switch (group 10), which is over the sky130A row's 2. The weight run and the
-conversion deck print 16 and 1 singular-matrix warnings on driver nodes at
-their operating points, and finish. A codes corner on this `cdac` would take
-about the sky130A time, as the conversion deck takes 34 s against 21 to 40 s
-there (arithmetic, not run).
+### Operating point on the PSP models
+
+Every operating point of the ihp-sg13g2 `cdac` started with 100 Newton
+iterations that did not converge, printed singular-matrix warnings and then
+finished by dynamic gmin stepping, 175 iterations in all against 28 on
+sky130A. ngspice's `noopiter` option starts with the gmin steps, which took
+74 iterations. On the weight run of that extraction (one core, ngspice
+alone, the deck of the linearity bench at tt), the CPU time fell from 40.6 s
+to 29.7 s and the 13 states printed the same 12 digits. On sky130A the
+option would turn 28 iterations into 59, so only `signoff/cdac_sg13g2.toml`
+sets it (`[spice] options`). A shunt of 1 Tohm on every node
+(`rshunt=1e12`) did not stop the gmin stepping (38.0 s), and with the shunt
+a Newton limit of 400 iterations made the run slower (74.9 s).
+
+### The cdac of 684 transistors
+
+The switch now has 15 transistors (three PMOS fingers on the Vcm gate and
+four compensating NMOS on vcm), so `cdac` holds 684 transistors, 1,156 MiM
+units, 8,989 resistors and 9,562 capacitors after extraction.
+
+One run each on one core, ngspice alone, at tt, on that extraction
+(`OMP_NUM_THREADS=1 taskset -c N ngspice -b DECK`, with the start-up file
+that sign-off writes, on cores 6 and 7 while a sign-off run used one other core):
+
+| Run | ihp-sg13g2 | sky130A (section Extracted cdac) | Target |
+|---|---|---|---|
+| one 13-state weight run (the linearity bench's deck) | 29.8 s, 109 MB | 24.2 s (the deck of the CI run at 842b8b2, on core 7 the same day) | 12 s |
+| one 140 ns conversion (`scripts/budget/tran140_cdac_sg13g2.sp`, noopiter) | 32.1 s, 101 MB | 20.6 to 25.5 s, median 23.3 s, 385 MB | 18 s |
+
+The conversion moves `top` from 0.600 V to 0.891 V in step 1 (97 % of the
+ideal 0.300 V) and ends at 0.793 V, the pattern of the sky130A deck at 1.2 V.
+
+In the sign-off run of `signoff/cdac_sg13g2.toml` at 483a2d0 (with the
+pending list of the next commit), on cores 0 to 3, 6 and 7 while another run
+held cores 4 and 5, a weight run of the linearity bench took 28 to 45 s
+(43 runs), a codes corner of 20 conversions 1,139 s at tt and at ff_hot,
+bbm_charge 173 to 181 s and vcm_return 11 s a corner. The spec group took
+1,158 s. The ss_cold corner of the codes bench stopped after its first
+transient (250 s), as its codes were off the model.
 
 ## Machine
 
