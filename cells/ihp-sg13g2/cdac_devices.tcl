@@ -4,8 +4,8 @@
 # return to vcm within the 20 ns sampling phase at ss_cold, where five left
 # 0.63 LSB in vcm_return and six still turned codes one LSB low. XCN,
 # on vcm at both ends and switched the other way, takes back the charge that
-# XGN gives vcm as it turns off, and is sized to balance ss_cold against
-# ff_hot in bbm_charge.
+# XGN gives vcm as it turns off, sized against bbm_charge at ss_cold and
+# ff_hot.
 set switch_devices {
     XSN nfet vrefn ng    out 6  0.13 1
     XGN nfet vcm   tg_ng out 10 0.13 7

@@ -30,9 +30,9 @@ XGP3 out tg_pg vcm vdd sg13_lv_pmos w=10u l=0.13u
 * Source and drain on vcm, switched the other way. At turn-off these take
 * back from vcm the overlap and channel charge that the Vcm NMOS gives it.
 * They are 34.2 um against 70 um, a little under half, because the PMOS
-* fingers give vcm charge of the other sign. The width puts the worst
-* bbm_charge moves of ss_cold and ff_hot, which lean opposite ways, near
-* the same size.
+* fingers give vcm charge of the other sign. More width pulls the
+* bbm_charge moves to vrefp further negative at every corner, and less
+* pushes the moves to vrefn of ff_hot positive.
 XCN1 vcm tg_pg vcm vss sg13_lv_nmos w=5.7u l=0.13u
 XCN2 vcm tg_pg vcm vss sg13_lv_nmos w=5.7u l=0.13u
 XCN3 vcm tg_pg vcm vss sg13_lv_nmos w=5.7u l=0.13u
