@@ -112,6 +112,9 @@ proc make_signoff {configs} {
     close $handle
     file attributes $stub -permissions 0755
     set status [catch {exec env PATH=$bin:$::env(PATH) make -s -C $root -o kits signoff CONFIGS=$configs 2>@1} output]
+    foreach config $configs {
+        file delete [file join $root build [file rootname [file tail $config]].signoff.out]
+    }
     list $status [lmap line [split [string trim $output] \n] {expr {[string match stand-in* $line] ? $line : [continue]}}]
 }
 
