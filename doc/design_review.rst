@@ -10,8 +10,8 @@ from trying the project as a new user would and from a random draw of layout
 faults against the layout check. Rows 14 to 18 come from a reviewer who read
 only the requirements and the plan, given the design of ``cdac`` before it was
 drawn: one switch size for every slice, one driver size for every group, the
-linearity states and the break-before-make bench. Row 19 comes from bringing
-the switch up on ihp-sg13g2. A row whose test does not exist yet says so.
+linearity states and the break-before-make bench. Rows 19 and 20 come from
+bringing the switch and the whole ``cdac`` up on ihp-sg13g2. A row whose test does not exist yet says so.
 
 Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
 --corner ss_cold`` on the netlists extracted from the current layouts.
@@ -261,3 +261,25 @@ Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
        group 1 to slices that vcm holds is left out of the 260 ohm, because
        the ihp-sg13g2 ``cdac`` is not drawn. On sky130A it added 1.37 pF to
        9.49 pF.
+   * - 20
+     - With every bench on the extracted ihp-sg13g2 ``cdac`` (the layout of
+       842b8b2, five NMOS fingers and one PMOS finger on the Vcm gate),
+       bbm_charge read 2.22, 6.08 and 3.42 Q_LSB a switch at tt, ss_cold and
+       ff_hot, and vcm_return 4.19 LSB at ss_cold. The 50 um gate NMOS gives
+       vcm about 25 fC as it turns off, against a Q_LSB of 14.8 fC (24.6 fF
+       at 0.6 V), and at ss_cold a slice coming back from vrefp was still
+       37 mV above vcm after the 20 ns sampling phase. Near vcm only the NMOS
+       conducts: at ss_cold and vcm + 10 mV a 10 um sg13_lv_nmos is 5.9 kohm
+       and a 10 um sg13_lv_pmos 39 kohm.
+     - high
+     - Three PMOS fingers carry the start of the return from vrefp, seven
+       NMOS fingers its end, and six 5.7 um NMOS with both ends on vcm,
+       gated by tg_pg, take back the gate NMOS's turn-off charge. The rows
+       read bbm_charge 1.53, 1.50 and 1.58, vcm_return 0.0002, 0.095 and
+       0.0006 LSB and step1_loop 27.9, 98.1 and 19.9 ohm (f4be247). After a
+       mixed code the return is slower than after code 0, which vcm_return
+       measures, and at ss_cold the codes bench still reads conversion 3 one
+       code low (1022 against 1023).
+     - Rows ``bbm_charge``, ``vcm_return`` and ``codes`` of
+       ``signoff/cdac_sg13g2.toml``. The codes row at ss_cold is listed in
+       ``signoff/pending`` while it is missed.

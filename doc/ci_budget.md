@@ -316,6 +316,25 @@ transient each. With about 4 minutes to spare on 2 cores, the ihp-sg13g2
 linearity and codes benches cannot be added to CI as they are: at the
 sky130A figures they would add about 60 CPU minutes.
 
+### Both kits
+
+From 483a2d0 on, `make signoff` starts every configuration at once and
+each `signoff run` keeps as many runs going as it sees cores, so on 6 cores
+twelve ngspice runs share them. Each configuration's spec and faults times
+are given in the table below.
+
+| Commit | Cores | Total | make test | sky130A spec, faults | ihp-sg13g2 spec, faults | Verdicts |
+|---|---|---|---|---|---|---|
+| 9ce86e1 | 6 (0 to 3, 6 and 7) | 49 min 40 s, 603 MB | 572 passed | 1,688 s, 726 s | 1,863 s, 929 s | PASS, OPEN |
+
+In that run a codes corner of the ihp-sg13g2 `cdac` took 1,814 s (tt) and
+1,840 s (ff_hot), against 1,139 s with the other configuration not running,
+and its ss_cold corner stopped after one transient (550 s) because its codes
+were off the model. A weight run took 54 to 99 s, median 83 s. The two
+configurations run one after the other would have taken about 61 minutes on
+the same cores (29 and 32 minutes in the runs before). Cores 4 and 5 held
+another run of this project throughout.
+
 ## ihp-sg13g2 against sky130A
 
 One run on one core each, at tt, on the extracted `cdac_switch` of each kit:
