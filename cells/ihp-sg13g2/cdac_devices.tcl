@@ -1,16 +1,16 @@
 # SWITCH: name type source gate drain w l fingers
 # The kit has no low-threshold device, so the Vcm gate is a wide NMOS, which
-# carries the path at mid-rail when slow and cold. Seven fingers finish the
-# return to vcm within the 20 ns sampling phase at ss_cold, where five left
-# 0.63 LSB in vcm_return and six still turned codes one LSB low. XCN,
-# on vcm at both ends and switched the other way, takes back the charge that
-# XGN gives vcm as it turns off, sized against bbm_charge at ss_cold and
-# ff_hot.
+# carries the path at mid-rail when slow and cold. Eight fingers finish the
+# return to vcm within the 20 ns sampling phase at ss_cold, also after a
+# mixed code, where seven left the plates short of vcm and turned codes one
+# LSB low. XCN, on vcm at both ends and switched the other way, takes back
+# the charge that XGN gives vcm as it turns off, sized against bbm_charge at
+# ss_cold and ff_hot.
 set switch_devices {
     XSN nfet vrefn ng    out 6  0.13 1
-    XGN nfet vcm   tg_ng out 10 0.13 7
+    XGN nfet vcm   tg_ng out 10 0.13 8
     XGP pfet vcm   tg_pg out 10 0.13 3
-    XCN nfet vcm   tg_pg vcm 5.7 0.13 6
+    XCN nfet vcm   tg_pg vcm 6.6 0.13 6
     XSP pfet vrefp pg    out 10 0.13 2
 }
 

@@ -50,8 +50,8 @@ on ihp-sg13g2) and the wires across them on the metal above (TopMetal1), so
 the control wires take TopMetal1's least width and the gate rails the width
 of a TopVia1 with its enclosure. The ihp-sg13g2 switch and driver use
 10 um fingers, since the kit has no low-threshold
-device for the Vcm gate. That gate has seven NMOS and three PMOS fingers,
-and a 34.2 um NMOS with both ends on vcm, switched the other way, takes back
+device for the Vcm gate. That gate has eight NMOS and three PMOS fingers,
+and a 39.6 um NMOS with both ends on vcm, switched the other way, takes back
 the charge that the gate NMOS gives vcm as it turns off. The table's values were read from the kit's Magic
 DRC deck and KLayout rule table, and have been through the kit's DRC in
 these five cells. A kit builds the cells that have a schematic in its

@@ -379,9 +379,8 @@ a Newton limit of 400 iterations made the run slower (74.9 s).
 At 483a2d0 the switch had 15 transistors (three PMOS fingers on the Vcm gate
 and four compensating NMOS on vcm), so `cdac` held 684 transistors, 1,156 MiM
 units, 8,989 resistors and 9,562 capacitors after extraction. The figures of
-this section were taken on that extraction. The switch of f4be247 has 19
-(seven NMOS fingers on the Vcm gate and six compensating NMOS), 780 in
-`cdac`.
+this section were taken on that extraction. The switch now has 20 (eight
+NMOS fingers on the Vcm gate and six compensating NMOS), 804 in `cdac`.
 
 One run each on one core, ngspice alone, at tt, on that extraction
 (`OMP_NUM_THREADS=1 taskset -c N ngspice -b DECK`, with the start-up file
