@@ -44,9 +44,27 @@ proc ::cdacbench::input {name} {
 # Runs the deck in its folder and returns the log. Any exit code, error line
 # or abort fails the run, because a voided analysis leaves partial output.
 proc ::cdacbench::ngspice {deck} {
+    finish $deck [start $deck]
+}
+
+# Starts ngspice on the deck, which lies in the current folder, with its log
+# beside it, and returns the pipe whose close waits for it. The pipe is
+# ngspice's input, which a batch run does not read, since its output goes to
+# the log.
+proc ::cdacbench::start {deck} {
+    set log [file rootname $deck].log
+    open |[list ngspice -b [file tail $deck] >& $log] w
+}
+
+# Waits for the run started on the pipe and returns its log, checked as
+# ngspice describes.
+proc ::cdacbench::finish {deck pipe} {
     set folder [file dirname $deck]
     set log [file rootname $deck].log
-    set status [catch {exec ngspice -b [file tail $deck] >& $log} message options]
+    set status [catch {close $pipe} message options]
+    if {![file isfile $log]} {
+        fail "ngspice in $folder left no log: $message"
+    }
     set file [open $log]
     set text [read $file]
     close $file
@@ -63,18 +81,52 @@ proc ::cdacbench::ngspice {deck} {
 
 # Writes the deck and runs it in the signoff folder, with the caller's cwd kept.
 proc ::cdacbench::simulate {folder name text} {
+    lindex [simulate_all $folder [list $name $text]] 0
+}
+
+# Writes each deck of the name-text pairs into the folder, runs them all at
+# once and returns their logs in the same order, once every run has ended.
+# The first run that fails fails the call, after the others have ended.
+proc ::cdacbench::simulate_all {folder decks} {
     file mkdir $folder
-    set deck [file join [file normalize $folder] $name.sp]
-    set file [open $deck w]
-    puts -nonewline $file $text
-    close $file
-    set here [pwd]
-    cd [file dirname $deck]
-    try {
-        return [ngspice $deck]
-    } finally {
-        cd $here
+    set paths {}
+    foreach {name text} $decks {
+        set deck [file join [file normalize $folder] $name.sp]
+        set file [open $deck w]
+        puts -nonewline $file $text
+        close $file
+        lappend paths $deck
     }
+    set here [pwd]
+    cd [file normalize $folder]
+    set pipes {}
+    set started [catch {
+        foreach deck $paths {
+            lappend pipes [start $deck]
+        }
+    } message]
+    cd $here
+    if {$started} {
+        foreach pipe $pipes {
+            catch {close $pipe}
+        }
+        fail "ngspice did not start in $folder: $message"
+    }
+    set texts {}
+    set failure ""
+    foreach deck $paths pipe $pipes {
+        if {[catch {finish $deck $pipe} text]} {
+            if {$failure eq ""} {
+                set failure $text
+            }
+        } else {
+            lappend texts $text
+        }
+    }
+    if {$failure ne ""} {
+        fail $failure
+    }
+    return $texts
 }
 
 # Values printed as 'name = number', each name printed exactly once and finite.

@@ -6,8 +6,9 @@
 # W(k) and two settled transient moves for the gain g. The inputs sit at
 # code centres of the design-weight loop with that g, so the conversions are
 # written once that run has ended. They run four to a transient, each run
-# starting from rest with an extreme code, and the bench stops after a run
-# that holds a code off the model (see ::codes::conversions).
+# starting from rest with an extreme code. The first run goes alone, and the
+# bench stops after it when it holds a code off the model; the other four
+# go at once (see ::codes::conversions).
 #
 # The sequencer (benches/sar_sequencer.v) runs under d_cosim in Icarus. It
 # holds no delays of its own, because Icarus cannot step back in time: with
@@ -370,7 +371,7 @@ proc ::codes::main {} {
     }
 
     # CONVERSIONS
-    set run [list ::codes::transient $folder $header $netlist $vdd]
+    set run [list ::codes::transients $folder $header $netlist $vdd]
     lassign [conversions $run $inputs $expected $W $gain $vdd $p] result done
 
     puts [format "gain = %.10g" $gain]
@@ -393,7 +394,7 @@ proc ::codes::main {} {
     puts "matched_measured_weights = $agree"
     puts "matched = [dict get $result matched]"
     if {$done < [llength $inputs]} {
-        puts stderr "codes: stopped after conversion $done of [llength $inputs], whose run held a code off the model; no step figures"
+        puts stderr "codes: stopped after conversion $done of [llength $inputs], as the first run held a code off the model; no step figures"
         return
     }
     foreach pair [dict get $result worst] k [range [llength $W]] {
@@ -403,31 +404,47 @@ proc ::codes::main {} {
     }
 }
 
-# One transient of the conversions given, first numbering the first of them.
-# Returns the readings.
-proc ::codes::transient {folder header netlist vdd inputs first} {
-    set text [::cdacbench::simulate $folder codes$first [deck $header $netlist $vdd $inputs $first]]
-    ::cdacbench::printed $text [names [llength $inputs] $first]
+# Transients of the conversions given, all at once: runs is a list of
+# {inputs first} pairs, first numbering the first conversion of each.
+# Returns the readings of them all.
+proc ::codes::transients {folder header netlist vdd runs} {
+    set decks {}
+    set names {}
+    foreach pair $runs {
+        lassign $pair inputs first
+        lappend decks codes$first [deck $header $netlist $vdd $inputs $first]
+        lappend names [names [llength $inputs] $first]
+    }
+    set values [dict create]
+    foreach text [::cdacbench::simulate_all $folder $decks] list $names {
+        set values [dict merge $values [::cdacbench::printed $text $list]]
+    }
+    return $values
 }
 
-# The conversions in runs of chunk, each run a call of the command prefix
-# run with the inputs and the number of the first. A run that holds a code
-# off the model is the last: the row has failed, and the runs left would
-# take most of the bench's time. Returns the figures of the conversions made
-# and their count.
+# The conversions in runs of chunk, through the command prefix run, called
+# with a list of {inputs first} pairs that it simulates at once. The first
+# run goes alone: when it holds a code off the model, the row has failed and
+# the bench stops there, since the other runs would take most of its time.
+# Otherwise the other runs go together, so that a corner takes two runs'
+# time where it took five. Returns the figures of the conversions made and
+# their count.
 proc ::codes::conversions {run inputs expected W gain vdd p} {
     variable chunk
-    set values [dict create]
     set count [llength $inputs]
-    for {set first 1} {$first <= $count} {incr first $chunk} {
-        set last [expr {min($first + $chunk - 1, $count)}]
-        set values [dict merge $values [{*}$run [lrange $inputs $first-1 $last-1] $first]]
-        set result [figures $values [lrange $inputs 0 $last-1] [lrange $expected 0 $last-1] $W $gain $vdd $p]
-        if {[dict get $result matched] < $last} {
-            break
-        }
+    set first [expr {min($chunk, $count)}]
+    set values [{*}$run [list [list [lrange $inputs 0 $first-1] 1]]]
+    set result [figures $values [lrange $inputs 0 $first-1] [lrange $expected 0 $first-1] $W $gain $vdd $p]
+    if {[dict get $result matched] < $first || $first == $count} {
+        return [list $result $first]
     }
-    list $result $last
+    set rest {}
+    for {set start [expr {$first + 1}]} {$start <= $count} {incr start $chunk} {
+        set last [expr {min($start + $chunk - 1, $count)}]
+        lappend rest [list [lrange $inputs $start-1 $last-1] $start]
+    }
+    set values [dict merge $values [{*}$run $rest]]
+    list [figures $values $inputs $expected $W $gain $vdd $p] $count
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

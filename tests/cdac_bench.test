@@ -222,6 +222,91 @@ foreach {name map message} {
     } -returnCodes error -match glob -result $message
 }
 
+# RUNS AT ONCE
+# A stand-in ngspice on PATH: it notes its start and end in a file shared by
+# the runs, sleeps between the two, and prints its deck's name. script is
+# extra shell run before it ends.
+proc ::cdac_bench_test::fake_ngspice {name {script ""}} {
+    variable rundir
+    set folder [file join $rundir $name]
+    file delete -force $folder
+    file mkdir [file join $folder bin]
+    set path [file join $folder bin ngspice]
+    set file [open $path w]
+    puts $file "#!/bin/sh\necho \"start \$2\" >> '[file join $folder order]'\nsleep 0.3\necho \"end \$2\" >> '[file join $folder order]'\necho \"deck = \$2\"\n$script"
+    close $file
+    file attributes $path -permissions 0755
+    return $folder
+}
+
+proc ::cdac_bench_test::with_path {bin body} {
+    set saved $::env(PATH)
+    set ::env(PATH) $bin
+    try {
+        uplevel 1 $body
+    } finally {
+        set ::env(PATH) $saved
+    }
+}
+
+proc ::cdac_bench_test::order {folder} {
+    set file [open [file join $folder order]]
+    set text [read -nonewline $file]
+    close $file
+    lmap line [split $text \n] {lindex $line 0}
+}
+
+test cdac_bench-runs-at-once {every run starts before any ends, and the logs come back in deck order} -body {
+    set folder [::cdac_bench_test::fake_ngspice at_once]
+    ::cdac_bench_test::with_path [file join $folder bin]:$::env(PATH) {
+        set texts [::cdacbench::simulate_all [file join $folder run] {c {* c} a {* a} b {* b}}]
+    }
+    list [lmap text $texts {string trim $text}] [::cdac_bench_test::order $folder] \
+        [lsort [glob -tails -directory [file join $folder run] *]]
+} -result {{{deck = c.sp} {deck = a.sp} {deck = b.sp}} {start start start end end end} {a.log a.sp b.log b.sp c.log c.sp}}
+
+test cdac_bench-runs-one-fails {a run that exits 1 fails the call after every run has ended} -body {
+    set folder [::cdac_bench_test::fake_ngspice one_fails {[ "$2" = "b.sp" ] && exit 1; exit 0}]
+    ::cdac_bench_test::with_path [file join $folder bin]:$::env(PATH) {
+        set status [catch {::cdacbench::simulate_all [file join $folder run] {a {* a} b {* b} c {* c}}} message]
+    }
+    list $status [string match "ngspice in * failed: *" $message] [::cdac_bench_test::order $folder]
+} -result {1 1 {start start start end end end}}
+
+test cdac_bench-runs-error-line {an error line in the log of a later run fails the call} -body {
+    set folder [::cdac_bench_test::fake_ngspice error_line {[ "$2" = "c.sp" ] && echo "Error: no such vector top"; exit 0}]
+    ::cdac_bench_test::with_path [file join $folder bin]:$::env(PATH) {
+        set status [catch {::cdacbench::simulate_all [file join $folder run] {a {* a} b {* b} c {* c}}} message]
+    }
+    list $status $message
+} -match glob -result {1 {ngspice in *: Error: no such vector top}}
+
+test cdac_bench-runs-first-error-kept {of two failing runs, the first in deck order is reported} -body {
+    set folder [::cdac_bench_test::fake_ngspice two_fail {[ "$2" = "a.sp" ] && echo "Error: from a"; [ "$2" = "b.sp" ] && echo "Error: from b"; exit 0}]
+    ::cdac_bench_test::with_path [file join $folder bin]:$::env(PATH) {
+        set first [catch {::cdacbench::simulate_all [file join $folder run] {a {* a} b {* b}}} one]
+        set second [catch {::cdacbench::simulate_all [file join $folder run2] {b {* b} a {* a}}} two]
+    }
+    list $first [string match "*Error: from a" $one] $second [string match "*Error: from b" $two]
+} -result {1 1 1 1}
+
+test cdac_bench-runs-no-ngspice {without ngspice on PATH the call fails} -body {
+    set folder [file join $::cdac_bench_test::rundir no_ngspice]
+    file delete -force $folder
+    ::cdac_bench_test::with_path /nonexistent {
+        set status [catch {::cdacbench::simulate_all $folder {a {* a}}} message]
+    }
+    list $status $message
+} -match glob -result {1 {ngspice did not start in *}}
+
+test cdac_bench-runs-one-deck {simulate runs one deck and returns its log} -body {
+    set folder [::cdac_bench_test::fake_ngspice one_deck]
+    ::cdac_bench_test::with_path [file join $folder bin]:$::env(PATH) {
+        set text [::cdacbench::simulate [file join $folder run] only {* only}]
+    }
+    string trim $text
+} -result {deck = only.sp}
+
 foreach name [info globals] {
     if {$name ni $::cdac_bench_test_globals && $name ne "cdac_bench_test_globals"} {
         unset ::$name

@@ -222,58 +222,103 @@ foreach {name change message} {
     } -result {1 1 0}
 }
 
-# The conversions run four to a transient, and the bench stops after a run
-# that holds a code off the model. Each run leaves its deck, codesN.sp for
-# the run that starts with conversion N.
+# The conversions run four to a transient. The first run goes alone and the
+# bench stops after it when it holds a code off the model; the other four go
+# at once. Each run leaves its deck, codesN.sp for the run that starts with
+# conversion N.
 proc ::codes_test::decks {name} {
     lsort -dictionary [lmap path [glob -nocomplain -directory [file join $::codes_test::rundir $name] codes*.sp] {
         file rootname [file tail $path]
     }]
 }
 
-foreach {name wrong matched decks} {
-    first_run_last 4 3 {codes1 codes_weights}
-    second_run_first 5 7 {codes1 codes5 codes_weights}
+foreach {name wrong matched done decks} {
+    first_run_last 4 3 4 {codes1 codes_weights}
+    first_run_first 1 3 4 {codes1 codes_weights}
 } {
-    test codes-command-stops-$name "a code off the model in conversion $wrong stops the bench after its run" -body {
+    test codes-command-stops-$name "a code off the model in conversion $wrong stops the bench after the first run" -body {
         set codes [lreplace $::codes::codes $wrong-1 $wrong-1 [expr {[lindex $::codes::codes $wrong-1] ^ 1}]]
         set path [::codes_test::output stops_$name {} {} $codes]
         lassign [::codes_test::command stops_$name [file join $::codes_test::cases capsum_small.spice] $path] status text
         list $status [::codes_test::figure $text matched] [regexp -line {^step\d+_lsb = } $text] \
             [regexp -line {^code(\d+) = } [lindex [regexp -all -inline -line {^code\d+ = .*$} $text] end] -> last] $last \
-            [string match "*codes: stopped after conversion [expr {($wrong + 3) / 4 * 4}] of 20*" $text] \
+            [string match "*codes: stopped after conversion $done of 20, as the first run held a code off the model*" $text] \
             [::codes_test::decks stops_$name]
-    } -result [list 0 $matched 0 1 [expr {($wrong + 3) / 4 * 4}] 1 $decks]
+    } -result [list 0 $matched 0 1 $done 1 $decks]
 }
 
-test codes-command-last-run {a code off the model in the last run leaves every figure} -body {
-    set codes [lreplace $::codes::codes 18 18 1017]
-    set path [::codes_test::output last_run {} {} $codes]
-    lassign [::codes_test::command last_run [file join $::codes_test::cases capsum_small.spice] $path] status text
-    list $status [::codes_test::figure $text matched] [::codes_test::figure $text code19] \
-        [expr {[::codes_test::figure $text step12_lsb] < 0.001}] [::codes_test::decks last_run]
-} -result {0 19 1017 1 {codes1 codes5 codes9 codes13 codes17 codes_weights}}
+foreach {name wrong} {second_run_first 5 last_run 19} {
+    test codes-command-later-$name "a code off the model in conversion $wrong, after the first run, leaves every figure" -body {
+        set codes [lreplace $::codes::codes $wrong-1 $wrong-1 [expr {[lindex $::codes::codes $wrong-1] ^ 1}]]
+        set path [::codes_test::output later_$name {} {} $codes]
+        lassign [::codes_test::command later_$name [file join $::codes_test::cases capsum_small.spice] $path] status text
+        list $status [::codes_test::figure $text matched] \
+            [expr {[::codes_test::figure $text code$wrong] == ([lindex $::codes::codes $wrong-1] ^ 1)}] \
+            [expr {[::codes_test::figure $text step12_lsb] < 0.001}] [::codes_test::decks later_$name]
+    } -result {0 19 1 1 {codes1 codes5 codes9 codes13 codes17 codes_weights}}
+}
 
-test codes-runs {the conversions go four to a run, numbered from the first} -body {
-    set calls {}
-    proc ::codes_test::run {inputs first} {
-        lappend ::calls [list $first $inputs]
+# A stand-in for the runs: it records each call's runs and returns the
+# readings of their conversions. wrong, when given, is a conversion whose
+# decisions are flipped in step 12.
+proc ::codes_test::runner {{wrong 0}} {
+    set ::codes_test::calls {}
+    set ::codes_test::wrong $wrong
+    proc ::codes_test::run {runs} {
+        lappend ::codes_test::calls [lmap pair $runs {list [lindex $pair 1] [llength [lindex $pair 0]]}]
         lassign [::codes_test::readings] values
-        set n [llength $inputs]
-        dict filter $values script {key value} {
-            regexp {_(\d+)_} $key -> i
-            expr {$i >= $first && $i < $first + $n}
+        set result [dict create]
+        foreach pair $runs {
+            lassign $pair inputs first
+            set n [llength $inputs]
+            dict for {key value} $values {
+                regexp {_(\d+)_} $key -> i
+                if {$i >= $first && $i < $first + $n} {
+                    if {$i == $::codes_test::wrong && $key eq "decision_${i}_12"} {
+                        set value [expr {1 - $value}]
+                    }
+                    dict set result $key $value
+                }
+            }
         }
+        return $result
     }
+}
+
+proc ::codes_test::convert {count} {
     lassign [::codes_test::readings] values inputs expected
-    set inputs [lrange $inputs 0 17]
-    lassign [::codes::conversions ::codes_test::run $inputs [lrange $expected 0 17] \
+    lassign [::codes::conversions ::codes_test::run [lrange $inputs 0 $count-1] [lrange $expected 0 $count-1] \
         $::codes_test::p $::codes_test::gain $::codes_test::vdd $::codes_test::p] result done
-    list $done [dict get $result matched] [lmap call $calls {lindex $call 0}] \
-        [lmap call $calls {llength [lindex $call 1]}] [expr {[lindex $calls end 1] eq [lrange $inputs 16 17]}]
+    list $done [dict get $result matched] $::codes_test::calls
+}
+
+test codes-runs {the first run goes alone, the other runs of four together, numbered from their first} -body {
+    ::codes_test::runner
+    ::codes_test::convert 18
 } -cleanup {
     rename ::codes_test::run {}
-} -result {18 18 {1 5 9 13 17} {4 4 4 4 2} 1}
+} -result {18 18 {{{1 4}} {{5 4} {9 4} {13 4} {17 2}}}}
+
+test codes-runs-first-wrong {a code off the model in the first run leaves the others unrun} -body {
+    ::codes_test::runner 2
+    ::codes_test::convert 20
+} -cleanup {
+    rename ::codes_test::run {}
+} -result {4 3 {{{1 4}}}}
+
+test codes-runs-later-wrong {a code off the model in a later run is counted with every other} -body {
+    ::codes_test::runner 6
+    ::codes_test::convert 20
+} -cleanup {
+    rename ::codes_test::run {}
+} -result {20 19 {{{1 4}} {{5 4} {9 4} {13 4} {17 4}}}}
+
+test codes-runs-one {four conversions or fewer make one run} -body {
+    ::codes_test::runner
+    ::codes_test::convert 3
+} -cleanup {
+    rename ::codes_test::run {}
+} -result {3 3 {{{1 3}}}}
 
 test codes-deck-numbering {a run's readings carry the conversion numbers and its own times} -body {
     set text [::codes::deck header.spice cells.spice 1.8 {0.1 0.2} 9]

@@ -139,7 +139,7 @@ take the kit's MiM and device models from its table.
 | `vcm_return` | `cdac` | held-sample error after a 20 ns sampling phase that follows code 0, every group returning from vrefp | vcm_return |
 | `linearity` | `cdac` | 13 `.ac` states at 1 MHz give W(k) and g, then the weights package's loop on a 4096-point ramp; a second method sums the netlist's capacitance on `top` | dnl, dnl_exact, inl, top_parasitic, dnl_yield (40 samples), method_gap, top_switching |
 | `bbm_charge` | `cdac` | charge that a move draws from the source it leaves, a switch, in units of one unit's charge | bbm_charge |
-| `codes` | `cdac` | 20 closed-loop conversions, four to a transient, under the Verilog sequencer `benches/sar_sequencer.v` (d_cosim with Icarus), against the design-weight loop; it stops after a transient that holds a code off the model | codes, settle_step1 to settle_step12 |
+| `codes` | `cdac` | 20 closed-loop conversions, four to a transient, under the Verilog sequencer `benches/sar_sequencer.v` (d_cosim with Icarus), against the design-weight loop; the first transient runs alone and the bench stops after it when it holds a code off the model, and the other four run at once | codes, settle_step1 to settle_step12 |
 
 ## Tools
 
