@@ -272,14 +272,20 @@ Figures named here come from ``signoff sim signoff/cdac_sky130.toml BENCH
        conducts: at ss_cold and vcm + 10 mV a 10 um sg13_lv_nmos is 5.9 kohm
        and a 10 um sg13_lv_pmos 39 kohm.
      - high
-     - Three PMOS fingers carry the start of the return from vrefp, seven
-       NMOS fingers its end, and six 5.7 um NMOS with both ends on vcm,
-       gated by tg_pg, take back the gate NMOS's turn-off charge. The rows
-       read bbm_charge 1.53, 1.50 and 1.58, vcm_return 0.0002, 0.095 and
-       0.0006 LSB and step1_loop 27.9, 98.1 and 19.9 ohm (f4be247). After a
-       mixed code the return is slower than after code 0, which vcm_return
-       measures, and at ss_cold the codes bench still reads conversion 3 one
-       code low (1022 against 1023).
-     - Rows ``bbm_charge``, ``vcm_return`` and ``codes`` of
-       ``signoff/cdac_sg13g2.toml``. The codes row at ss_cold is listed in
-       ``signoff/pending`` while it is missed.
+     - Three PMOS fingers carry the start of the return from vrefp, eight
+       NMOS fingers its end, and six 6.6 um NMOS with both ends on vcm,
+       gated by tg_pg, take back the gate NMOS's turn-off charge. After a
+       mixed code the return is slower than after code 0, the case that
+       vcm_return measures. With seven fingers (f4be247) vcm_return read 0.095 LSB at
+       ss_cold and the codes bench still read conversion 3 one code low
+       (1022 against 1023). With eight, in ``signoff run
+       signoff/cdac_sg13g2.toml`` at bc7c111, the rows read bbm_charge 1.38
+       to 1.48, vcm_return 0.039 LSB and step1_loop 89.0 ohm at ss_cold.
+       The same configuration at f0bbc1e, with the codes runs at once,
+       passed all 25 spec rows: 20 codes of 20 at every corner, and at
+       ss_cold 7.00 LSB at step 1, 5.67 at step 2 and at most 0.39 from
+       step 5 on, the closest to its limit being step 11 (0.389 against
+       0.5).
+     - Rows ``bbm_charge``, ``vcm_return``, ``codes`` and
+       ``settle_step1`` to ``settle_step12`` of
+       ``signoff/cdac_sg13g2.toml``.

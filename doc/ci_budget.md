@@ -326,6 +326,7 @@ are given in the table below.
 | Commit | Cores | Total | make test | sky130A spec, faults | ihp-sg13g2 spec, faults | Verdicts |
 |---|---|---|---|---|---|---|
 | 9ce86e1 | 6 (0 to 3, 6 and 7) | 49 min 40 s, 603 MB | 572 passed | 1,688 s, 726 s | 1,863 s, 929 s | PASS, OPEN |
+| f0bbc1e | 2 (0 and 1) | ended after 85 min, still in both spec groups | 582 passed | not finished | not finished | none |
 
 In that run a codes corner of the ihp-sg13g2 `cdac` took 1,814 s (tt) and
 1,840 s (ff_hot), against 1,139 s with the other configuration not running,
@@ -334,6 +335,46 @@ were off the model. A weight run took 54 to 99 s, median 83 s. The two
 configurations run one after the other would have taken about 61 minutes on
 the same cores (29 and 32 minutes in the runs before). Cores 4 and 5 held
 another run of this project throughout.
+
+The run at f0bbc1e on 2 cores, with the eight-finger switch and the codes
+runs at once, passed `make test` in about 4 minutes and was ended after
+85 minutes, with both spec groups still running: the sky130A linearity
+bench had 20 of its 43 run folders, the ihp-sg13g2 one 10, and the
+ihp-sg13g2 codes bench at ss_cold was still in its first transient. So
+`.ci/run` does not end within 60 minutes on 2 cores, and it is listed as
+`laccell:miss:ci_two_cores`. On 2 cores the time is set by the CPU time of
+both kits' benches, which the codes runs at once do not change.
+
+### Codes runs at once
+
+From dc487d3 on, the codes bench runs its first four conversions alone and,
+when they match the model, the other sixteen as four transients at once
+(`cdacbench::simulate_all`). A corner then takes the time of the weight run
+and two transients where it took five, and the CPU time is unchanged. A
+corner that fails in its first run, and the fault
+`step2_switch_to_group3_codes`, stop after that run as before.
+
+The change was needed by the eight-finger switch of bc7c111 (804
+transistors in `cdac`). In `signoff run signoff/cdac_sg13g2.toml` at bc7c111
+on cores 2 to 7, with the bench still running its transients one after the
+other, every codes corner passed the bench's 40-minute time-out after four of
+its five transients (8 to 11 minutes each), and the spec group ended after
+2,427 s with no codes figures. The same configuration at f0bbc1e, with the
+runs at once, gave all three corners (20 codes each) inside the time-out,
+on three cores for the first 28 minutes and six after, shared from the 47th
+minute with the four crossing runs of doc/crossings.md. Its spec group took
+4,761 s. That run was ended in its faults group, so it gives no faults time.
+
+One transient of four conversions at tt from that run took 650 s of CPU
+(10 min 51 s) by itself on core 2, while other runs of this project used the
+other cores. A deck of one conversion cut from it took 167 s with
+`rusage all`: 8,558 equations, 66,989 non-zeroes and 175,369 of fill-in, 773
+accepted time points and 2,892 iterations, of which the KLU factorisations
+took 121 s of the 155 s transient. `scripts/budget/tran140_cdac_sg13g2.sp`
+on the same extraction took 87 s (416 time points, 62 s factoring), against
+32.1 s on the 684-transistor extraction of 483a2d0 in the section below.
+Without the 144 compensating NMOS it took 65 s (42 s factoring). The
+architecture's target is 18 s a conversion.
 
 ## ihp-sg13g2 against sky130A
 
