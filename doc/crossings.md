@@ -76,4 +76,52 @@ capacitance sum. This is the circuit's own behaviour at that corner, not a
 misreading of the netlist, and the DNL rows, which use the simulated weights,
 are met there.
 
-The ihp-sg13g2 crossings are not run yet.
+## ihp-sg13g2
+
+`signoff/crossings/cdac_sg13g2.toml` adds the same four crossings to the
+ihp-sg13g2 configuration, at 1.08 V and 1.32 V with the kit's wcs and bcs
+passives. Each corner was one call of
+
+    signoff sim signoff/crossings/cdac_sg13g2.toml switch_ron vcm_return linearity bbm_charge codes --corner CORNER --samples 0
+
+on a clean clone of f0bbc1e (the eight-finger switch), the four corners at
+once on cores 2 to 7 and, from the 37th minute, on all eight. Every codes
+corner passed its first transient and then reached the bench's 40-minute
+time-out with its other four transients still running, so the codes bench
+was run again at 6861757, which adds `patience = 2` to the crossings
+configuration and changes nothing else:
+
+    signoff sim signoff/crossings/cdac_sg13g2.toml codes --corner CORNER --samples 0
+
+the four corners at once on all eight cores.
+
+| corner | process, vdd, temp, R and C | dnl | dnl_exact | inl | top_parasitic (%) | step1_loop (ohm) | vcm_return (LSB) | bbm_charge (Q_LSB a switch) | codes | method_gap (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_hot | ss, 1.08 V, 125 C, wcs | 0.2494 | 0.0348 | 0.1619 | 2.756 | 40.90 | 0.0004 | 1.248 | 20 | 0.0044 |
+| fast_cold_low | ff, 1.08 V, -40 C, bcs | 0.2504 | 0.0416 | 0.1599 | 3.333 | 27.63 | 0.0002 | 1.571 | 20 | 0.0003 |
+| slow_low_rc | ss, 1.08 V, -40 C, bcs | 0.2504 | 0.0405 | 0.1599 | 3.329 | 88.98 | 0.0082 | 1.684 | 20 | 0.0039 |
+| fast_high_rc | ff, 1.32 V, 125 C, wcs | 0.2494 | 0.0334 | 0.1584 | 2.841 | 19.54 | 0.0000 | 1.243 | 20 | 0.127 |
+
+The settling rows, in LSB at the end of each step's slot:
+
+| corner | step 1 | step 2 | step 3 | step 4 | step 5 | step 6 | step 7 | step 8 | step 9 | step 10 | step 11 | step 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_hot | 0.038 | 0.041 | 0.032 | 0.025 | 0.026 | 0.031 | 0.032 | 0.034 | 0.040 | 0.047 | 0.017 | 0.035 |
+| fast_cold_low | 0.044 | 0.048 | 0.046 | 0.041 | 0.033 | 0.033 | 0.033 | 0.033 | 0.044 | 0.035 | 0.041 | 0.033 |
+| slow_low_rc | 4.872 | 4.935 | 0.751 | 0.917 | 0.136 | 0.145 | 0.137 | 0.146 | 0.146 | 0.119 | 0.160 | 0.146 |
+| fast_high_rc | 0.079 | 0.076 | 0.088 | 0.090 | 0.091 | 0.092 | 0.094 | 0.093 | 0.094 | 0.097 | 0.097 | 0.101 |
+
+The codes runs took 26 to 31 minutes a corner. Every row of the
+specification is met at the four crossings, with all 20 codes at each. The
+slowest settling is at slow_low_rc, slow and cold with the low passives,
+where step 1 reads 4.87 LSB against its limit of 10 and steps 10 to 12 at
+most 0.160 LSB against 0.5. It stays under the ss_cold corner of sign-off
+(7.00 LSB at step 1 and 0.389 LSB at step 11 at f0bbc1e, design review row
+20), where the passives are high as well.
+
+Of the project's own rows, `method_gap`, which CI runs at tt only, reads
+0.127 % at fast_high_rc against its bar of 0.1 %. We did not look into the
+cause on this kit. On sky130A the same crossing read 1.96 %, from the
+leakage of the off Vcm gates when fast and hot (see above). The DNL rows,
+which use the simulated weights, are met at fast_high_rc on both kits. The
+miss is listed as `laccell:miss:sg13g2_method_gap_fast_high_rc`.
