@@ -327,6 +327,7 @@ are given in the table below.
 |---|---|---|---|---|---|---|
 | 9ce86e1 | 6 (0 to 3, 6 and 7) | 49 min 40 s, 603 MB | 572 passed | 1,688 s, 726 s | 1,863 s, 929 s | PASS, OPEN |
 | f0bbc1e | 2 (0 and 1) | ended after 85 min, still in both spec groups | 582 passed | not finished | not finished | none |
+| d6356cb | 8 | 80 min 26 s, 603 MB, exit 1 | 582 passed | 2,229 s, 1,054 s | 2,729 s (codes time-outs), 1,847 s | PASS, FAIL |
 
 In that run a codes corner of the ihp-sg13g2 `cdac` took 1,814 s (tt) and
 1,840 s (ff_hot), against 1,139 s with the other configuration not running,
@@ -342,8 +343,25 @@ runs at once, passed `make test` in about 4 minutes and was ended after
 bench had 20 of its 43 run folders, the ihp-sg13g2 one 10, and the
 ihp-sg13g2 codes bench at ss_cold was still in its first transient. So
 `.ci/run` does not end within 60 minutes on 2 cores, and it is listed as
-`laccell:miss:ci_two_cores`. On 2 cores the time is set by the CPU time of
+`laccell:miss:ci_time`. On 2 cores the time is set by the CPU time of
 both kits' benches, which the codes runs at once do not change.
+
+In the run at d6356cb on all 8 cores, with nothing else running, the three
+ihp-sg13g2 codes corners started at minute 3 of sign-off and reached the
+bench's 40-minute time-out with their last four transients still running.
+Each first transient had taken 26 to 31 minutes (11 minutes alone on a
+core), because the sky130A codes corners ran their four transients at once
+from minute 16, and the load average stood at 16 to 23 on 8 cores. The
+codes runs at once shorten a corner when cores are free, but both
+run took 20,474 s of user CPU time, 43 minutes of 8 cores if perfectly
+packed, of which the three timed-out corners wasted part. The faults group
+of ihp-sg13g2 then failed `step2_switch_to_group3_codes`, because the clean
+codes row had no value. So the length is set by the order in which the
+runs get the cores as much as by their sum: the ihp-sg13g2 codes corners
+are the longest chain and were started with the rest. `.ci/run` does not
+end within 60 minutes with a passing ihp-sg13g2 sign-off on 8 cores either,
+and
+`laccell:miss:ci_time` lists it.
 
 ### Codes runs at once
 
