@@ -41,12 +41,6 @@ proc ::cdacbench::input {name} {
 
 # NGSPICE
 
-# Runs the deck in its folder and returns the log. Any exit code, error line
-# or abort fails the run, because a voided analysis leaves partial output.
-proc ::cdacbench::ngspice {deck} {
-    finish $deck [start $deck]
-}
-
 # Starts ngspice on the deck, which lies in the current folder, with its log
 # beside it, and returns the pipe whose close waits for it. The pipe is
 # ngspice's input, which a batch run does not read, since its output goes to
@@ -56,8 +50,9 @@ proc ::cdacbench::start {deck} {
     open |[list ngspice -b [file tail $deck] >& $log] w
 }
 
-# Waits for the run started on the pipe and returns its log, checked as
-# ngspice describes.
+# Waits for the run started on the pipe and returns its log. Any exit code,
+# error line or abort fails the run, because a voided analysis leaves partial
+# output.
 proc ::cdacbench::finish {deck pipe} {
     set folder [file dirname $deck]
     set log [file rootname $deck].log

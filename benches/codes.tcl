@@ -432,14 +432,14 @@ proc ::codes::transients {folder header netlist vdd runs} {
 proc ::codes::conversions {run inputs expected W gain vdd p} {
     variable chunk
     set count [llength $inputs]
-    set first [expr {min($chunk, $count)}]
-    set values [{*}$run [list [list [lrange $inputs 0 $first-1] 1]]]
-    set result [figures $values [lrange $inputs 0 $first-1] [lrange $expected 0 $first-1] $W $gain $vdd $p]
-    if {[dict get $result matched] < $first || $first == $count} {
-        return [list $result $first]
+    set head [expr {min($chunk, $count)}]
+    set values [{*}$run [list [list [lrange $inputs 0 $head-1] 1]]]
+    set result [figures $values [lrange $inputs 0 $head-1] [lrange $expected 0 $head-1] $W $gain $vdd $p]
+    if {[dict get $result matched] < $head || $head == $count} {
+        return [list $result $head]
     }
     set rest {}
-    for {set start [expr {$first + 1}]} {$start <= $count} {incr start $chunk} {
+    for {set start [expr {$head + 1}]} {$start <= $count} {incr start $chunk} {
         set last [expr {min($start + $chunk - 1, $count)}]
         lappend rest [list [lrange $inputs $start-1 $last-1] $start]
     }
