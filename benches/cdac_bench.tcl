@@ -729,6 +729,88 @@ proc ::cdacbench::follow {join node} {
     return $node
 }
 
+# SMALL COUPLING CAPACITORS
+
+# A copy of the netlist in which every coupling capacitor under below farads
+# between two nets that are not among kept is split into two capacitors of
+# the same value, one from each net to ground. Couplings to top, to the
+# supplies and references (vdd, vss, vcm, vrefp, vrefn) and every capacitor
+# of below or more stay as they are. Resistors join the nodes of one net, so
+# a wiring node of vcm counts as vcm. Returns the number of capacitors split.
+#
+# The couplings of the extracted cdac tie the slice, gate and driver wiring
+# into a mesh that KLU fills in heavily: on the ihp-sg13g2 extraction at
+# 9fc2931, 9,064 couplings and 179,131 fill-in non-zeroes. With the 5,312
+# couplings under 1 fF between other nets split, the fill-in is 115,635 and
+# a 140 ns conversion (scripts/budget/tran140_cdac_sg13g2.sp, tt, one core)
+# took 29 s of analysis in place of 100 s. With trtol 1 in both runs the top
+# plate at the 13 slot ends differed by at most 0.2 uV (0.0003 LSB), while
+# trtol 7 against 1 on the full netlist moved it by up to 51 uV: what the
+# split changes is far under the error of the time step (doc/ci_budget.md,
+# section Small couplings split to ground). Each node keeps its total
+# capacitance; only the charge that one of the two nets pushes into the
+# other through under 1 fF is lost, and neither net floats.
+proc ::cdacbench::decouple {netlist out {below 1e-15} {kept {top vdd vss vcm vrefp vrefn}}} {
+    set lines [lmap pair [expand $netlist] {lindex $pair 1}]
+    # nets of each subcircuit, and of the top level under the name ""
+    variable parent
+    variable fixed_roots [dict create]
+    array unset parent
+    set scoped {}
+    set scope ""
+    foreach line $lines {
+        if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
+            set scope $name
+        } elseif {[string match .ends* $line]} {
+            set scope ""
+        } elseif {[string index $line 0] eq "r"} {
+            set words [regexp -all -inline {\S+} $line]
+            if {[llength $words] < 4} {
+                fail "unreadable resistor in $netlist: '$line'"
+            }
+            join_nets [local $scope [lindex $words 1]] [local $scope [lindex $words 2]]
+        }
+        lappend scoped $scope $line
+    }
+    set result {}
+    set split 0
+    foreach {scope line} $scoped {
+        if {[string index $line 0] eq "c"} {
+            set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
+            if {[llength $words] != 4} {
+                fail "unreadable capacitor in $netlist: '$line'"
+            }
+            lassign $words element a b value
+            set value [number [regsub {^c=} $value ""]]
+            if {$value < $below && ![fixed $scope $a $kept] && ![fixed $scope $b $kept]} {
+                set value [format %.10g $value]
+                lappend result "${element}_a $a 0 $value" "${element}_b $b 0 $value"
+                incr split
+                continue
+            }
+        }
+        lappend result $line
+    }
+    set file [open $out w]
+    puts $file "* $netlist with $split coupling capacitors under $below F split to ground (written by benches/cdac_bench.tcl)"
+    puts $file [join $result \n]
+    close $file
+    return $split
+}
+
+proc ::cdacbench::local {scope node} {
+    node "" {} [expr {$node in {0 gnd} ? 0 : "$scope/$node"}]
+}
+
+# A node on ground or joined by resistors to one of the named nets.
+proc ::cdacbench::fixed {scope node kept} {
+    variable fixed_roots
+    if {![dict exists $fixed_roots $scope]} {
+        dict set fixed_roots $scope [lsort -unique [lmap name [concat $kept 0] {find [local $scope $name]}]]
+    }
+    expr {[find [local $scope $node]] in [dict get $fixed_roots $scope]}
+}
+
 # NETLIST CAPACITANCE
 
 # Capacitance on the top plate of the cell, summed from the netlist: MiM units

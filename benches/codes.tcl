@@ -349,6 +349,11 @@ proc ::codes::main {} {
     set p [dict get [weights::design] p]
     file mkdir $folder
     compile $folder
+    # the couplings under 1 fF between other nets than top, the supplies and
+    # the references go to ground (::cdacbench::decouple)
+    set split [file join [file normalize $folder] decoupled.spice]
+    ::cdacbench::decouple $netlist $split
+    set netlist $split
 
     # WEIGHTS
     set text [::cdacbench::simulate $folder codes_weights [prelude $header $netlist $vdd]]

@@ -145,7 +145,13 @@ proc ::linearity::main {} {
     set formula [::cdacbench::mim_formula $header [::cdacbench::given_kit]]
     set sums [::cdacbench::capsum $netlist cdac $formula]
 
-    set text [::cdacbench::simulate $folder linearity [deck $header $netlist $vdd]]
+    # the runs see the couplings under 1 fF between other nets than top, the
+    # supplies and the references split to ground (::cdacbench::decouple);
+    # the sums above read the netlist as it is
+    file mkdir $folder
+    set split [file join [file normalize $folder] decoupled.spice]
+    ::cdacbench::decouple $netlist $split
+    set text [::cdacbench::simulate $folder linearity [deck $header $split $vdd]]
     lassign [figures $text $p] figures result
     dict for {name value} $figures {
         puts [format "%s = %.10g" $name $value]

@@ -307,6 +307,87 @@ test cdac_bench-runs-one-deck {simulate runs one deck and returns its log} -body
     string trim $text
 } -result {deck = only.sp}
 
+# SMALL COUPLING CAPACITORS
+# The capacitors of a written netlist, element name to its two nodes and value.
+proc ::cdac_bench_test::capacitors {path} {
+    set result [dict create]
+    foreach line [::cdacbench::lines $path] {
+        if {[string index $line 0] eq "c"} {
+            lassign [regexp -all -inline {\S+} [regsub {c=} $line ""]] element a b value
+            dict set result $element [list $a $b [format %.6g [::cdacbench::number $value]]]
+        }
+    }
+    return $result
+}
+
+proc ::cdac_bench_test::decoupled {args} {
+    variable cases
+    variable rundir
+    file mkdir $rundir
+    set out [file join $rundir decoupled.spice]
+    set count [::cdacbench::decouple [file join $cases decouple.spice] $out {*}$args]
+    list $count [capacitors $out]
+}
+
+test cdac-bench-decouple-split {couplings under 1 fF between other nets are split to ground, each half of the full value} -body {
+    lassign [::cdac_bench_test::decoupled] count capacitors
+    list $count [lsort [lmap {name value} $capacitors {expr {[lindex $value 1] eq "0" ? $name : [continue]}}]] \
+        [dict get $capacitors c1_a] [dict get $capacitors c1_b] [dict get $capacitors c10_a] [dict get $capacitors c10_b]
+} -result {3 {c10_a c10_b c1_a c1_b c8 c9_a c9_b} {b1__1 0 9.9e-16} {b2 0 9.9e-16} {b1__1 0 5e-16} {g1 0 5e-16}}
+
+test cdac-bench-decouple-kept {the bound itself, above it, top, vcm wiring in either order and ground stay} -body {
+    lassign [::cdac_bench_test::decoupled] count capacitors
+    lmap name {c2 c3 c4 c5 c6 c7 c8} {dict get $capacitors $name}
+} -result {{b1 b2 1e-15} {b2 b1__1 1.01e-15} {top b1 1e-16} {b2 top 1e-16} {vcm__1 g1 2e-16} {g1 vcm__1 2e-16} {g1 0 3e-16}}
+
+test cdac-bench-decouple-total {each node keeps its total capacitance} -body {
+    set before [::cdac_bench_test::capacitors [file join $::cdac_bench_test::cases decouple.spice]]
+    lassign [::cdac_bench_test::decoupled] count after
+    set totals {}
+    foreach capacitors [list $before $after] {
+        set total [dict create]
+        dict for {name value} $capacitors {
+            lassign $value a b farads
+            foreach node [list $a $b] {
+                set sum [expr {[dict exists $total $node] ? [dict get $total $node] : 0.0}]
+                dict set total $node [expr {$sum + $farads}]
+            }
+        }
+        dict unset total 0
+        lappend totals [lmap node [lsort [dict keys $total]] {format %s=%.4g $node [dict get $total $node]}]
+    }
+    expr {[lindex $totals 0] eq [lindex $totals 1] ? "same" : $totals}
+} -result same
+
+test cdac-bench-decouple-bound {a bound of 1.02 fF also splits the capacitors at and just over 1 fF} -body {
+    lassign [::cdac_bench_test::decoupled 1.02e-15] count capacitors
+    list $count [dict exists $capacitors c2_a] [dict exists $capacitors c3_b]
+} -result {5 1 1}
+
+test cdac-bench-decouple-kept-nets {with vcm not kept, its wiring couplings are split too} -body {
+    lassign [::cdac_bench_test::decoupled 1e-15 {top vdd vss vrefp vrefn}] count capacitors
+    list $count [dict exists $capacitors c6_a] [dict exists $capacitors c7_b] [dict exists $capacitors c4]
+} -result {5 1 1 1}
+
+test cdac-bench-decouple-garbled {a capacitor value that is not a number fails} -body {
+    set path [::cdac_bench_test::variant decouple.spice garbled_cap.spice {0.99f 0.9x9f}]
+    ::cdacbench::decouple $path [file join $::cdac_bench_test::rundir garbled_out.spice]
+} -returnCodes error -match glob -result {not a number: '0.9x9f'}
+
+test cdac-bench-decouple-short {a capacitor without its value fails} -body {
+    set path [::cdac_bench_test::variant decouple.spice short_cap.spice {"C8 g1 0 0.3f" "C8 g1 0"}]
+    ::cdacbench::decouple $path [file join $::cdac_bench_test::rundir short_out.spice]
+} -returnCodes error -match glob -result {unreadable capacitor in *: 'c8 g1 0'}
+
+test cdac-bench-decouple-short-resistor {a resistor without its value fails} -body {
+    set path [::cdac_bench_test::variant decouple.spice short_res.spice {"R2 b1 b1__1 1" "R2 b1 b1__1"}]
+    ::cdacbench::decouple $path [file join $::cdac_bench_test::rundir short_res_out.spice]
+} -returnCodes error -match glob -result {unreadable resistor in *: 'r2 b1 b1__1'}
+
+test cdac-bench-decouple-missing {a missing netlist fails} -body {
+    ::cdacbench::decouple [file join $::cdac_bench_test::cases no_such_netlist.spice] [file join $::cdac_bench_test::rundir missing_out.spice]
+} -returnCodes error -match glob -result {no such file: *no_such_netlist.spice}
+
 foreach name [info globals] {
     if {$name ni $::cdac_bench_test_globals && $name ne "cdac_bench_test_globals"} {
         unset ::$name

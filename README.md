@@ -131,7 +131,12 @@ Run it as `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky
 
 `signoff` runs every bench on the extracted netlists at tt, ss_cold and
 ff_hot, on both kits. The decks and commands are in `benches/`, and they
-take the kit's MiM and device models from its table.
+take the kit's MiM and device models from its table. The `linearity` and
+`codes` benches split each coupling capacitor under 1 fF between two nets
+other than top, the supplies and the references into two capacitors to
+ground, which cuts a conversion's time by about three on ihp-sg13g2 and
+moves the top plate by under 1 uV (doc/ci_budget.md, section Small
+couplings split to ground).
 
 | bench | cell | what it measures | rows |
 |---|---|---|---|

@@ -394,6 +394,70 @@ on the same extraction took 87 s (416 time points, 62 s factoring), against
 Without the 144 compensating NMOS it took 65 s (42 s factoring). The
 architecture's target is 18 s a conversion.
 
+### Small couplings split to ground
+
+The codes and linearity benches now simulate a copy of the extracted
+netlist in which every coupling capacitor under 1 fF between two nets other
+than top, vdd, vss, vcm, vrefp and vrefn is split into two capacitors of the
+same value, one from each net to ground (`::cdacbench::decouple`). Each node
+keeps its total capacitance. The capacitance sums of the linearity bench
+still read the netlist as extracted.
+
+The couplings of the extracted `cdac` tie the slice, gate and driver wiring
+into a mesh, and KLU fills that mesh in heavily. The table gives
+`scripts/budget/tran140_cdac_sg13g2.sp` with `acct` on the extraction of
+`signoff extract signoff/cdac_sg13g2.toml cdac` at 9fc2931 (9,064 couplings
+between two nets other than vss), each netlist changed by a script, at tt,
+each run on one core:
+
+| Netlist | Fill-in non-zeroes | Iterations | Factoring | Analysis |
+|---|---|---|---|---|
+| as extracted | 179,131 | 1,610 | 75.8 s | 100.6 s |
+| every coupling removed | 70,953 | 1,681 | 6.8 s | 21.8 s |
+| couplings to the slice nets removed | 130,791 | | 19.4 s | 39.6 s |
+| couplings to the gate nets removed | 123,651 | | 28.6 s | 47.1 s |
+| 3,678 couplings under 0.1 fF split | 134,257 | 1,609 | 32.3 s | 50.4 s |
+| 5,312 couplings under 1 fF split | 115,635 | 1,612 | 11.2 s | 29.3 s |
+| all 6,292 couplings between other nets split | 92,879 | 1,563 | 6.9 s | 25.7 s |
+
+Other runs of this project held one to seven of the other cores, and the
+time of a run depends on them: the deck with the couplings under 1 fF
+split took 23 to 24 s of factoring in four copies at once on cores 4 to 7
+while four more runs held cores 0 to 3, against 11.2 s in the table. A
+full netlist ran from 67 to 84 s of factoring in other runs.
+
+The split changes the top plate by far less than the time step does. With
+`trtol=1` in both runs, the top plate at the 13 slot ends of the full
+netlist and of the netlist with the couplings under 1 fF split differed by
+at most 0.2 uV (0.0003 LSB), while `trtol=1` against the default of 7 on the
+full netlist moved it by up to 51 uV. The 13 states of the linearity deck
+(the first run of the codes bench at tt) read the same to 1e-7 of each
+state, in 54 s against 107 s. On the sky130A extraction at 9fc2931, the
+split took 4,644 couplings, and `scripts/budget/tran140_cdac.sp` took 38.5
+s of analysis against 59.9 s (fill-in 112,252 against 137,066), with the
+slot ends the same within 3 uV.
+
+The codes bench at ss_cold, `signoff sim -j 1 --corner ss_cold
+signoff/cdac_sg13g2.toml codes` at 9fc2931, as it was on cores 0 to 3 and
+with the split on cores 5 to 7, the two runs at the same time:
+
+| | As extracted | Couplings under 1 fF split |
+|---|---|---|
+| codes | 20 of 20 | 20 of 20 |
+| step 1 | 7.047 LSB | 6.833 LSB |
+| step 2 | 5.628 LSB | 5.542 LSB |
+| step 3 | 0.855 LSB | 0.797 LSB |
+| step 4 | 0.943 LSB | 0.945 LSB |
+| steps 5 to 12, worst | 0.383 LSB (step 11) | 0.380 LSB (step 11) |
+| steps 5 to 12, largest change | | 0.023 LSB (step 9) |
+| wall time | 23 min 42 s | 13 min 50 s |
+| user CPU time | 3,145 s | 1,535 s |
+
+Steps 1 to 3 end in the middle of their settling at ss_cold, where the
+time step moves the figure most; these runs do not tell how much of the
+0.21 LSB at step 1 is the time step and how much the couplings, and the
+figure stays 3 LSB under its limit of 10 LSB either way.
+
 ## ihp-sg13g2 against sky130A
 
 One run on one core each, at tt, on the extracted `cdac_switch` of each kit:
