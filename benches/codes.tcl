@@ -5,10 +5,10 @@
 # The first ngspice run holds the 13 .ac states of the linearity bench for
 # W(k) and two settled transient moves for the gain g. The inputs sit at
 # code centres of the design-weight loop with that g, so the conversions are
-# written once that run has ended. They run four to a transient, each run
-# starting from rest with an extreme code. The first run goes alone, and the
-# bench stops after it when it holds a code off the model; the other four
-# go at once (see ::codes::conversions).
+# written once that run has ended. The first two conversions run alone, and
+# the bench stops after them when they hold a code off the model. The other
+# 18 run four to a transient, five transients at once, each run starting
+# from rest with an extreme code (see ::codes::conversions).
 #
 # The sequencer (benches/sar_sequencer.v) runs under d_cosim in Icarus. It
 # holds no delays of its own, because Icarus cannot step back in time: with
@@ -53,7 +53,9 @@ namespace eval ::codes {
     # carries (511, 512, 757, 758) and at the references of steps 2 and 3
     variable codes {0 511 1023 512 1 757 1022 758 2 266 1021 265 3 379 1020 645 7 871 1016 153}
     variable sequencer sar_sequencer
-    # conversions a transient; each run starts with an extreme code
+    # conversions of the first run, and of each run after it; each run
+    # starts with an extreme code
+    variable alone 2
     variable chunk 4
 }
 
@@ -427,17 +429,21 @@ proc ::codes::transients {folder header netlist vdd runs} {
     return $values
 }
 
-# The conversions in runs of chunk, through the command prefix run, called
-# with a list of {inputs first} pairs that it simulates at once. The first
-# run goes alone: when it holds a code off the model, the row has failed and
-# the bench stops there, since the other runs would take most of its time.
-# Otherwise the other runs go together, so that a corner takes two runs'
-# time where it took five. Returns the figures of the conversions made and
-# their count.
+# The conversions through the command prefix run, called with a list of
+# {inputs first} pairs that it simulates at once. The first run, of alone
+# conversions, goes alone: when it holds a code off the model, the row has
+# failed and the bench stops there, since the other runs would take most of
+# its time. Otherwise the other runs, of chunk conversions, go together, so
+# that a corner takes the time of a run of two and a run of four. Conversion
+# 2 sits at the major carry at 511, where the step-2 switch wired to a
+# group-3 slice (tests/faults/step2_switch_to_group3.patch) read 501 or 521
+# at every corner of both kits in the CI run at 09c1104. Returns the
+# figures of the conversions made and their count.
 proc ::codes::conversions {run inputs expected W gain vdd p} {
+    variable alone
     variable chunk
     set count [llength $inputs]
-    set head [expr {min($chunk, $count)}]
+    set head [expr {min($alone, $count)}]
     set values [{*}$run [list [list [lrange $inputs 0 $head-1] 1]]]
     set result [figures $values [lrange $inputs 0 $head-1] [lrange $expected 0 $head-1] $W $gain $vdd $p]
     if {[dict get $result matched] < $head || $head == $count} {

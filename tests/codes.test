@@ -222,8 +222,8 @@ foreach {name change message} {
     } -result {1 1 0}
 }
 
-# The conversions run four to a transient. The first run goes alone and the
-# bench stops after it when it holds a code off the model; the other four go
+# The first two conversions run alone, and the bench stops after them when
+# they hold a code off the model; the other 18 run four to a transient, all
 # at once. Each run leaves its deck, codesN.sp for the run that starts with
 # conversion N.
 proc ::codes_test::decks {name} {
@@ -233,8 +233,8 @@ proc ::codes_test::decks {name} {
 }
 
 foreach {name wrong matched done decks} {
-    first_run_last 4 3 4 {codes1 codes_weights}
-    first_run_first 1 3 4 {codes1 codes_weights}
+    first_run_last 2 1 2 {codes1 codes_weights}
+    first_run_first 1 1 2 {codes1 codes_weights}
 } {
     test codes-command-stops-$name "a code off the model in conversion $wrong stops the bench after the first run" -body {
         set codes [lreplace $::codes::codes $wrong-1 $wrong-1 [expr {[lindex $::codes::codes $wrong-1] ^ 1}]]
@@ -247,7 +247,7 @@ foreach {name wrong matched done decks} {
     } -result [list 0 $matched 0 1 $done 1 $decks]
 }
 
-foreach {name wrong} {second_run_first 5 last_run 19} {
+foreach {name wrong} {second_run_first 3 last_run 19} {
     test codes-command-later-$name "a code off the model in conversion $wrong, after the first run, leaves every figure" -body {
         set codes [lreplace $::codes::codes $wrong-1 $wrong-1 [expr {[lindex $::codes::codes $wrong-1] ^ 1}]]
         set path [::codes_test::output later_$name {} {} $codes]
@@ -255,7 +255,7 @@ foreach {name wrong} {second_run_first 5 last_run 19} {
         list $status [::codes_test::figure $text matched] \
             [expr {[::codes_test::figure $text code$wrong] == ([lindex $::codes::codes $wrong-1] ^ 1)}] \
             [expr {[::codes_test::figure $text step12_lsb] < 0.001}] [::codes_test::decks later_$name]
-    } -result {0 19 1 1 {codes1 codes5 codes9 codes13 codes17 codes_weights}}
+    } -result {0 19 1 1 {codes1 codes3 codes7 codes11 codes15 codes19 codes_weights}}
 }
 
 # A stand-in for the runs: it records each call's runs and returns the
@@ -292,33 +292,40 @@ proc ::codes_test::convert {count} {
     list $done [dict get $result matched] $::codes_test::calls
 }
 
-test codes-runs {the first run goes alone, the other runs of four together, numbered from their first} -body {
+test codes-runs {the first run of two goes alone, the other runs of four together, numbered from their first} -body {
     ::codes_test::runner
     ::codes_test::convert 18
 } -cleanup {
     rename ::codes_test::run {}
-} -result {18 18 {{{1 4}} {{5 4} {9 4} {13 4} {17 2}}}}
+} -result {18 18 {{{1 2}} {{3 4} {7 4} {11 4} {15 4}}}}
 
 test codes-runs-first-wrong {a code off the model in the first run leaves the others unrun} -body {
     ::codes_test::runner 2
     ::codes_test::convert 20
 } -cleanup {
     rename ::codes_test::run {}
-} -result {4 3 {{{1 4}}}}
+} -result {2 1 {{{1 2}}}}
 
 test codes-runs-later-wrong {a code off the model in a later run is counted with every other} -body {
-    ::codes_test::runner 6
+    ::codes_test::runner 3
     ::codes_test::convert 20
 } -cleanup {
     rename ::codes_test::run {}
-} -result {20 19 {{{1 4}} {{5 4} {9 4} {13 4} {17 4}}}}
+} -result {20 19 {{{1 2}} {{3 4} {7 4} {11 4} {15 4} {19 2}}}}
 
-test codes-runs-one {four conversions or fewer make one run} -body {
+test codes-runs-one {two conversions or fewer make one run} -body {
+    ::codes_test::runner
+    ::codes_test::convert 2
+} -cleanup {
+    rename ::codes_test::run {}
+} -result {2 2 {{{1 2}}}}
+
+test codes-runs-three {a third conversion makes a second run of one} -body {
     ::codes_test::runner
     ::codes_test::convert 3
 } -cleanup {
     rename ::codes_test::run {}
-} -result {3 3 {{{1 3}}}}
+} -result {3 3 {{{1 2}} {{3 1}}}}
 
 test codes-deck-numbering {a run's readings carry the conversion numbers and its own times} -body {
     set text [::codes::deck header.spice cells.spice 1.8 {0.1 0.2} 9]

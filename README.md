@@ -134,9 +134,10 @@ ff_hot, on both kits. The decks and commands are in `benches/`, and they
 take the kit's MiM and device models from its table. The `linearity` and
 `codes` benches split each coupling capacitor under 1 fF between two nets
 other than top, the supplies and the references into two capacitors to
-ground, which cuts a conversion's time by about three on ihp-sg13g2 and
-moves the top plate by under 1 uV (doc/ci_budget.md, section Small
-couplings split to ground).
+ground. On ihp-sg13g2 that cut a conversion of the budget deck from 100 s
+to 29 s and a codes corner at ss_cold from 3,145 s to 1,535 s of CPU time,
+and moved the top plate by under 1 uV with a fine time step
+(doc/ci_budget.md, section Small couplings split to ground).
 
 | bench | cell | what it measures | rows |
 |---|---|---|---|
@@ -144,7 +145,7 @@ couplings split to ground).
 | `vcm_return` | `cdac` | held-sample error after a 20 ns sampling phase that follows code 0, every group returning from vrefp | vcm_return |
 | `linearity` | `cdac` | 13 `.ac` states at 1 MHz give W(k) and g, then the weights package's loop on a 4096-point ramp; a second method sums the netlist's capacitance on `top` | dnl, dnl_exact, inl, top_parasitic, dnl_yield (40 samples), method_gap, top_switching |
 | `bbm_charge` | `cdac` | charge that a move draws from the source it leaves, a switch, in units of one unit's charge | bbm_charge |
-| `codes` | `cdac` | 20 closed-loop conversions, four to a transient, under the Verilog sequencer `benches/sar_sequencer.v` (d_cosim with Icarus), against the design-weight loop; the first transient runs alone and the bench stops after it when it holds a code off the model, and the other four run at once | codes, settle_step1 to settle_step12 |
+| `codes` | `cdac` | 20 closed-loop conversions under the Verilog sequencer `benches/sar_sequencer.v` (d_cosim with Icarus), against the design-weight loop; the first two run alone and the bench stops after them when they hold a code off the model, and the other 18 run four to a transient, all at once | codes, settle_step1 to settle_step12 |
 
 ## Tools
 

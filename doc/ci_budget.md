@@ -328,6 +328,7 @@ are given in the table below.
 | 9ce86e1 | 6 (0 to 3, 6 and 7) | 49 min 40 s, 603 MB | 572 passed | 1,688 s, 726 s | 1,863 s, 929 s | PASS, OPEN |
 | f0bbc1e | 2 (0 and 1) | ended after 85 min, still in both spec groups | 582 passed | not finished | not finished | none |
 | d6356cb | 8 | 80 min 26 s, 603 MB, exit 1 | 582 passed | 2,229 s, 1,054 s | 2,729 s (codes time-outs), 1,847 s | PASS, FAIL |
+| 09c1104 | 8 | 58 min 47 s, 602 MB, exit 0 | 591 passed | 1,960 s, 894 s | 2,151 s, 1,105 s | PASS, PASS |
 
 In that run a codes corner of the ihp-sg13g2 `cdac` took 1,814 s (tt) and
 1,840 s (ff_hot), against 1,139 s with the other configuration not running,
@@ -362,6 +363,28 @@ are the longest chain and were started with the rest. `.ci/run` does not
 end within 60 minutes with a passing ihp-sg13g2 sign-off on 8 cores either,
 and
 `laccell:miss:ci_time` lists it.
+
+At 09c1104, with the couplings under 1 fF split to ground in the codes and
+linearity runs (section Small couplings split to ground), the whole run
+on a clean clone, all 8 cores and nothing else running, took 58 min 47 s
+and passed: the layouts and make test took the first 3.5 minutes, sign-off
+most of the rest (both configurations SIGNOFF PASS), and the KLayout LVS
+and the rules check under a minute at the end. User CPU time was 18,252 s,
+against 20,474 s at d6356cb. Every codes corner of both kits ended its four
+transients at once between minutes 29 and 36 of the run, with the load
+average at about 30 from minute 19 to minute 29. The ihp-sg13g2 faults
+group then took 1,105 s, most of it the fault
+`step2_switch_to_group3_codes`, which `signoff` runs on one core, corner
+after corner: a weight run and a transient of four conversions, 6.6
+minutes at tt. On 2 cores the same CPU time is at least 152 minutes, so
+`.ci/run` stays over 60 minutes there; it was not run whole on 2 cores.
+
+From the commit after 09c1104, the first run of the codes bench holds two
+conversions in place of four, and the other 18 run four to a transient, five
+transients at once. The fault shows in conversion 2 on both kits (501 or
+521 against 511 at every corner in the run at 09c1104), so each faulted
+corner takes a run of two conversions, and a clean corner a run of two
+before the runs of four.
 
 ### Codes runs at once
 
