@@ -394,4 +394,5 @@ foreach name [info globals] {
     }
 }
 unset ::cdac_bench_test_globals
+file delete -force $::cdac_bench_test::rundir
 cleanupTests

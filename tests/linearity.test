@@ -237,4 +237,5 @@ foreach name [info globals] {
     }
 }
 unset ::linearity_test_globals
+file delete -force $::linearity_test::rundir
 cleanupTests

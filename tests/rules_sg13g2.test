@@ -167,4 +167,5 @@ test rules_sg13g2-4.0 {make rules-check refuses a kit other than ihp-sg13g2} -bo
     list $status [lindex [split $output \n] 0]
 } -result {1 {make: rules-check measures rules of ihp-sg13g2 only, not of KIT=nokit}}
 
+file delete -force $work
 cleanupTests

@@ -330,4 +330,5 @@ test switch_ron_sg13g2-parse-twice {a figure printed twice fails} -body {
     ::switch_ron_sg13g2::figures "vth_vrefn_v = 0.43\nvth_vrefn_v = 0.44\nron_vrefn_ohm = 1\n" {ron_vrefn_ohm vth_vrefn_v}
 } -returnCodes error -result {figure vth_vrefn_v printed twice}
 
+file delete -force $::switch_ron_sg13g2::rundir
 cleanupTests

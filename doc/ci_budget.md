@@ -329,6 +329,7 @@ are given in the table below.
 | f0bbc1e | 2 (0 and 1) | ended after 85 min, still in both spec groups | 582 passed | not finished | not finished | none |
 | d6356cb | 8 | 80 min 26 s, 603 MB, exit 1 | 582 passed | 2,229 s, 1,054 s | 2,729 s (codes time-outs), 1,847 s | PASS, FAIL |
 | 09c1104 | 8 | 58 min 47 s, 602 MB, exit 0 | 591 passed | 1,960 s, 894 s | 2,151 s, 1,105 s | PASS, PASS |
+| cee3a21 | 8 | 49 min 34 s, 602 MB, exit 0 | 592 passed | 1,843 s, 540 s | 2,074 s, 615 s | PASS, PASS |
 
 In that run a codes corner of the ihp-sg13g2 `cdac` took 1,814 s (tt) and
 1,840 s (ff_hot), against 1,139 s with the other configuration not running,
@@ -385,6 +386,21 @@ transients at once. The fault shows in conversion 2 on both kits (501 or
 521 against 511 at every corner in the run at 09c1104), so each faulted
 corner takes a run of two conversions, and a clean corner a run of two
 before the runs of four.
+
+At cee3a21 the whole run on a clean clone, all 8 cores and nothing else
+running, took 49 min 34 s and passed, with 16,387 s of user CPU time. The
+layouts and `make test` took the first 4 minutes. The ihp-sg13g2 codes
+corners ended after 26 to 27 minutes of sign-off, and its bbm_charge bench,
+which `signoff` starts after the 40 linearity samples, ended 7.5 minutes
+later (ss_cold). The ihp-sg13g2 faults group then took 615 s against 1,105
+s at 09c1104, and the load average stayed at 1 to 3 through it. The
+ihp-sg13g2 figures moved by at most 0.003 LSB from those at 09c1104 (dnl
+0.2504, inl 0.161, settle_step11 0.380), and bbm_charge read 1.52 against
+1.51.
+
+From the commit after cee3a21, `.ci/run` builds the layouts of both kits
+first and then runs `make test` beside `make signoff`, because the tests
+hold one core for about 3 minutes and write only under `build/tests`.
 
 ### Codes runs at once
 
