@@ -330,6 +330,7 @@ are given in the table below.
 | d6356cb | 8 | 80 min 26 s, 603 MB, exit 1 | 582 passed | 2,229 s, 1,054 s | 2,729 s (codes time-outs), 1,847 s | PASS, FAIL |
 | 09c1104 | 8 | 58 min 47 s, 602 MB, exit 0 | 591 passed | 1,960 s, 894 s | 2,151 s, 1,105 s | PASS, PASS |
 | cee3a21 | 8 | 49 min 34 s, 602 MB, exit 0 | 592 passed | 1,843 s, 540 s | 2,074 s, 615 s | PASS, PASS |
+| fede922 | 2 (0 and 1) | 1 h 56 min 46 s, 623 MB, exit 0 | 592 passed | 5,853 s, 836 s | 6,033 s, 869 s | PASS, PASS |
 
 In that run a codes corner of the ihp-sg13g2 `cdac` took 1,814 s (tt) and
 1,840 s (ff_hot), against 1,139 s with the other configuration not running,
@@ -401,6 +402,16 @@ ihp-sg13g2 figures moved by at most 0.003 LSB from those at 09c1104 (dnl
 From the commit after cee3a21, `.ci/run` builds the layouts of both kits
 first and then runs `make test` beside `make signoff`, because the tests
 hold one core for about 3 minutes and write only under `build/tests`.
+
+At fede922 under `taskset -c 0,1` on a clean clone, with nothing else
+running, the whole run took 1 h 56 min 46 s and passed, with 13,596 s of
+user CPU time, 17 % less than at cee3a21 on 8 cores, where the load average
+reached 40. Each configuration kept two runs going and each codes bench five
+transients. The six codes corners ended between 39 and 65 minutes into the
+run, all inside the bench's 40-minute time-out, the linearity samples and
+bbm_charge took the next 40 minutes, and the faults groups the last 15. On
+2 cores `.ci/run` therefore takes about twice the 60 minutes, as the CPU
+time predicts, and stays listed as `laccell:miss:ci_time`.
 
 ### Codes runs at once
 
