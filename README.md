@@ -219,6 +219,6 @@ a bent metal shape or a second top cell fails. `doc/rules_sg13g2.md`
 compares the script with the kit's KLayout DRC deck. The target refuses
 every other kit.
 
-CI runs `.ci/run`, which installs what it uses, builds the layouts, runs
-both commands at once, then `make KIT=ihp-sg13g2 klayout-lvs` and
-`make KIT=ihp-sg13g2 rules-check`, and prints `signoff/pending`.
+CI runs `.ci/run`, which installs what it uses, runs both commands,
+`make KIT=ihp-sg13g2 klayout-lvs` and `make KIT=ihp-sg13g2 rules-check`, and
+prints `signoff/pending`.

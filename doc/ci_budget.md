@@ -331,6 +331,7 @@ are given in the table below.
 | 09c1104 | 8 | 58 min 47 s, 602 MB, exit 0 | 591 passed | 1,960 s, 894 s | 2,151 s, 1,105 s | PASS, PASS |
 | cee3a21 | 8 | 49 min 34 s, 602 MB, exit 0 | 592 passed | 1,843 s, 540 s | 2,074 s, 615 s | PASS, PASS |
 | fede922 | 2 (0 and 1) | 1 h 56 min 46 s, 623 MB, exit 0 | 592 passed | 5,853 s, 836 s | 6,033 s, 869 s | PASS, PASS |
+| e74ce89 | 8 | 50 min 21 s, 603 MB, exit 0 | 592 passed | 2,056 s, 599 s | 2,304 s, 585 s | PASS, PASS |
 
 In that run a codes corner of the ihp-sg13g2 `cdac` took 1,814 s (tt) and
 1,840 s (ff_hot), against 1,139 s with the other configuration not running,
@@ -399,9 +400,13 @@ ihp-sg13g2 figures moved by at most 0.003 LSB from those at 09c1104 (dnl
 0.2504, inl 0.161, settle_step11 0.380), and bbm_charge read 1.52 against
 1.51.
 
-From the commit after cee3a21, `.ci/run` builds the layouts of both kits
-first and then runs `make test` beside `make signoff`, because the tests
-hold one core for about 3 minutes and write only under `build/tests`.
+At fede922 and e74ce89, `.ci/run` built the layouts of both kits first and
+ran `make test` beside `make signoff`. On 8 cores at e74ce89 the run took
+50 min 21 s against 49 min 34 s at cee3a21. Sign-off started 3 minutes
+earlier, but the ihp-sg13g2 codes corners ended 30 minutes into sign-off
+against 26 to 27, and the user CPU time rose from 16,387 to 18,395 s. The
+gain did not show, so the commit after e74ce89 runs the tests before
+sign-off again.
 
 At fede922 under `taskset -c 0,1` on a clean clone, with nothing else
 running, the whole run took 1 h 56 min 46 s and passed, with 13,596 s of
