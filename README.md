@@ -147,6 +147,12 @@ and moved the top plate by under 1 uV with a fine time step
 | `bbm_charge` | `cdac` | charge that a move draws from the source it leaves, a switch, in units of one unit's charge | bbm_charge |
 | `codes` | `cdac` | 20 closed-loop conversions under the Verilog sequencer `benches/sar_sequencer.v` (d_cosim with Icarus), against the design-weight loop; the first two run alone and the bench stops after them when they hold a code off the model, and the other 18 run four to a transient, all at once | codes, settle_step1 to settle_step12 |
 
+The `codes` bench reads the top plate at the end of each 10 ns slot, with
+sel switching 0.1 ns and en 0.6 ns after the clock edge and an ideal
+comparator deciding at the next edge, so the settling rows give the CDAC
+the whole slot and leave no time in it for a converter's comparator or SAR
+logic.
+
 ## Tools
 
 The project needs Magic, netgen, ngspice, Icarus Verilog, KLayout, Tcl 8.6 with tcllib, GNU
