@@ -69,13 +69,35 @@ proc ::draw::write {name dir {bbox {}}} {
     if {[llength [lindex $found 0]] == 0 && [llength [lindex $found 2]] == 0} {
         error "draw: cell $name holds nothing"
     }
+    set hide [lef_hide]
     set here [pwd]
     cd $dir
     try {
         magic::save $name
         magic::gds write $name
-        magic::lef write $name -hide
+        if {$hide} {
+            magic::lef write $name -hide
+        } else {
+            magic::lef write $name
+        }
     } finally {
         cd $here
     }
+}
+
+# Whether the LEF may hide the cell's detail. Magic 8.3.629's "lef write
+# -hide" sets only the x sides of each routing layer's obstruction bound
+# before it searches the layer's plane. While the first routing plane is
+# empty, the y sides are whatever memory held, and painting from them can
+# crash Magic, so such a cell is written in full.
+proc ::draw::lef_hide {} {
+    # the box of the top cell holds all its paint, a fixed box or not
+    magic::select top cell
+    magic::expand
+    set types [join [lmap role [kit get lef.plane] {kit get layer.$role}] ,]
+    magic::select clear
+    magic::select area $types
+    set found [lindex [magic::what -list] 0]
+    magic::select top cell
+    return [expr {[llength $found] > 0}]
 }

@@ -51,6 +51,13 @@ values stack {
     vias   {via1 via2 via3 via4 via5 via6}
 }
 
+# LEF WRITING
+# Roles whose paint lies on the plane of Metal1, the first routing layer of
+# Magic's LEF section
+values lef {
+    plane        {m1 via1 ndc pdc ptapc ntapc pc}
+}
+
 # PIN LAYERS for labels, by metal
 values pin {m1 metal1 m2 metal2 m3 metal3 m4 metal4 m5 metal5 m6 metal6 m7 metal7}
 

@@ -48,6 +48,13 @@ values stack {
     vias   {via1 via2 via3 via4}
 }
 
+# LEF WRITING
+# Roles whose paint lies on the plane of li, the first routing layer of
+# Magic's LEF section
+values lef {
+    plane        {local local_cut ndc pdc ptapc ntapc pc}
+}
+
 # PIN LAYERS for labels, by metal
 values pin {m1 metal1 m2 metal2 m3 metal3 m4 metal4 m5 metal5}
 

@@ -88,7 +88,7 @@ where metals are counted from the first metal.
 | `draw::cell` | cell name | | opens the cell in Magic and erases it |
 | `draw::rect` | layer role, x0 y0 x1 y1 | | paints the kit's layer for that role, returns the box |
 | `draw::pin` | net, layer role, box, index | | a port label on routing metal |
-| `draw::write` | cell, folder, optional fixed box | | writes .mag, .gds and .lef; a cell that holds nothing fails |
+| `draw::write` | cell, folder, optional fixed box | | writes .mag, .gds and .lef; a cell that holds nothing fails. The LEF hides the cell's detail (`lef write -hide`), except where the plane of the kit's first routing layer holds no paint: Magic 8.3.629's `-hide` can crash on such a cell, so it is written in full (`draw::lef_hide`) |
 | `mos::draw` | device, x y | `w` `l` (the device's minimum), `fingers` (1) | one transistor with contacts; returns its box, diffusion and the first-metal stubs of s, g and d |
 | `tap::strip` | tap device (`ptap` or `ntap`), x y, length | `rail` (the kit's) | a tap strip with its first-metal rail |
 | `route::channel` | pins, bus nets | `bottom` `left` (0), `right` (the last pin), `track` `bus_width` (the kit's) | a second-metal channel above a row; returns each net's track |
