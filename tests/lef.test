@@ -112,8 +112,8 @@ proc roles_on_first_plane {kit} {
 # THE ROLE LIST AGAINST THE TECH FILE
 test lef-1.0 {each kit lists exactly its roles whose type lies on the first routing plane} -body {
     lmap kit {sky130A ihp-sg13g2} {
-        kit load $kit
-        expr {[roles_on_first_plane $kit] eq [lsort [kit get lef.plane]] ? "$kit ok" : "$kit [roles_on_first_plane $kit]"}
+        set roles [roles_on_first_plane $kit]
+        expr {$roles eq [lsort [kit get lef.plane]] ? "$kit ok" : "$kit $roles"}
     }
 } -result {{sky130A ok} {ihp-sg13g2 ok}}
 
